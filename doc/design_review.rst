@@ -1,0 +1,115 @@
+Design review
+=============
+
+This table follows every failing case found in the reviews of the front-end plan: the twelve findings of the first design review, and the cases of the second review that held. Each row gives the case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering test is not built yet, the row says so, and the part stays on the list of open items in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - At 85 C a one-point ``.op`` of the mirror converges to v(iin) of 26 kV to 28 kV on tt, ss and ff, because iin has no DC path but the loop.
+     - high
+     - mirror_dc sweeps the input upward from 1 pA inside one ngspice process, with ``.nodeset`` on iin and G, and writes v(iin) at every point. A point with v(iin) outside VSN to VDD voids the run.
+     - mirror_dc at tt, ss and ff by -40, 27 and 85 C in ``signoff run``. The unit test of the mirror_dc measurement holds a sweep with the 27 kV false solution, which must fail. fe_mirror is not built yet.
+   * - 2
+     - A fixed-length reset pulse leaves the converter dead after power-up or after an ``.op``.
+     - high
+     - Reset held while the comparator is tripped, stretched by the delay chain.
+     - Not built yet (fe_startup, own row startup).
+   * - 3
+     - Reset pMOS with its body on VDD: the swing moves from 0.33 V to 0.17 V over the supply range, and the switch barely conducts at ss, 85 C.
+     - high
+     - Reset pMOS in its own deep n-well on V_hi, V_hi flat in temperature, sized from a large-signal run at ss, 85 C, 1.98 V.
+     - Not built yet (fe_reset, own row reset_residual).
+   * - 4
+     - Follower with its body on VSS: at 10 nA, v(iin) reaches 1.87 V at ss, -40 C, above a 1.62 V supply.
+     - high
+     - The follower is drawn in its own isolated p-well tied to its source, with VSN about 0.3 V.
+     - Own row mirror_cell_headroom (headroom_v at least 0.3 V at 10 nA with a 1.62 V supply, every corner and temperature) on the extracted shifted_mirror. input_headroom on the front end is not built yet.
+   * - 5
+     - pMOS comparator input at V_lo = 0.6 V: its tail current falls to 0.01 to 0.23 of nominal at tt, -40 C, 1.62 V.
+     - high
+     - nMOS input pair, V_lo 0.80 V and V_hi 1.25 V from a current-mode reference.
+     - Not built yet (comparator operating point, fe_line).
+   * - 6
+     - fe_static as an ``.op`` finds the oscillator's balance point with the inverter chain in crowbar (41 uA).
+     - high
+     - Current-starved delay chain; fe_static averages IDD over a transient from a ramp at V_hi.
+     - Not built yet (fe_static).
+   * - 7
+     - CI time of about 65 minutes on one core.
+     - high
+     - Transients from ``.ic``, per-bench minutes from measured runs, signoff's simulations side by side on every core.
+     - doc/ci_budget.rst records the whole CI on two cores and each check's time. It holds the mirror only so far.
+   * - 8
+     - The converter_gain row reads 1.15 to 1.65 on a correct design.
+     - high
+     - Replaced by the ramp_capacitance row, with the current read in test mode in the same run.
+     - Not built yet (fe_linearity, fault cap_halved_slope).
+   * - 9
+     - Static budget at ff, 85 C of 4.65 uA to 5.25 uA against 3.5 uA.
+     - medium
+     - Budget written at ff, 85 C; logic and drivers at L of 0.5 um or more; follower at 50 nA.
+     - Not built yet (fe_static, branch-current printout).
+   * - 10
+     - Calibration on the direct path misses the nMOS mirror's ratio, which drifts from 0.963 at 1 pA to 0.918 at 10 nA.
+     - medium
+     - Calibration through a pMOS mirror into the nMOS mirror, and the nMOS mirror cascoded so that its ratio is flat within 0.5 % from 100 pA to 10 nA.
+     - Own row mirror_cell_flatness (ratio_drift_pct at most 0.5) on the extracted shifted_mirror at three corners and temperatures. fe_calibration and the fault cal_switch_miswired are not built yet.
+   * - 11
+     - The guard-ring check passes an unlabelled net and a cut p-tap ring inside a closed n-tap ring.
+     - medium
+     - The check fails on a missing label, an untraced layer, an unknown net or missing terminals, and takes the ring as p+ tap outside n-well.
+     - Not built yet (guard-ring check, fault gate_jumper_unlabelled).
+   * - 12
+     - Row 2 cannot see cap_halved.
+     - medium
+     - The fault stays as the specification writes it and is listed while uncaught; cap_halved_slope catches the same patch.
+     - Not built yet (faults cap_halved and cap_halved_slope).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 4
+     - A cascode on Mb alone cannot hold Mb's drain at Ma's, because the ramp (0.80 V to 1.17 V) runs below iin (about 1.0 V to 1.25 V). The cascode leaves saturation and the ratio drifts with current, while a bench with the output at VDD does not show it.
+     - high
+     - Both Ma and Mb are cascoded from one bias, vcas, made by a diode-connected nfet from VSN, so that both drains sit at vcas less a cascode Vgs. The follower still senses iin at the top of Ma's cascode. mirror_dc holds the output at V_lo, the low end of the ramp.
+     - Own row mirror_cell_flatness with the output at 0.80 V.
+   * - 1
+     - With path = 1 the calibration current passes the pMOS mirror and then the nMOS mirror, so k holds the pMOS mirror's ratio, which a sensor current never sees. A pMOS ratio of 1.08 makes every sensor reading 7 % low, and fe_calibration cannot see it because it inverts code 6 over the same path.
+     - high
+     - Not built yet. Rule for the calibration path: the pMOS mirror's ratio is measured once through itest (path 1 against path 0 at a known current) and divided out of k, and a mismatch bench inverts a known iin current with that k.
+     - Not built yet (fe_calibration, own row calibration).
+   * - 2
+     - The sensor stays wired to iin while the splitter's current comes in through the pMOS mirror, so the nMOS mirror copies both and k comes out about twice too high with a 1 nA sensor.
+     - high
+     - Not built yet. Rule for the front end: with cal = 1, switches at iin steer the sensor current to the dump node, and fe_calibration runs with 10 nA flowing into iin.
+     - Not built yet (fe_calibration).
+   * - 3
+     - Counted periods that start from the ``.ic`` level contain no real reset, so a reset error of 1.8 % shows as 0.9 % or less in rows 3 and 4.
+     - medium
+     - Not built yet. Rule for the converter benches: the ramp starts about 10 mV above V_lo and periods are measured only between fout pulses, so that every counted period begins with a real reset.
+     - Not built yet (fe_linearity, fe_line, fe_ripple).
+   * - 5
+     - The ramp joins the core island to the reset pMOS's island, whose deep n-wells sit at different potentials, so the ramp wire must leave deep n-well and cross both p-tap rings, which the guard-ring check as written forbids for every shape.
+     - medium
+     - Not built yet. Rule for the check: one named ramp bridge between the rings is allowed, in upper metal over a metal shield on VSS, with no via or device in the gap. Every other shape outside stays an error.
+     - Not built yet (guard-ring check on the front end).

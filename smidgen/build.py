@@ -1,0 +1,36 @@
+import argparse
+from pathlib import Path
+
+from .mirror import shifted_mirror
+
+GENERATORS = {
+    "shifted_mirror": shifted_mirror,
+}
+
+
+def build(out_dir, names=None):
+    out_dir = Path(out_dir)
+    (out_dir / "gds").mkdir(parents=True, exist_ok=True)
+    (out_dir / "netlist").mkdir(parents=True, exist_ok=True)
+    built = []
+    for name in names or GENERATORS:
+        if name not in GENERATORS:
+            raise SystemExit(f"unknown cell {name!r}; known: {', '.join(GENERATORS)}")
+        cell = GENERATORS[name]()
+        cell.write(out_dir / "gds" / f"{name}.gds", out_dir / "netlist" / f"{name}.spice")
+        (out_dir / "netlist" / f"{name}.picoampere").write_text("\n".join(cell.picoampere_nets) + "\n")
+        built.append(name)
+    return built
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m smidgen.build", description="Write every cell's GDS and schematic netlist.")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", help="build folder")
+    args = parser.parse_args()
+    for name in build(args.out, args.cells):
+        print(f"built {name}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+
+@dataclass
+class Cell:
+    """A generated cell: layout, schematic netlist and picoampere nets."""
+
+    name: str
+    layout: kdb.Layout
+    netlist: str
+    picoampere_nets: list[str] = field(default_factory=list)
+
+    def write(self, gds_path, netlist_path):
+        self.layout.write(str(gds_path))
+        with open(netlist_path, "w") as out:
+            out.write(self.netlist)

@@ -1,0 +1,376 @@
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import layers, rules
+
+DBU = 0.001                     # um per database unit
+STEP = round(rules.GRID / DBU)  # grid in database units
+
+
+def nm(value):
+    """A rule or position in um as database units."""
+    return int(round(value / DBU))
+
+
+def on_grid(value):
+    return STEP * math.floor(value / STEP + 1e-9)
+
+
+def size(name, value, minimum):
+    """A size in um, checked against its minimum and snapped to the grid, in database units."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number of micrometres, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive size, not {value!r}")
+    snapped = STEP * round(value / rules.GRID)
+    if snapped < nm(minimum):
+        raise ValueError(f"{name} = {value:g} um is below the minimum of {minimum:g} um")
+    return snapped
+
+
+def count(name, value, minimum=1):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be a whole number, not {value!r}")
+    if value < minimum:
+        raise ValueError(f"{name} = {value} is below the minimum of {minimum}")
+    return value
+
+
+# DERIVED DIMENSIONS
+LICON = nm(rules.LICON_SIZE)
+LICON_PITCH = nm(rules.LICON_SIZE + rules.LICON_SPACE)
+MCON = nm(rules.MCON_SIZE)
+MCON_PITCH = nm(rules.MCON_SIZE + rules.MCON_SPACE)
+VIA = nm(rules.VIA_SIZE)
+VIA2 = nm(rules.VIA2_SIZE)
+LICON_GATE = nm(rules.LICON_GATE_SPACE)
+DIFF_END = max(nm(rules.DIFF_EXTENSION), LICON_GATE + LICON + nm(rules.DIFF_LICON_ENCLOSURE))
+CONTACTED_SPACE = 2 * LICON_GATE + LICON
+PAD_WIDTH = LICON + 2 * nm(rules.POLY_LICON_END)
+PAD_HEIGHT = LICON + 2 * nm(rules.POLY_LICON_ENCLOSURE)
+PAD_OFFSET = nm(rules.POLY_LICON_DIFF_SPACE) - nm(rules.POLY_LICON_ENCLOSURE)
+NPC_MARGIN = nm(rules.NPC_LICON_ENCLOSURE)
+TRACK = VIA + 2 * nm(rules.M1_VIA_ENCLOSURE)              # width of met1 and met2 wires that take a via
+M1_SPACE = nm(rules.M1_SPACE)
+TAP_WIDTH = LICON + 2 * nm(rules.TAP_LICON_END)
+IMPLANT = nm(rules.IMPLANT_ENCLOSURE)
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+@dataclass
+class Terminal:
+    """A wire of one net that the cell routes from, as a box in database units."""
+    net: str
+    box: db.Box
+    metal: str = "met1"
+
+
+@dataclass
+class Finger:
+    left: str
+    gate: str
+    right: str
+
+    @property
+    def dummy(self):
+        return self.left == self.gate == self.right
+
+
+@dataclass
+class Placed:
+    """What a drawing function returns: its terminals and the extent of its shapes."""
+    terminals: list = field(default_factory=list)
+    extent: db.Box = field(default_factory=db.Box)
+    diffusions: list = field(default_factory=list)
+
+    def of(self, net):
+        return [terminal for terminal in self.terminals if terminal.net == net]
+
+
+class Drawing:
+    """A top cell and the layer indexes that the drawing functions paint on."""
+
+    def __init__(self, name, layout=None):
+        self.layout = layout or db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+
+    def shapes(self, layer):
+        return self.cell.shapes(self.layout.layer(*layer))
+
+    def draw(self, layer, shape):
+        self.shapes(layer).insert(shape)
+        return shape
+
+    def region(self, layer):
+        return db.Region(self.shapes(layer))
+
+    def replace(self, layer, region):
+        self.shapes(layer).clear()
+        self.shapes(layer).insert(region.merged())
+
+    def label(self, name, metal, area):
+        """A port label and pin on metal of the top cell."""
+        self.draw(layers.label_layer(metal), db.Text(name, db.Trans(area.center())))
+        self.draw(layers.pin_layer(metal), area)
+
+
+# CONTACT ROWS
+def contact_run(start, stop, cut, pitch, margin):
+    """Positions of cuts of size cut between start and stop, centred, with at least margin at each end."""
+    room = stop - start - 2 * margin
+    number = max(1, (room + pitch - cut) // pitch)
+    span = number * pitch - (pitch - cut)
+    first = start + on_grid((stop - start - span) / 2)
+    return [first + index * pitch for index in range(number)]
+
+
+def mcon(drawing, x, y):
+    """An mcon with its met1 pad, lower left corner at (x, y)."""
+    drawing.draw(layers.MCON, box(x, y, x + MCON, y + MCON))
+
+
+def via(drawing, x, y):
+    """A via between met1 and met2 centred at (x, y), with pads that meet every enclosure."""
+    half = VIA // 2
+    pad = half + nm(rules.M1_VIA_END)
+    drawing.draw(layers.VIA, box(x - half, y - half, x + half, y + half))
+    drawing.draw(layers.MET1, box(x - pad, y - pad, x + pad, y + pad))
+    drawing.draw(layers.MET2, box(x - pad, y - pad, x + pad, y + pad))
+
+
+def via_stack(drawing, x, y, bottom="li", top="met2"):
+    """Cuts from bottom up to top centred at (x, y); returns the pad on top."""
+    order = ["li", "met1", "met2", "met3"]
+    low, high = order.index(bottom), order.index(top)
+    if low >= high:
+        raise ValueError(f"top must be above bottom, not {top!r} over {bottom!r}")
+    pad = None
+    if low == 0:
+        half = MCON // 2
+        drawing.draw(layers.MCON, box(x - half, y - half, x + half, y + half))
+        drawing.draw(layers.LI, box(x - half - nm(rules.LI_LICON_END), y - half, x + half + nm(rules.LI_LICON_END), y + half))
+        side = max(half + nm(rules.M1_MCON_END), nm(math.sqrt(rules.M1_AREA)) // 2 + STEP)
+        pad = drawing.draw(layers.MET1, box(x - side, y - side, x + side, y + side))
+    if low <= 1 < high:
+        via(drawing, x, y)
+        pad = box(x - VIA // 2 - nm(rules.M1_VIA_END), y - VIA // 2 - nm(rules.M1_VIA_END),
+                  x + VIA // 2 + nm(rules.M1_VIA_END), y + VIA // 2 + nm(rules.M1_VIA_END))
+    if high == 3:
+        half = VIA2 // 2
+        side = half + nm(rules.M2_VIA2_END)
+        drawing.draw(layers.VIA2, box(x - half, y - half, x + half, y + half))
+        drawing.draw(layers.MET2, box(x - side, y - side, x + side, y + side))
+        side = max(half + nm(rules.M3_VIA2_ENCLOSURE), nm(rules.M3_WIDTH) // 2)
+        pad = drawing.draw(layers.MET3, box(x - side, y - side, x + side, y + side))
+    return pad
+
+
+# TRANSISTORS
+def _islands(fingers):
+    """Fingers grouped into diffusion islands: neighbours that share a terminal net share diffusion."""
+    islands = []
+    for finger in fingers:
+        if islands and islands[-1][-1].right == finger.left and not finger.dummy and not islands[-1][-1].dummy:
+            islands[-1].append(finger)
+        else:
+            islands.append([finger])
+    return islands
+
+
+def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
+    """A row of fingers of width w and length l (database units), diffusion bottom at y, from x to the right.
+
+    Every gate of a row that is not a dummy must be on one net, which is contacted below
+    the diffusion. A dummy (all three terminals on one net) is contacted above it.
+    Returns met1 terminals that reach down to the row's floor, below its gate contacts.
+    """
+    if not fingers:
+        raise ValueError("fingers must hold at least one finger")
+    gate_nets = {finger.gate for finger in fingers if not finger.dummy}
+    if len(gate_nets) > 1:
+        raise ValueError(f"fingers of one row must share their gate net, not {sorted(gate_nets)}")
+    if not gate_nets:
+        raise ValueError("fingers must hold at least one finger that is not a dummy")
+    gate_net = gate_nets.pop()
+
+    implant, well = (layers.NSDM, None) if polarity == "n" else (layers.PSDM, layers.NWELL)
+    pad_width = max(l, PAD_WIDTH)
+    pad_extra = STEP * math.ceil((pad_width - l) / (2 * STEP))
+    space = max(CONTACTED_SPACE, nm(rules.POLY_SPACE) + 2 * pad_extra)
+    strap_on_gate = l >= 2 * TRACK + 2 * M1_SPACE - space
+    last_active = max(index for index, finger in enumerate(fingers) if not finger.dummy)  # short gates are strapped after it
+
+    placed = Placed()
+    columns = contact_run(y, y + w, LICON, LICON_PITCH, nm(rules.DIFF_LICON_END))
+    floor = y - PAD_OFFSET - PAD_HEIGHT - NPC_MARGIN + nm(rules.POLY_LICON_ENCLOSURE)
+    licon_y = y - PAD_OFFSET - PAD_HEIGHT + nm(rules.POLY_LICON_ENCLOSURE)
+    gate_licons, strap_x = [], None
+    cursor, index = x, 0
+    previous_wire = None
+    for island in _islands(fingers):
+        if previous_wire is not None:
+            cursor = max(cursor, previous_wire + M1_SPACE - (nm(rules.DIFF_LICON_ENCLOSURE) + LICON // 2 - TRACK // 2))
+        start = cursor
+        contact = start + nm(rules.DIFF_LICON_ENCLOSURE)
+        gate = start + DIFF_END
+        contacts = [(island[0].left, contact)]
+        for position, finger in enumerate(island):
+            if finger.dummy:
+                drawing.draw(layers.POLY, box(gate, y - nm(rules.POLY_ENDCAP), gate + l, y + w + PAD_OFFSET))
+            else:
+                drawing.draw(layers.POLY, box(gate, y - PAD_OFFSET, gate + l, y + w + nm(rules.POLY_ENDCAP)))
+            pad_x = gate - pad_extra
+            licon_x = pad_x + on_grid((l + 2 * pad_extra - LICON) / 2)
+            if finger.dummy:
+                top = y + w + PAD_OFFSET
+                drawing.draw(layers.POLY, box(pad_x, top, pad_x + l + 2 * pad_extra, top + PAD_HEIGHT))
+                dummy_licon = (licon_x, top + nm(rules.POLY_LICON_ENCLOSURE))
+            else:
+                bottom = y - PAD_OFFSET - PAD_HEIGHT
+                drawing.draw(layers.POLY, box(pad_x, bottom, pad_x + l + 2 * pad_extra, bottom + PAD_HEIGHT))
+                gate_licons.append(licon_x)
+            if position < len(island) - 1:
+                contacts.append((finger.right, gate + l + on_grid((space - LICON) / 2)))
+                gate += l + space
+            else:
+                contacts.append((finger.right, gate + l + LICON_GATE))
+                gate += l
+            index += 1
+        end = gate + DIFF_END
+        drawing.draw(layers.DIFF, box(start, y, end, y + w))
+        placed.diffusions.append(box(start, y, end, y + w))
+        drawing.draw(implant, box(start - IMPLANT, y - IMPLANT, end + IMPLANT, y + w + IMPLANT))
+        if well:
+            margin = nm(rules.NWELL_NTAP_ENCLOSURE)
+            drawing.draw(well, box(start - margin, y - margin, end + margin, y + w + margin))
+
+        # source and drain columns
+        for net, left in contacts:
+            for bottom in columns:
+                drawing.draw(layers.LICON, box(left, bottom, left + LICON, bottom + LICON))
+            li_top = columns[-1] + LICON + nm(rules.LI_LICON_END)
+            drawing.draw(layers.LI, box(left, columns[0] - nm(rules.LI_LICON_END), left + LICON, li_top))
+            mcon(drawing, left, columns[0])
+            centre = left + LICON // 2
+            wire = box(centre - TRACK // 2, floor, centre + TRACK // 2, columns[0] + MCON + nm(rules.M1_MCON_END))
+            drawing.draw(layers.MET1, wire)
+            placed.terminals.append(Terminal(net, wire))
+            previous_wire = wire.right
+        # dummy gate tied to its own diffusion above the row
+        if island[0].dummy:
+            dummy_x, dummy_y = dummy_licon
+            drawing.draw(layers.LICON, box(dummy_x, dummy_y, dummy_x + LICON, dummy_y + LICON))
+            drawing.draw(layers.NPC, box(dummy_x, dummy_y, dummy_x + LICON, dummy_y + LICON).enlarged(NPC_MARGIN, NPC_MARGIN))
+            drawing.draw(layers.LI, box(contacts[0][1], dummy_y, contacts[-1][1] + LICON, dummy_y + LICON))
+            for _, left in contacts:
+                drawing.draw(layers.LI, box(left, columns[-1], left + LICON, dummy_y + LICON))
+        cursor = end + nm(rules.DIFF_SPACE)
+
+        # gate strap at the row's end for short gates
+        if not strap_on_gate and index - len(island) <= last_active < index:
+            strap_x = previous_wire + M1_SPACE + TRACK // 2 - LICON // 2
+            previous_wire = strap_x + LICON // 2 + TRACK // 2
+
+    # gate contacts below the diffusion
+    for licon_x in gate_licons:
+        drawing.draw(layers.LICON, box(licon_x, licon_y, licon_x + LICON, licon_y + LICON))
+    strap = gate_licons[len(gate_licons) // 2] if strap_x is None else strap_x
+    ends = gate_licons + [strap]
+    drawing.draw(layers.LI, box(min(ends) - nm(rules.LI_LICON_END), licon_y, max(ends) + LICON + nm(rules.LI_LICON_END), licon_y + LICON))
+    drawing.draw(layers.NPC, box(gate_licons[0] - NPC_MARGIN, licon_y - NPC_MARGIN, gate_licons[-1] + LICON + NPC_MARGIN, licon_y + LICON + NPC_MARGIN))
+    mcon(drawing, strap, licon_y)
+    centre = strap + LICON // 2
+    wire = box(centre - TRACK // 2, floor, centre + TRACK // 2, licon_y + LICON + nm(rules.M1_MCON_END))
+    drawing.draw(layers.MET1, wire)
+    placed.terminals.append(Terminal(gate_net, wire))
+
+    top = y + w + (PAD_OFFSET + PAD_HEIGHT + NPC_MARGIN if any(finger.dummy for finger in fingers) else nm(rules.POLY_ENDCAP))
+    placed.extent = box(x - IMPLANT, floor, max(cursor - nm(rules.DIFF_SPACE) + IMPLANT, previous_wire), top)
+    return placed
+
+
+def nfet(drawing, x, y, w, l, fingers=1, drain="d", gate="g", source="s", dummies=False, dummy_net="VSS"):
+    """nfet_01v8 of total width w and length l (um) split into fingers, sources outermost."""
+    return _fet(drawing, x, y, w, l, fingers, drain, gate, source, dummies, dummy_net, "n")
+
+
+def pfet(drawing, x, y, w, l, fingers=1, drain="d", gate="g", source="s", dummies=False, dummy_net="VDD"):
+    """pfet_01v8 of total width w and length l (um) split into fingers, in its own n-well."""
+    return _fet(drawing, x, y, w, l, fingers, drain, gate, source, dummies, dummy_net, "p")
+
+
+def finger_width(w, fingers, name="w"):
+    """Width of one finger in database units, for a total width w in um."""
+    count("fingers", fingers)
+    total = size(name, w, rules.GATE_WIDTH)
+    return size(name, total * DBU / fingers, rules.GATE_WIDTH)
+
+
+def _fet(drawing, x, y, w, l, fingers, drain, gate, source, dummies, dummy_net, polarity):
+    width = finger_width(w, fingers)
+    length = size("l", l, rules.GATE_LENGTH)
+    row = [Finger(source, gate, drain) if index % 2 == 0 else Finger(drain, gate, source) for index in range(fingers)]
+    if dummies:
+        row = [Finger(dummy_net, dummy_net, dummy_net)] + row + [Finger(dummy_net, dummy_net, dummy_net)]
+    return mos_row(drawing, x, y, width, length, row, polarity)
+
+
+# TAPS
+def tap_ring(drawing, inner, net, polarity="p", width=TAP_WIDTH, metal=True):
+    """A closed tap ring whose inner edge is the box inner; returns its met1 (or li) as one terminal."""
+    outer = inner.enlarged(width, width)
+    ring = db.Region(outer) - db.Region(inner)
+    drawing.draw(layers.TAP, ring)
+    implant = layers.PSDM if polarity == "p" else layers.NSDM
+    drawing.draw(implant, db.Region(outer.enlarged(IMPLANT, IMPLANT)) - db.Region(inner.enlarged(-IMPLANT, -IMPLANT)))
+    margin = (width - LICON) // 2
+    centre = db.Box(outer.left + margin, outer.bottom + margin, outer.right - margin, outer.top - margin)
+    lines = db.Region(centre) - db.Region(centre.enlarged(-LICON, -LICON))
+    drawing.draw(layers.LI, lines)
+    # no cut in the corners, where the li ring would enclose it on two adjacent sides by 0
+    corner = nm(rules.LI_LICON_END)
+    for y in (centre.bottom, centre.top - LICON):
+        for x in contact_run(centre.left, centre.right, LICON, LICON_PITCH, corner):
+            drawing.draw(layers.LICON, box(x, y, x + LICON, y + LICON))
+    for x in (centre.left, centre.right - LICON):
+        for y in contact_run(centre.bottom + LICON + corner, centre.top - LICON - corner, LICON, LICON_PITCH, nm(rules.LICON_SPACE)):
+            drawing.draw(layers.LICON, box(x, y, x + LICON, y + LICON))
+    if not metal:
+        return Placed([Terminal(net, centre, "li")], outer.enlarged(IMPLANT, IMPLANT))
+    drawing.draw(layers.MET1, ring)
+    for y in (centre.bottom, centre.top - LICON):
+        for x in contact_run(centre.left, centre.right, MCON, 4 * MCON_PITCH, 0):
+            mcon(drawing, x, y)
+    for x in (centre.left, centre.right - LICON):
+        for y in contact_run(centre.bottom + LICON + MCON_PITCH, centre.top - LICON - MCON_PITCH, MCON, 4 * MCON_PITCH, 0):
+            mcon(drawing, x, y)
+    return Placed([Terminal(net, outer), Terminal(net, inner)], outer.enlarged(IMPLANT, IMPLANT))
+
+
+def tap_strip(drawing, area, net, polarity="p"):
+    """A contacted tap of the box area with a met1 wire over it; returns the wire."""
+    drawing.draw(layers.TAP, area)
+    drawing.draw(layers.PSDM if polarity == "p" else layers.NSDM, area.enlarged(IMPLANT, IMPLANT))
+    vertical = area.height() >= area.width()
+    if vertical:
+        x = area.center().x - LICON // 2
+        places = [(x, y) for y in contact_run(area.bottom, area.top, LICON, LICON_PITCH, nm(rules.TAP_LICON_END))]
+        line = box(x, places[0][1] - nm(rules.LI_LICON_END), x + LICON, places[-1][1] + LICON + nm(rules.LI_LICON_END))
+    else:
+        y = area.center().y - LICON // 2
+        places = [(x, y) for x in contact_run(area.left, area.right, LICON, LICON_PITCH, nm(rules.TAP_LICON_END))]
+        line = box(places[0][0] - nm(rules.LI_LICON_END), y, places[-1][0] + LICON + nm(rules.LI_LICON_END), y + LICON)
+    for x, y in places:
+        drawing.draw(layers.LICON, box(x, y, x + LICON, y + LICON))
+    drawing.draw(layers.LI, line)
+    cx, cy = places[0]
+    mcon(drawing, cx, cy)
+    wire = box(cx + LICON // 2 - TRACK // 2, cy - nm(rules.M1_MCON_END), cx + LICON // 2 + TRACK // 2, cy + MCON + nm(rules.M1_MCON_END))
+    drawing.draw(layers.MET1, wire)
+    return Placed([Terminal(net, wire)], area.enlarged(IMPLANT, IMPLANT))

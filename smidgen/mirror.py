@@ -1,0 +1,53 @@
+import hdl21 as h
+
+from .cell import Cell
+from .mirror_sizes import PORTS, MirrorSizes
+from .schematic import DEVICES, NFET, mos, to_spice
+
+PICOAMPERE_NETS = ["iin", "G", "da", "db", "iout"]
+
+
+def mirror_schematic(sizes: MirrorSizes, name="shifted_mirror"):
+    """Hdl21 module of the nMOS shifted-source mirror, built apart from the layout."""
+    if sizes.polarity != "n":
+        raise ValueError(f"polarity {sizes.polarity!r} is not drawn yet, only 'n'")
+    if not isinstance(sizes.ratio, int) or sizes.ratio < 1:
+        raise ValueError(f"ratio must be a whole number of at least 1, got {sizes.ratio!r}")
+
+    module = h.Module(name=name)
+    for port in PORTS:
+        module.add(h.Port(name=port))
+    for net in ("G", "da", "db"):
+        module.add(h.Signal(name=net))
+    net = {signal.name: signal for signal in list(module.ports.values()) + list(module.signals.values())}
+
+    if sizes.follower_device not in ("nfet_01v8", "nfet_01v8_lvt"):
+        raise ValueError(f"follower_device must be nfet_01v8 or nfet_01v8_lvt, not {sizes.follower_device!r}")
+
+    def add(instance_name, w, l, d, g, s, b, model=NFET):
+        device = mos(model, w, l)
+        module.add(device(d=net[d], g=net[g], s=net[s], b=net[b]), name=instance_name)
+
+    # MIRROR PAIR
+    add("ma", sizes.w, sizes.l, "da", "G", "VSN", "VSS")
+    for copy in range(sizes.ratio):
+        add(f"mb{copy}", sizes.w, sizes.l, "db", "G", "VSN", "VSS")
+
+    # CASCODES
+    add("mca", sizes.cascode_w, sizes.cascode_l, "iin", "vcas", "da", "VSS")
+    for copy in range(sizes.ratio):
+        add(f"mcb{copy}", sizes.cascode_w, sizes.cascode_l, "iout", "vcas", "db", "VSS")
+
+    # FOLLOWER AND BIAS
+    add("mf", sizes.follower_w, sizes.follower_l, "VDD", "iin", "G", "G", DEVICES[sizes.follower_device])
+    add("mt", sizes.tail_w, sizes.tail_l, "G", "ibias", "VSS", "VSS")
+    add("mn", sizes.tail_w, sizes.tail_l, "ibias", "ibias", "VSS", "VSS")
+    add("mr", sizes.bias_w, sizes.bias_l, "vcas", "vcas", "VSN", "VSS")
+    return module
+
+
+def shifted_mirror(sizes: MirrorSizes = MirrorSizes()):
+    from .mirror_layout import draw_shifted_mirror
+
+    netlist = to_spice(mirror_schematic(sizes))
+    return Cell("shifted_mirror", draw_shifted_mirror(sizes), netlist, list(PICOAMPERE_NETS))

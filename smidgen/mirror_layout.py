@@ -1,0 +1,285 @@
+import klayout.db as db
+
+from . import layers, rules
+from .devices import (M1_SPACE, TRACK, Drawing, Finger, Placed, Terminal, box, count, finger_width, mcon,
+                      mos_row, nm, size, tap_ring, tap_strip)
+from .mirror_sizes import PORTS, MirrorSizes
+
+VIA_PAD = TRACK // 2 + (nm(rules.M1_VIA_END) - nm(rules.M1_VIA_ENCLOSURE))  # half length of a via pad along its wire
+PITCH = TRACK + nm(rules.M2_SPACE)
+CLEARANCE = 400                 # between device groups, above the 0.38 um implant spacing
+SUBSTRATE = "VSS"
+
+
+def interleave(first, second):
+    """A sequence of first 'A' and second 'B' units, mirrored about its centre."""
+    half = []
+    placed = {"A": 0, "B": 0}
+    wanted = {"A": first // 2, "B": second // 2}
+    while len(half) < wanted["A"] + wanted["B"]:
+        label = min((label for label in "AB" if placed[label] < wanted[label]),
+                    key=lambda label: ((placed[label] + 0.5) / wanted[label], label))
+        half.append(label)
+        placed[label] += 1
+    middle = ["A"] * (first % 2) + ["B"] * (second % 2)
+    return half + middle + half[::-1]
+
+
+def alternate(first, second):
+    """A sequence of first 'A' and second 'B' units, spread evenly so that few neighbours are alike."""
+    total = first + second
+    return ["A" if (index * first) // total != ((index + 1) * first) // total else "B" for index in range(total)]
+
+
+def paired(sequence, nets, gates):
+    """Two fingers for each unit of sequence, sharing the inner net between them.
+
+    Every drain of the picoampere devices is then an inner diffusion, so the junction
+    leakage of da matches that of db, and that of iin matches that of iout.
+    """
+    fingers = []
+    for label in sequence:
+        outer, inner = nets[label]
+        fingers += [Finger(outer, gates[label], inner), Finger(inner, gates[label], outer)]
+    return fingers
+
+
+def orient(sequence, terminals, gates):
+    """Fingers for the units of sequence, turned so that neighbours share diffusion where they can."""
+    best = None
+    for flip in (False, True):
+        fingers = []
+        for position, label in enumerate(sequence):
+            one, other = terminals[label]
+            if position == 0:
+                left, right = (other, one) if flip else (one, other)
+            elif fingers[-1].right in (one, other):
+                left = fingers[-1].right
+                right = other if left == one else one
+            else:
+                left, right = one, other
+            fingers.append(Finger(left, gates[label], right))
+        breaks = sum(1 for a, b in zip(fingers, fingers[1:]) if a.right != b.left)
+        if best is None or breaks < best[0]:
+            best = (breaks, fingers)
+    return best[1]
+
+
+def shifted(placed, dx):
+    moved = Placed(extent=placed.extent.moved(dx, 0))
+    moved.terminals = [Terminal(t.net, t.box.moved(dx, 0), t.metal) for t in placed.terminals]
+    return moved
+
+
+# CHANNEL ROUTING
+def assign_tracks(spans):
+    """Left-edge track assignment: {net: track index} for spans {net: (left, right)}."""
+    ends, tracks = [], {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if end + nm(rules.M2_SPACE) + 2 * VIA_PAD <= left:
+                ends[index], tracks[net] = right, index
+                break
+        else:
+            ends.append(right)
+            tracks[net] = len(ends) - 1
+    return tracks
+
+
+def via_on_wires(drawing, x, y):
+    half = nm(rules.VIA_SIZE) // 2
+    drawing.draw(layers.VIA, box(x - half, y - half, x + half, y + half))
+    drawing.draw(layers.MET1, box(x - TRACK // 2, y - VIA_PAD, x + TRACK // 2, y + VIA_PAD))
+    drawing.draw(layers.MET2, box(x - VIA_PAD, y - TRACK // 2, x + VIA_PAD, y + TRACK // 2))
+
+
+def plan_channel(terminals, extra):
+    """Spans of the nets of a channel: the columns that reach it and extra x positions per net."""
+    spans = {}
+    for terminal in terminals:
+        x = terminal.box.center().x
+        left, right = spans.get(terminal.net, (x, x))
+        spans[terminal.net] = (min(left, x), max(right, x))
+    for net, xs in extra.items():
+        if net in spans:
+            spans[net] = (min(spans[net][0], *xs), max(spans[net][1], *xs))
+    return spans
+
+
+def draw_channel(drawing, terminals, top, spans, tracks):
+    """Met2 tracks below top, with every column dropped to its net's track. Returns {net: (y, track box)}."""
+    placed = {}
+    for net, (left, right) in spans.items():
+        y = top - VIA_PAD - tracks[net] * PITCH
+        wire = box(left - VIA_PAD, y - TRACK // 2, right + VIA_PAD, y + TRACK // 2)
+        drawing.draw(layers.MET2, wire)
+        placed[net] = (y, wire)
+    for terminal in terminals:
+        y = placed[terminal.net][0]
+        x = terminal.box.center().x
+        drawing.draw(layers.MET1, box(terminal.box.left, y - VIA_PAD, terminal.box.right, terminal.box.bottom))
+        via_on_wires(drawing, x, y)
+    return placed
+
+
+def channel_depth(tracks):
+    return (max(tracks.values()) + 1) * PITCH - nm(rules.M2_SPACE) + 2 * (VIA_PAD - TRACK // 2) if tracks else 0
+
+
+# FOLLOWER IN ITS OWN P-WELL
+def follower(drawing, x, y, width, length, fingers=1, low_vt=False):
+    """Mf in an isolated p-well: deep n-well, n-well ring with an n-tap on VDD, p-tap on G."""
+    row = mos_row(drawing, x, y, width, length, orient(["F"] * fingers, {"F": ("VDD", "G")}, {"F": "iin"}))
+    diffusion = row.diffusions[0]
+    if low_vt:
+        drawing.draw(layers.LVTN, diffusion.enlarged(nm(rules.LVTN_GATE_ENCLOSURE), nm(rules.LVTN_GATE_ENCLOSURE)))
+    tap_wire_offset = nm(rules.TAP_LICON_END) + nm(rules.LICON_SIZE) // 2 - TRACK // 2
+    tap_left = max(diffusion.right + nm(rules.DIFF_SPACE), row.extent.right + M1_SPACE - tap_wire_offset)
+    tap_height = max(width, 2 * nm(rules.TAP_LICON_END) + nm(rules.LICON_SIZE))
+    tap = tap_strip(drawing, box(tap_left, y, tap_left + nm(rules.TAP_LICON_END) * 2 + nm(rules.LICON_SIZE), y + tap_height), "G")
+    wire = tap.terminals[0].box
+    column = box(wire.left, row.extent.bottom, wire.right, wire.top)
+    drawing.draw(layers.MET1, column)
+
+    ndiff_margin = nm(rules.NDIFF_NWELL_SPACE)
+    hole = box(diffusion.left - ndiff_margin, row.extent.bottom,
+               tap_left + nm(rules.TAP_LICON_END) * 2 + nm(rules.LICON_SIZE) + nm(rules.PTAP_NWELL_SPACE),
+               y + max(width, tap_height) + ndiff_margin)
+    deep = hole.enlarged(nm(rules.NWELL_HOLE_ENCLOSURE), nm(rules.NWELL_HOLE_ENCLOSURE))
+    grow_x = max(0, nm(rules.DNWELL_WIDTH) - deep.width())
+    grow_y = max(0, nm(rules.DNWELL_WIDTH) - deep.height())
+    deep = deep.enlarged(grow_x // 2 + 5, grow_y // 2 + 5)
+    drawing.draw(layers.DNWELL, deep)
+    well = deep.enlarged(nm(rules.NWELL_DNWELL_OVERLAP), nm(rules.NWELL_DNWELL_OVERLAP))
+    drawing.draw(layers.NWELL, db.Region(well) - db.Region(hole))
+
+    # n-tap ring, tied to VDD where Mf's drain wire crosses it
+    ring_inner = hole.enlarged(nm(rules.NWELL_NTAP_ENCLOSURE), nm(rules.NWELL_NTAP_ENCLOSURE))
+    ring = tap_ring(drawing, ring_inner, "VDD", "n", metal=False)
+    line = ring.terminals[0].box
+    terminals = [Terminal("G", column)]
+    for terminal in row.terminals:
+        if terminal.net == "VDD":
+            mcon(drawing, terminal.box.center().x - nm(rules.MCON_SIZE) // 2, line.bottom)
+            terminal = Terminal("VDD", box(terminal.box.left, line.bottom - nm(rules.M1_MCON_END), terminal.box.right, terminal.box.top))
+            drawing.draw(layers.MET1, terminal.box)
+        terminals.append(terminal)
+    return Placed(terminals, well)
+
+
+# CELL
+def check(sizes):
+    if sizes.polarity != "n":
+        raise ValueError(f"polarity must be 'n' for this generator, not {sizes.polarity!r}")
+    if sizes.follower_device not in ("nfet_01v8", "nfet_01v8_lvt"):
+        raise ValueError(f"follower_device must be nfet_01v8 or nfet_01v8_lvt, not {sizes.follower_device!r}")
+    count("ratio", sizes.ratio)
+    count("fingers", sizes.fingers)
+    if sizes.fingers % 2:
+        raise ValueError(f"fingers must be even, so that each drain is shared by two fingers, not {sizes.fingers}")
+    return {
+        "mirror": (finger_width(sizes.w, sizes.fingers, "w"), size("l", sizes.l, rules.GATE_LENGTH)),
+        "cascode": (finger_width(sizes.cascode_w, sizes.fingers, "cascode_w"), size("cascode_l", sizes.cascode_l, rules.GATE_LENGTH)),
+        "follower": (finger_width(sizes.follower_w, count("follower_fingers", sizes.follower_fingers), "follower_w"),
+                     size("follower_l", sizes.follower_l, rules.GATE_LENGTH), sizes.follower_fingers,
+                     sizes.follower_device == "nfet_01v8_lvt"),
+        "tail": (size("tail_w", sizes.tail_w, rules.GATE_WIDTH), size("tail_l", sizes.tail_l, rules.GATE_LENGTH)),
+        "bias": (size("bias_w", sizes.bias_w, rules.GATE_WIDTH), size("bias_l", sizes.bias_l, rules.GATE_LENGTH)),
+    }
+
+
+def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
+    dims = check(sizes)
+    dummy = Finger(SUBSTRATE, SUBSTRATE, SUBSTRATE)
+    units = sizes.fingers // 2
+    mirror_units = interleave(units, units * sizes.ratio)
+    mirror = [dummy] + paired(mirror_units, {"A": ("VSN", "da"), "B": ("VSN", "db")}, {"A": "G", "B": "G"}) + [dummy]
+    cascode_units = alternate(units, units * sizes.ratio)
+    cascode = [dummy] + paired(cascode_units, {"A": ("da", "iin"), "B": ("db", "iout")}, {"A": "vcas", "B": "vcas"}) + [dummy]
+    tail = orient(["T", "N"], {"T": ("VSS", "G"), "N": ("VSS", "ibias")}, {"T": "ibias", "N": "ibias"})
+    bias = [Finger("VSN", "vcas", "vcas")]
+
+    # rows drawn in a scratch cell to learn their extents
+    scratch = Drawing("scratch")
+    row_one = mos_row(scratch, 0, 0, *dims["mirror"], mirror)
+    groups = [mos_row(scratch, 0, 0, *dims["cascode"], cascode), mos_row(scratch, 0, 0, *dims["tail"], tail),
+              mos_row(scratch, 0, 0, *dims["bias"], bias), follower(scratch, 0, 0, *dims["follower"])]
+
+    # channels, with a spine of met1 on the left for the nets that both use
+    nets_one = {terminal.net for terminal in row_one.terminals}
+    nets_two = {terminal.net for group in groups for terminal in group.terminals}
+    spine_nets = sorted((nets_one & nets_two) - {SUBSTRATE})
+    ring_width = nm(rules.LICON_SIZE) + 2 * nm(rules.TAP_LICON_END)
+    ring_x = 0
+    inner_left = ring_x + ring_width
+    spine_x = {net: inner_left + 300 + TRACK // 2 + index * PITCH for index, net in enumerate(spine_nets)}
+    start = inner_left + 300 + len(spine_nets) * PITCH + 300
+    ring_centre = ring_x + ring_width // 2
+
+    # row x positions
+    one_dx = start - row_one.extent.left
+    two_dx, cursor = [], start
+    for group in groups:
+        two_dx.append(cursor - group.extent.left)
+        cursor += group.extent.width() + CLEARANCE
+    right = max(start + row_one.extent.width(), cursor - CLEARANCE)
+
+    def spans_for(terminals):
+        extra = {net: [spine_x[net]] for net in spine_nets}
+        extra[SUBSTRATE] = [ring_centre]
+        return plan_channel(terminals, extra)
+
+    terminals_one = shifted(row_one, one_dx).terminals
+    terminals_two = [t for group, dx in zip(groups, two_dx) for t in shifted(group, dx).terminals]
+    spans_one, spans_two = spans_for(terminals_one), spans_for(terminals_two)
+    tracks_one, tracks_two = assign_tracks(spans_one), assign_tracks(spans_two)
+
+    # vertical positions
+    inner_bottom = ring_width
+    floor_one = row_one.extent.bottom
+    y_one = inner_bottom + 300 + channel_depth(tracks_one) - floor_one
+    top_one = y_one + row_one.extent.top
+    y_two = max(top_one + 300 + channel_depth(tracks_two) - min(group.extent.bottom for group in groups[:3]),
+                y_one + dims["mirror"][0] + nm(rules.NDIFF_NWELL_SPACE) + 300 - groups[3].extent.bottom)
+    top = y_two + max(group.extent.top for group in groups)
+
+    # drawing
+    drawing = Drawing("shifted_mirror")
+    row_one = mos_row(drawing, one_dx, y_one, *dims["mirror"], mirror)
+    drawn = [mos_row(drawing, two_dx[0], y_two, *dims["cascode"], cascode), mos_row(drawing, two_dx[1], y_two, *dims["tail"], tail),
+             mos_row(drawing, two_dx[2], y_two, *dims["bias"], bias), follower(drawing, two_dx[3], y_two, *dims["follower"])]
+    terminals_two = [t for group in drawn for t in group.terminals]
+    placed_one = draw_channel(drawing, row_one.terminals, y_one + floor_one, spans_one, tracks_one)
+    floor_two = min(group.extent.bottom for group in drawn[:3])
+    placed_two = draw_channel(drawing, terminals_two, floor_two, spans_two, tracks_two)
+
+    for net in spine_nets:
+        low, high = placed_one[net][0], placed_two[net][0]
+        x = spine_x[net]
+        drawing.draw(layers.MET1, box(x - TRACK // 2, low - VIA_PAD, x + TRACK // 2, high + VIA_PAD))
+        via_on_wires(drawing, x, low)
+        via_on_wires(drawing, x, high)
+    for placed in (placed_one, placed_two):
+        if SUBSTRATE in placed:
+            via_on_wires(drawing, ring_centre, placed[SUBSTRATE][0])
+
+    # substrate ring
+    inner = box(inner_left, inner_bottom, right + 300, top + 300)
+    ring = tap_ring(drawing, inner, SUBSTRATE, "p")
+
+    # implants merged where they nearly touch
+    closing = nm(rules.IMPLANT_SPACE) // 2 + 5
+    for implant in (layers.NSDM, layers.PSDM):
+        drawing.replace(implant, drawing.region(implant).merged().sized(closing).sized(-closing))
+
+    # ports
+    for port in PORTS:
+        if port == SUBSTRATE:
+            outer = ring.terminals[0].box
+            drawing.label(port, "met1", box(outer.left, outer.bottom, outer.right, outer.bottom + ring_width))
+            continue
+        placed = placed_two.get(port) or placed_one.get(port)
+        if placed is None:
+            raise ValueError(f"the port {port} reaches no wire of the layout")
+        drawing.label(port, "met2", placed[1])
+    return drawing.layout

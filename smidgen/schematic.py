@@ -1,0 +1,41 @@
+import io
+import math
+
+import hdl21 as h
+
+
+@h.paramclass
+class MosParams:
+    w = h.Param(dtype=float, desc="gate width in um")
+    l = h.Param(dtype=float, desc="gate length in um")
+
+
+# The kit's model library sets `.option scale=1.0u`, so sizes are written as bare
+# micrometre numbers. Hdl21's own sky130 primitives write w='4u', which would
+# simulate a 4 pm device.
+def _mos(model):
+    return h.ExternalModule(
+        name=model,
+        port_list=[h.Inout(name=name) for name in ("d", "g", "s", "b")],
+        paramtype=MosParams,
+    )
+
+
+NFET = _mos("sky130_fd_pr__nfet_01v8")
+NFET_LVT = _mos("sky130_fd_pr__nfet_01v8_lvt")
+PFET = _mos("sky130_fd_pr__pfet_01v8")
+DEVICES = {"nfet_01v8": NFET, "nfet_01v8_lvt": NFET_LVT, "pfet_01v8": PFET}
+
+
+def mos(model, w, l):
+    for name, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive number of micrometres, got {value!r}")
+    return model(MosParams(w=round(float(w), 3), l=round(float(l), 3)))
+
+
+def to_spice(module):
+    """Netlist an Hdl21 module as SPICE text."""
+    text = io.StringIO()
+    h.netlist(module, text, fmt="spice")
+    return text.getvalue()

@@ -1,0 +1,40 @@
+# smidgen
+
+smidgen is a Python library of SKY130 layout primitives and the sub-picoampere current front end that is built from them: a shifted-source mirror, a 3-bit current splitter and a sawtooth current-to-frequency converter, after "On the design and characterization of femtoampere current-mode circuits" (Linares-Barranco and Serrano-Gotarredona, JSSC 2003). Each primitive is a Python generator that returns a klayout.db layout, a schematic netlist written apart from the layout, and the list of its picoampere nets.
+
+## Set-up on a fresh machine
+
+The main job builds every layout and netlist from source and runs the sign-off:
+
+    make signoff
+
+The tests build the netlists and run the unit tests:
+
+    make test
+
+Both create the virtual environment `.venv` on first use. CI runs `bash .ci/run`, which also installs missing system packages.
+
+## What the project needs
+
+| tool | use |
+| --- | --- |
+| `signoff` | the project's sign-off (DRC, LVS, extraction and the specification's rows) |
+| ngspice, Magic, Netgen, KLayout | called by `signoff` and by the benches |
+| sky130A under `PDK_ROOT` | device models and rule decks |
+| Python 3.11 with venv | the package, its generators and tests |
+| Hdl21 7.0.0 and sky130-hdl21 7.0.0 | schematic netlists, installed from PyPI into `.venv` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/smidgen.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
+
+Every package was served on the machines we set up. Hdl21 and sky130-hdl21 install into `.venv`, so no plain-SPICE stand-in is used for the schematics. Hdl21's own sky130 primitives write sizes such as `w='4u'`, which under the kit's `.option scale=1.0u` would be a 4 pm device, so the schematics use our own external-module wrappers that write bare micrometre numbers.
+
+## Layout of the repository
+
+| folder | holds |
+| --- | --- |
+| smidgen/ | device drawing, rules, generators, schematics and our own measurements |
+| benches/ | ngspice decks, one per bench of the specification |
+| signoff/ | smidgen.toml, the locked smidgen.limits.toml, and pending |
+| tests/ | pytest tests, with cases/, fixtures/ and faults/ |
+| doc/ | design notes, the review table and reports |
+| build/ | everything built, never committed |
