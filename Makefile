@@ -3,7 +3,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build test signoff clean
+.PHONY: all venv build test signoff clean study-cascode study-stability
 
 all: signoff
 
@@ -26,3 +26,18 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# STUDIES
+study-cascode:
+	mkdir -p build/studies
+	{ head -n 1 benches/studies/cascode_one_side.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  tail -n +2 benches/studies/cascode_one_side.sp; } > build/studies/cascode_one_side.sp
+	cd build/studies && ngspice -b cascode_one_side.sp
+
+study-stability: build
+	mkdir -p build/studies
+	for point in "tt 27" "ss -40" "ff 85"; do set -- $$point; \
+	  { head -n 1 benches/studies/mirror_stability.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
+	    echo ".temp $$2"; echo ".include ../netlist/shifted_mirror.spice"; tail -n +2 benches/studies/mirror_stability.sp; \
+	  } > build/studies/mirror_stability_$$1.sp; \
+	  echo "corner $$1, $$2 C"; (cd build/studies && ngspice -b mirror_stability_$$1.sp 2>&1 | grep '^input'); done

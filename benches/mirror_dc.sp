@@ -44,7 +44,9 @@ let input_node = v(iin)
 let output = i(voutput_sense)
 let supply = v(VDD)
 let shift = v(VSN)
-wrdata mirror_dc.txt input input_node output supply shift
+let gate = v(xdut.G)
+let cascode_bias = v(vcas)
+wrdata mirror_dc.txt input input_node output supply shift gate cascode_bias
 
 dc Vstep 0 16 1
 let input = i(vinput_sense)
