@@ -295,6 +295,217 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
     return placed
 
 
+# GATES IN SERIES
+@dataclass
+class Gate:
+    """A gate of a stack, its length in database units, contacted below the diffusion unless above."""
+    net: str
+    length: int
+    above: bool = False
+
+
+@dataclass
+class _Strip:
+    start: int
+    end: int
+    contacts: list              # (net, licon x)
+    gates: list                 # (Gate, x)
+    dummy: bool
+    tie: bool = True            # dummy gate tied above its diffusion, else below
+
+
+def _pad_extra(length):
+    """How far a gate pad reaches past each side of a gate shorter than the pad."""
+    return STEP * math.ceil((max(length, PAD_WIDTH) - length) / (2 * STEP))
+
+
+def _gate_licon(gate_x, length):
+    extra = _pad_extra(length)
+    return gate_x - extra + on_grid((length + 2 * extra - LICON) / 2)
+
+
+def _is_dummy(strip):
+    return len(strip) == 3 and isinstance(strip[1], Gate) and strip[0] == strip[1].net == strip[2]
+
+
+def _at_least(name, value, minimum):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be a whole number of database units, not {value!r}")
+    if value % STEP:
+        raise ValueError(f"{name} = {value * DBU:g} um is off the {rules.GRID:g} um grid")
+    if value < nm(minimum):
+        raise ValueError(f"{name} = {value * DBU:g} um is below the minimum of {minimum:g} um")
+
+
+def _check_strips(w, strips):
+    """The gate net of each side, {above: net}, once the strips are known to be drawable."""
+    _at_least("w", w, rules.GATE_WIDTH)
+    if not strips:
+        raise ValueError("strips must hold at least one strip")
+    sides = {False: set(), True: set()}
+    for strip in strips:
+        nets, gates = list(strip[0::2]), list(strip[1::2])
+        shaped = len(strip) >= 3 and len(strip) % 2 == 1 and all(isinstance(gate, Gate) for gate in gates) \
+            and all(net is None or isinstance(net, str) for net in nets)
+        if not shaped:
+            raise ValueError(f"a strip must run net, Gate, net, ..., Gate, net, not {strip!r}")
+        if nets[0] is None or nets[-1] is None:
+            raise ValueError(f"a strip must end in a contacted net on each side, not {strip!r}")
+        for gate in gates:
+            _at_least("l", gate.length, rules.GATE_LENGTH)
+        if not _is_dummy(strip):
+            for gate in gates:
+                sides[gate.above].add(gate.net)
+    for above, nets in sides.items():
+        if len(nets) > 1:
+            raise ValueError(f"gates contacted {'above' if above else 'below'} the diffusion must share one net, not {sorted(nets)}")
+    if not sides[False] | sides[True]:
+        raise ValueError("strips must hold at least one gate that is not a dummy")
+    return {above: nets.pop() for above, nets in sides.items() if nets}
+
+
+def mos_stack(drawing, x, y, w, strips, polarity="n"):
+    """Strips of diffusion of width w (database units), bottom at y, from x to the right, with gates in series.
+
+    A strip runs net, Gate, net, ..., Gate, net from left to right, and its gates may differ
+    in length. A net of None is a diffusion left without contact between two gates, at the
+    least poly spacing. The gates of one side are strapped in li and share one net. A strip
+    of one gate whose nets are all one is a dummy, its gate tied to its diffusion on a side
+    that no strap crosses. Returns met1 terminals that reach down to the row's floor.
+    """
+    gate_nets = _check_strips(w, strips)
+    implant, well = (layers.NSDM, None) if polarity == "n" else (layers.PSDM, layers.NWELL)
+    last_active = max(index for index, strip in enumerate(strips) if not _is_dummy(strip))
+    columns = contact_run(y, y + w, LICON, LICON_PITCH, nm(rules.DIFF_LICON_END))
+    floor = y - PAD_OFFSET - PAD_HEIGHT - NPC_MARGIN + nm(rules.POLY_LICON_ENCLOSURE)
+    pad_y = {False: y - PAD_OFFSET - PAD_HEIGHT, True: y + w + PAD_OFFSET}
+    licon_y = {side: bottom + nm(rules.POLY_LICON_ENCLOSURE) for side, bottom in pad_y.items()}
+    column_offset = nm(rules.DIFF_LICON_ENCLOSURE) + LICON // 2 - TRACK // 2  # diffusion edge to its column wire
+
+    # STRIP POSITIONS
+    planned, wires, gate_wires = [], [], {}
+    cursor = x
+    for index, strip in enumerate(strips):
+        if wires:
+            cursor = max(cursor, max(wires) + TRACK // 2 + M1_SPACE - column_offset)
+        if gate_wires and index > last_active:
+            cursor = max(cursor, max(gate_wires.values()) + LICON // 2 + nm(rules.LI_LICON_END) + nm(rules.LI_SPACE)
+                         - nm(rules.DIFF_LICON_ENCLOSURE))
+        nets, gates = strip[0::2], strip[1::2]
+        start = cursor
+        gate_x = start + DIFF_END
+        contacts, positions = [(nets[0], start + nm(rules.DIFF_LICON_ENCLOSURE))], []
+        for position, gate in enumerate(gates):
+            positions.append((gate, gate_x))
+            gate_x += gate.length
+            if position == len(gates) - 1:
+                break
+            following = gates[position + 1]
+            extras = (_pad_extra(gate.length), _pad_extra(following.length))
+            space = nm(rules.POLY_SPACE) + (max(extras) if gate.above != following.above else sum(extras))
+            if nets[position + 1] is not None:
+                space = max(CONTACTED_SPACE, space)
+                contacts.append((nets[position + 1], gate_x + on_grid((space - LICON) / 2)))
+            gate_x += space
+        contacts.append((nets[-1], gate_x + LICON_GATE))
+        end = gate_x + DIFF_END
+        planned.append(_Strip(start, end, contacts, positions, _is_dummy(strip)))
+        wires += [left + LICON // 2 for _, left in contacts]
+        cursor = end + nm(rules.DIFF_SPACE)
+
+        # gate wires over a gate where it is long enough, else beyond the last active strip
+        if index == last_active:
+            for above in gate_nets:
+                centres = [_gate_licon(gate_x, gate.length) + LICON // 2 for strip in planned if not strip.dummy
+                           for gate, gate_x in strip.gates if gate.above == above]
+                middle = (centres[0] + centres[-1]) / 2
+                clear = [centre for centre in centres if all(abs(centre - other) >= TRACK + M1_SPACE for other in wires)]
+                if clear:
+                    gate_wires[above] = min(clear, key=lambda centre: (abs(centre - middle), centre))
+                else:
+                    gate_wires[above] = max(wires) + TRACK + M1_SPACE
+                wires.append(gate_wires[above])
+
+    # straps of gate contacts, and the side on which each dummy is tied
+    straps = {}
+    for above in gate_nets:
+        licons = [_gate_licon(gate_x, gate.length) for strip in planned if not strip.dummy
+                  for gate, gate_x in strip.gates if gate.above == above]
+        ends = licons + [gate_wires[above] - LICON // 2]
+        straps[above] = (min(ends) - nm(rules.LI_LICON_END), max(ends) + LICON + nm(rules.LI_LICON_END))
+    for strip in planned:
+        if strip.dummy:
+            first, last = strip.contacts[0][1], strip.contacts[-1][1] + LICON
+            free = [side for side in (True, False) if side not in straps
+                    or last + nm(rules.LI_SPACE) <= straps[side][0] or first >= straps[side][1] + nm(rules.LI_SPACE)]
+            if not free:
+                raise ValueError(f"the dummy at {strip.start * DBU:g} um lies under both gate straps")
+            strip.tie = free[0]
+
+    # DRAWING
+    placed = Placed()
+    npc = {False: db.Region(), True: db.Region()}
+    for strip in planned:
+        for gate, gate_x in strip.gates:
+            above = strip.tie if strip.dummy else gate.above
+            extra = _pad_extra(gate.length)
+            if above:
+                drawing.draw(layers.POLY, box(gate_x, y - nm(rules.POLY_ENDCAP), gate_x + gate.length, y + w + PAD_OFFSET))
+            else:
+                drawing.draw(layers.POLY, box(gate_x, y - PAD_OFFSET, gate_x + gate.length, y + w + nm(rules.POLY_ENDCAP)))
+            drawing.draw(layers.POLY, box(gate_x - extra, pad_y[above], gate_x + gate.length + extra, pad_y[above] + PAD_HEIGHT))
+            licon_x = _gate_licon(gate_x, gate.length)
+            drawing.draw(layers.LICON, box(licon_x, licon_y[above], licon_x + LICON, licon_y[above] + LICON))
+            npc[above].insert(box(licon_x, licon_y[above], licon_x + LICON, licon_y[above] + LICON).enlarged(NPC_MARGIN, NPC_MARGIN))
+
+        drawing.draw(layers.DIFF, box(strip.start, y, strip.end, y + w))
+        placed.diffusions.append(box(strip.start, y, strip.end, y + w))
+        drawing.draw(implant, box(strip.start - IMPLANT, y - IMPLANT, strip.end + IMPLANT, y + w + IMPLANT))
+        if well:
+            margin = nm(rules.NWELL_NTAP_ENCLOSURE)
+            drawing.draw(well, box(strip.start - margin, y - margin, strip.end + margin, y + w + margin))
+
+        # source and drain columns
+        for net, left in strip.contacts:
+            for bottom in columns:
+                drawing.draw(layers.LICON, box(left, bottom, left + LICON, bottom + LICON))
+            drawing.draw(layers.LI, box(left, columns[0] - nm(rules.LI_LICON_END), left + LICON, columns[-1] + LICON + nm(rules.LI_LICON_END)))
+            mcon(drawing, left, columns[0])
+            centre = left + LICON // 2
+            wire = box(centre - TRACK // 2, floor, centre + TRACK // 2, columns[0] + MCON + nm(rules.M1_MCON_END))
+            drawing.draw(layers.MET1, wire)
+            placed.terminals.append(Terminal(net, wire))
+
+        # dummy gate tied to its own diffusion
+        if strip.dummy:
+            tie_y = licon_y[strip.tie]
+            first, last = strip.contacts[0][1], strip.contacts[-1][1]
+            drawing.draw(layers.LI, box(first, tie_y, last + LICON, tie_y + LICON))
+            low, high = (columns[-1], tie_y) if strip.tie else (tie_y + LICON, columns[0] + LICON)
+            for _, left in strip.contacts:
+                drawing.draw(layers.LI, box(left, low, left + LICON, high))
+
+    # gate straps and their wires
+    for above, (left, right) in straps.items():
+        drawing.draw(layers.LI, box(left, licon_y[above], right, licon_y[above] + LICON))
+        strap = gate_wires[above] - LICON // 2
+        mcon(drawing, strap, licon_y[above])
+        wire = box(gate_wires[above] - TRACK // 2, floor, gate_wires[above] + TRACK // 2, licon_y[above] + LICON + nm(rules.M1_MCON_END))
+        drawing.draw(layers.MET1, wire)
+        placed.terminals.append(Terminal(gate_nets[above], wire))
+
+    # npc merged where pads are closer than its spacing
+    closing = nm(rules.NPC_SPACE) // 2 + STEP
+    for region in npc.values():
+        drawing.draw(layers.NPC, region.merged().sized(closing).sized(-closing))
+
+    above_any = True in straps or any(strip.dummy and strip.tie for strip in planned)
+    top = y + w + (PAD_OFFSET + PAD_HEIGHT + NPC_MARGIN - nm(rules.POLY_LICON_ENCLOSURE) if above_any else nm(rules.POLY_ENDCAP))
+    right = max(planned[-1].end + IMPLANT, max(wires) + TRACK // 2)
+    placed.extent = box(x - IMPLANT, floor, right, top)
+    return placed
+
+
 def nfet(drawing, x, y, w, l, fingers=1, drain="d", gate="g", source="s", dummies=False, dummy_net="VSS"):
     """nfet_01v8 of total width w and length l (um) split into fingers, sources outermost."""
     return _fet(drawing, x, y, w, l, fingers, drain, gate, source, dummies, dummy_net, "n")

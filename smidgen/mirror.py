@@ -4,7 +4,15 @@ from .cell import Cell
 from .mirror_sizes import PORTS, MirrorSizes
 from .schematic import DEVICES, NFET, mos, to_spice
 
-PICOAMPERE_NETS = ["iin", "G", "da", "db", "iout"]
+
+def stack_nodes(sizes):
+    """Names of the internal nodes of the stacks of Ma and of Mb, one stack per finger."""
+    return [f"da{index}" for index in range(sizes.fingers)], [f"db{index}" for index in range(sizes.fingers * sizes.ratio)]
+
+
+def picoampere_nets(sizes):
+    drains_a, drains_b = stack_nodes(sizes)
+    return ["iin", "G", *drains_a, *drains_b, "iout"]
 
 
 def mirror_schematic(sizes: MirrorSizes, name="shifted_mirror"):
@@ -13,11 +21,14 @@ def mirror_schematic(sizes: MirrorSizes, name="shifted_mirror"):
         raise ValueError(f"polarity {sizes.polarity!r} is not drawn yet, only 'n'")
     if not isinstance(sizes.ratio, int) or sizes.ratio < 1:
         raise ValueError(f"ratio must be a whole number of at least 1, got {sizes.ratio!r}")
+    if not isinstance(sizes.fingers, int) or sizes.fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, got {sizes.fingers!r}")
+    drains_a, drains_b = stack_nodes(sizes)
 
     module = h.Module(name=name)
     for port in PORTS:
         module.add(h.Port(name=port))
-    for net in ("G", "da", "db"):
+    for net in ("G", *drains_a, *drains_b):
         module.add(h.Signal(name=net))
     net = {signal.name: signal for signal in list(module.ports.values()) + list(module.signals.values())}
 
@@ -28,15 +39,16 @@ def mirror_schematic(sizes: MirrorSizes, name="shifted_mirror"):
         device = mos(model, w, l)
         module.add(device(d=net[d], g=net[g], s=net[s], b=net[b]), name=instance_name)
 
-    # MIRROR PAIR
-    add("ma", sizes.w, sizes.l, "da", "G", "VSN", "VSS")
-    for copy in range(sizes.ratio):
-        add(f"mb{copy}", sizes.w, sizes.l, "db", "G", "VSN", "VSS")
-
-    # CASCODES
-    add("mca", sizes.cascode_w, sizes.cascode_l, "iin", "vcas", "da", "VSS")
-    for copy in range(sizes.ratio):
-        add(f"mcb{copy}", sizes.cascode_w, sizes.cascode_l, "iout", "vcas", "db", "VSS")
+    # MIRROR STACKS
+    # Each finger of Ma and Mb is drawn in series with a finger of its cascode, and the
+    # node between them has no contact, so every stack is its own device pair here.
+    w, cascode_w = sizes.w / sizes.fingers, sizes.cascode_w / sizes.fingers
+    for index, drain in enumerate(drains_a):
+        add(f"ma{index}", w, sizes.l, drain, "G", "VSN", "VSS")
+        add(f"mca{index}", cascode_w, sizes.cascode_l, "iin", "vcas", drain, "VSS")
+    for index, drain in enumerate(drains_b):
+        add(f"mb{index}", w, sizes.l, drain, "G", "VSN", "VSS")
+        add(f"mcb{index}", cascode_w, sizes.cascode_l, "iout", "vcas", drain, "VSS")
 
     # FOLLOWER AND BIAS
     add("mf", sizes.follower_w, sizes.follower_l, "VDD", "iin", "G", "G", DEVICES[sizes.follower_device])
@@ -50,4 +62,4 @@ def shifted_mirror(sizes: MirrorSizes = MirrorSizes()):
     from .mirror_layout import draw_shifted_mirror
 
     netlist = to_spice(mirror_schematic(sizes))
-    return Cell("shifted_mirror", draw_shifted_mirror(sizes), netlist, list(PICOAMPERE_NETS))
+    return Cell("shifted_mirror", draw_shifted_mirror(sizes), netlist, picoampere_nets(sizes))

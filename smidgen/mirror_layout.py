@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from . import layers, rules
-from .devices import (M1_SPACE, TRACK, Drawing, Finger, Placed, Terminal, box, count, finger_width, mcon,
-                      mos_row, nm, size, tap_ring, tap_strip)
+from .devices import (M1_SPACE, TRACK, Drawing, Finger, Gate, Placed, Terminal, box, count, finger_width, mcon,
+                      mos_row, mos_stack, nm, size, tap_ring, tap_strip)
 from .mirror_sizes import PORTS, MirrorSizes
 
 VIA_PAD = TRACK // 2 + (nm(rules.M1_VIA_END) - nm(rules.M1_VIA_ENCLOSURE))  # half length of a via pad along its wire
@@ -11,37 +11,24 @@ CLEARANCE = 400                 # between device groups, above the 0.38 um impla
 SUBSTRATE = "VSS"
 
 
-def interleave(first, second):
-    """A sequence of first 'A' and second 'B' units, mirrored about its centre."""
-    half = []
-    placed = {"A": 0, "B": 0}
-    wanted = {"A": first // 2, "B": second // 2}
-    while len(half) < wanted["A"] + wanted["B"]:
-        label = min((label for label in "AB" if placed[label] < wanted[label]),
-                    key=lambda label: ((placed[label] + 0.5) / wanted[label], label))
-        half.append(label)
-        placed[label] += 1
-    middle = ["A"] * (first % 2) + ["B"] * (second % 2)
-    return half + middle + half[::-1]
-
-
 def alternate(first, second):
     """A sequence of first 'A' and second 'B' units, spread evenly so that few neighbours are alike."""
     total = first + second
     return ["A" if (index * first) // total != ((index + 1) * first) // total else "B" for index in range(total)]
 
 
-def paired(sequence, nets, gates):
-    """Two fingers for each unit of sequence, sharing the inner net between them.
+def stacked_units(sequence, length, cascode_length):
+    """One strip of the units of sequence, sharing their VSN ends.
 
-    Every drain of the picoampere devices is then an inner diffusion, so the junction
-    leakage of da matches that of db, and that of iin matches that of iout.
+    A unit is two stacks of a mirror finger and its cascode about the shared output, so
+    that da (db) is only the uncontacted diffusion between the two gates of a stack.
     """
-    fingers = []
+    mirror, cascode = Gate("G", length), Gate("vcas", cascode_length, above=True)
+    outputs = {"A": "iin", "B": "iout"}
+    strip = ["VSN"]
     for label in sequence:
-        outer, inner = nets[label]
-        fingers += [Finger(outer, gates[label], inner), Finger(inner, gates[label], outer)]
-    return fingers
+        strip += [mirror, None, cascode, outputs[label], cascode, None, mirror, "VSN"]
+    return strip
 
 
 def orient(sequence, terminals, gates):
@@ -176,10 +163,15 @@ def check(sizes):
     count("ratio", sizes.ratio)
     count("fingers", sizes.fingers)
     if sizes.fingers % 2:
-        raise ValueError(f"fingers must be even, so that each drain is shared by two fingers, not {sizes.fingers}")
+        raise ValueError(f"fingers must be even, so that each output is shared by two stacks, not {sizes.fingers}")
+    mirror = (finger_width(sizes.w, sizes.fingers, "w"), size("l", sizes.l, rules.GATE_LENGTH))
+    cascode = (finger_width(sizes.cascode_w, sizes.fingers, "cascode_w"), size("cascode_l", sizes.cascode_l, rules.GATE_LENGTH))
+    if cascode[0] != mirror[0]:
+        raise ValueError(f"cascode_w = {sizes.cascode_w:g} um must equal w = {sizes.w:g} um, "
+                         "because each cascode finger shares its diffusion strip with a mirror finger")
     return {
-        "mirror": (finger_width(sizes.w, sizes.fingers, "w"), size("l", sizes.l, rules.GATE_LENGTH)),
-        "cascode": (finger_width(sizes.cascode_w, sizes.fingers, "cascode_w"), size("cascode_l", sizes.cascode_l, rules.GATE_LENGTH)),
+        "mirror": mirror,
+        "cascode": cascode,
         "follower": (finger_width(sizes.follower_w, count("follower_fingers", sizes.follower_fingers), "follower_w"),
                      size("follower_l", sizes.follower_l, rules.GATE_LENGTH), sizes.follower_fingers,
                      sizes.follower_device == "nfet_01v8_lvt"),
@@ -190,20 +182,26 @@ def check(sizes):
 
 def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
     dims = check(sizes)
-    dummy = Finger(SUBSTRATE, SUBSTRATE, SUBSTRATE)
+    width, length = dims["mirror"]
     units = sizes.fingers // 2
-    mirror_units = interleave(units, units * sizes.ratio)
-    mirror = [dummy] + paired(mirror_units, {"A": ("VSN", "da"), "B": ("VSN", "db")}, {"A": "G", "B": "G"}) + [dummy]
-    cascode_units = alternate(units, units * sizes.ratio)
-    cascode = [dummy] + paired(cascode_units, {"A": ("da", "iin"), "B": ("db", "iout")}, {"A": "vcas", "B": "vcas"}) + [dummy]
+    sequence = alternate(units, units * sizes.ratio)[::-1]  # an A unit first, nearest the spine, to keep iin short
+    dummy = [SUBSTRATE, Gate(SUBSTRATE, length), SUBSTRATE]
+    stack = [dummy, stacked_units(sequence, length, dims["cascode"][1]), dummy]
     tail = orient(["T", "N"], {"T": ("VSS", "G"), "N": ("VSS", "ibias")}, {"T": "ibias", "N": "ibias"})
     bias = [Finger("VSN", "vcas", "vcas")]
 
+    def draw_stack(drawing, x, y):
+        return mos_stack(drawing, x, y, width, stack)
+
+    # The follower comes first in the upper row, next to the spine, to keep iin and G short.
+    upper = [lambda drawing, x, y: follower(drawing, x, y, *dims["follower"]),
+             lambda drawing, x, y: mos_row(drawing, x, y, *dims["tail"], tail),
+             lambda drawing, x, y: mos_row(drawing, x, y, *dims["bias"], bias)]
+
     # rows drawn in a scratch cell to learn their extents
     scratch = Drawing("scratch")
-    row_one = mos_row(scratch, 0, 0, *dims["mirror"], mirror)
-    groups = [mos_row(scratch, 0, 0, *dims["cascode"], cascode), mos_row(scratch, 0, 0, *dims["tail"], tail),
-              mos_row(scratch, 0, 0, *dims["bias"], bias), follower(scratch, 0, 0, *dims["follower"])]
+    row_one = draw_stack(scratch, 0, 0)
+    groups = [place(scratch, 0, 0) for place in upper]
 
     # channels, with a spine of met1 on the left for the nets that both use
     nets_one = {terminal.net for terminal in row_one.terminals}
@@ -239,18 +237,18 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
     floor_one = row_one.extent.bottom
     y_one = inner_bottom + 300 + channel_depth(tracks_one) - floor_one
     top_one = y_one + row_one.extent.top
-    y_two = max(top_one + 300 + channel_depth(tracks_two) - min(group.extent.bottom for group in groups[:3]),
-                y_one + dims["mirror"][0] + nm(rules.NDIFF_NWELL_SPACE) + 300 - groups[3].extent.bottom)
+    # The follower's well reaches below its floor, so the other rows set the channel.
+    y_two = max(top_one + 300 + channel_depth(tracks_two) - min(group.extent.bottom for group in groups[1:]),
+                y_one + width + nm(rules.NDIFF_NWELL_SPACE) + 300 - groups[0].extent.bottom)
     top = y_two + max(group.extent.top for group in groups)
 
     # drawing
     drawing = Drawing("shifted_mirror")
-    row_one = mos_row(drawing, one_dx, y_one, *dims["mirror"], mirror)
-    drawn = [mos_row(drawing, two_dx[0], y_two, *dims["cascode"], cascode), mos_row(drawing, two_dx[1], y_two, *dims["tail"], tail),
-             mos_row(drawing, two_dx[2], y_two, *dims["bias"], bias), follower(drawing, two_dx[3], y_two, *dims["follower"])]
+    row_one = draw_stack(drawing, one_dx, y_one)
+    drawn = [place(drawing, dx, y_two) for place, dx in zip(upper, two_dx)]
     terminals_two = [t for group in drawn for t in group.terminals]
     placed_one = draw_channel(drawing, row_one.terminals, y_one + floor_one, spans_one, tracks_one)
-    floor_two = min(group.extent.bottom for group in drawn[:3])
+    floor_two = min(group.extent.bottom for group in drawn[1:])
     placed_two = draw_channel(drawing, terminals_two, floor_two, spans_two, tracks_two)
 
     for net in spine_nets:

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from smidgen import layers
-from smidgen.devices import Drawing, nfet
+from smidgen.devices import Drawing, Gate, mos_stack, nfet, nm
 
 
 def draw(**sizes):
@@ -17,6 +17,15 @@ def gates(drawing):
     poly = drawing.region(layers.POLY)
     diff = drawing.region(layers.DIFF)
     return list((poly & diff).merged().each())
+
+
+def stack(w, length, cascode_length):
+    """A mirror finger and its cascode in series, with a dummy on the left, sizes in um."""
+    drawing = Drawing("stack")
+    strips = [["VSS", Gate("VSS", nm(length)), "VSS"],
+              ["s", Gate("g", nm(length)), None, Gate("c", nm(cascode_length), above=True), "d"]]
+    row = mos_stack(drawing, 0, 0, nm(w), strips)
+    return drawing, row
 
 
 # LIMITS
@@ -60,3 +69,55 @@ def test_dummies_are_shorted_to_their_net():
     row = nfet(drawing, 0, 0, w=1.0, l=0.5, fingers=2, dummies=True)
     assert len(gates(drawing)) == 4
     assert {terminal.net for terminal in row.terminals} == {"s", "d", "g", "VSS"}
+
+
+# GATES IN SERIES
+@pytest.mark.parametrize("w, length, cascode_length, name", [
+    (0.415, 1.0, 0.5, "w"),
+    (1.0, 0.145, 0.5, "l"),
+    (1.0, 1.0, 0.145, "l"),
+])
+def test_stack_below_minimum_names_parameter(w, length, cascode_length, name):
+    with pytest.raises(ValueError, match=rf"^{name}\b"):
+        stack(w, length, cascode_length)
+
+
+@pytest.mark.parametrize("w, length, cascode_length", [(0.42, 0.15, 0.5), (2.0, 8.0, 2.0)])
+def test_stack_gates_match_request(w, length, cascode_length):
+    drawing, _ = stack(w, length, cascode_length)
+    found = sorted((gate.bbox() for gate in gates(drawing)), key=lambda area: area.left)
+    assert len(found) == 3
+    for area, wanted in zip(found, (length, length, cascode_length)):
+        assert area.height() * 0.001 == pytest.approx(w, abs=1e-9)
+        assert area.width() * 0.001 == pytest.approx(wanted, abs=1e-9)
+
+
+# A gate shorter than its 0.33 um pad needs the pad's overhang on top of poly.2.
+@pytest.mark.parametrize("length, gap", [(8.0, 0.21), (0.15, 0.30)])
+def test_stack_inner_node_is_uncontacted_poly_space(length, gap):
+    drawing, _ = stack(1.0, length, 0.5)
+    mirror, cascode = sorted((gate.bbox() for gate in gates(drawing)), key=lambda area: area.left)[1:]
+    inner = db.Region(db.Box(mirror.right, mirror.bottom, cascode.left, mirror.top))
+    assert (cascode.left - mirror.right) * 0.001 == pytest.approx(gap, abs=1e-9)
+    assert (drawing.region(layers.LICON) & inner).is_empty()
+
+
+def test_stack_terminals_and_sides():
+    drawing, row = stack(1.0, 2.0, 1.0)
+    assert sorted(terminal.net for terminal in row.terminals) == ["VSS", "VSS", "c", "d", "g", "s"]
+    assert {terminal.box.bottom for terminal in row.terminals} == {row.extent.bottom}
+    licons = drawing.region(layers.LICON)
+    mirror, cascode = sorted((gate.bbox() for gate in gates(drawing)), key=lambda area: area.left)[1:]
+    assert not (licons & db.Region(db.Box(mirror.left, mirror.bottom - 500, mirror.right, mirror.bottom))).is_empty()
+    assert not (licons & db.Region(db.Box(cascode.left, cascode.top, cascode.right, cascode.top + 500))).is_empty()
+
+
+@pytest.mark.parametrize("strips, words", [
+    ([["s", Gate("g", 150), "d"], ["s", Gate("h", 150), "d"]], "share one net"),
+    ([[None, Gate("g", 150), "d"]], "end in a contacted net"),
+    ([["s", "g", "d"]], "must run net, Gate"),
+    ([["VSS", Gate("VSS", 150), "VSS"]], "not a dummy"),
+])
+def test_stack_garbled_strips_raise(strips, words):
+    with pytest.raises(ValueError, match=words):
+        mos_stack(Drawing("stack"), 0, 0, 420, strips)

@@ -12,7 +12,7 @@ from test_schematic import devices
 
 SMALL = MirrorSizes(w=3.0, l=6.0, fingers=2, cascode_w=3.0, cascode_l=1.5, follower_w=1.5,
                     follower_l=0.8, follower_fingers=2, follower_device="nfet_01v8", tail_w=0.84, tail_l=3.0, bias_w=0.6, bias_l=5.0)
-LARGE = MirrorSizes(w=5.0, l=9.0, fingers=4, cascode_w=6.0, cascode_l=2.5, follower_w=25.0,
+LARGE = MirrorSizes(w=5.0, l=9.0, fingers=4, cascode_w=5.0, cascode_l=2.5, follower_w=25.0,
                     follower_l=1.2, follower_fingers=5, tail_w=1.2, tail_l=4.5, bias_w=0.7, bias_l=7.0)
 
 
@@ -35,9 +35,8 @@ def schematic_gates(sizes):
     totals = defaultdict(float)
     for _, _, w, l in devices(to_spice(mirror_schematic(sizes))).values():
         totals[l] += w
-    # one dummy finger at each end of the mirror row and of the cascode row
+    # one dummy finger of the mirror's length at each end of the stacked row
     totals[sizes.l] += 2 * sizes.w / sizes.fingers
-    totals[sizes.cascode_l] += 2 * sizes.cascode_w / sizes.fingers
     return {length: round(width, 3) for length, width in totals.items()}
 
 
@@ -64,7 +63,7 @@ def test_layout_below_minimum_names_parameter(name, value):
         draw_shifted_mirror(MirrorSizes(**{name: value}))
 
 
-@pytest.mark.parametrize("name, value", [("w", "4"), ("l", None), ("ratio", 1.5), ("fingers", "2"), ("fingers", 3),
+@pytest.mark.parametrize("name, value", [("w", "4"), ("l", None), ("ratio", 1.5), ("fingers", "2"), ("fingers", 3), ("cascode_w", 3.0),
                                          ("follower_device", "nokit_nfet"), ("polarity", "q")])
 def test_layout_garbled_parameter_raises(name, value):
     with pytest.raises(ValueError, match=name):
@@ -80,4 +79,4 @@ def test_ports_labelled_in_top_cell():
             if shape.is_text():
                 labels.add(shape.text.string)
     assert {"VDD", "VSS", "VSN", "iin", "iout", "ibias", "vcas"} <= labels
-    assert cell.picoampere_nets == ["iin", "G", "da", "db", "iout"]
+    assert cell.picoampere_nets == ["iin", "G", "da0", "da1", "db0", "db1", "iout"]

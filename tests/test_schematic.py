@@ -24,10 +24,10 @@ def devices(text):
 def test_sizes_reach_spice_as_bare_micrometres():
     text = to_spice(mirror_schematic(MirrorSizes()))
     assert "4u" not in text and "8u" not in text
-    nets, model, w, l = devices(text)["xma"]
+    nets, model, w, l = devices(text)["xma0"]
     assert model == "sky130_fd_pr__nfet_01v8"
-    assert (w, l) == (4.0, 8.0)
-    assert nets == ["da", "G", "VSN", "VSS"]
+    assert (w, l) == (2.0, 8.0)
+    assert nets == ["da0", "G", "VSN", "VSS"]
 
 
 def test_subcircuit_ports_in_order():
@@ -44,8 +44,16 @@ def test_follower_body_on_its_source():
 def test_ratio_repeats_instances_without_multiplier():
     text = to_spice(mirror_schematic(MirrorSizes(ratio=3)))
     found = devices(text)
-    assert sorted(name for name in found if name.startswith("xmb")) == ["xmb0", "xmb1", "xmb2"]
+    assert sorted(name for name in found if name.startswith("xmb")) == [f"xmb{index}" for index in range(6)]
     assert " m=" not in text and "mult" not in text
+
+
+def test_each_stack_has_its_own_inner_node():
+    found = devices(to_spice(mirror_schematic(MirrorSizes(fingers=4))))
+    for index in range(4):
+        assert found[f"xma{index}"][0][0] == found[f"xmca{index}"][0][2] == f"da{index}"
+        assert found[f"xmb{index}"][0][0] == found[f"xmcb{index}"][0][2] == f"db{index}"
+        assert found[f"xmca{index}"][0][0] == "iin" and found[f"xmcb{index}"][0][0] == "iout"
 
 
 @pytest.mark.parametrize("value", [0, -1.0, math.nan, math.inf, "4", None])
