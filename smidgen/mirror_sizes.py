@@ -15,7 +15,7 @@ class MirrorSizes:
     follower_device: str = "nfet_01v8_lvt"  # Mf, in its own p-well
     follower_w: float = 40.0
     follower_l: float = 1.0
-    follower_fingers: int = 4
+    follower_fingers: int = 8
     tail_w: float = 1.0         # Mt and the bias diode Mn
     tail_l: float = 4.0
     bias_w: float = 0.5         # cascode bias diode Mr
