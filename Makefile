@@ -3,7 +3,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build test signoff clean study-cascode study-stability
+.PHONY: all venv build test signoff clean study-cascode study-stability study-follower
 
 all: signoff
 
@@ -41,3 +41,11 @@ study-stability: build
 	    echo ".temp $$2"; echo ".include ../netlist/shifted_mirror.spice"; tail -n +2 benches/studies/mirror_stability.sp; \
 	  } > build/studies/mirror_stability_$$1.sp; \
 	  echo "corner $$1, $$2 C"; (cd build/studies && ngspice -b mirror_stability_$$1.sp 2>&1 | grep '^input'); done
+
+study-follower:
+	mkdir -p build/studies
+	for follower in "nfet_01v8 w=2 l=1" "nfet_01v8 w=300 l=1" "nfet_01v8_lvt w=40 l=1"; do \
+	  { head -n 1 benches/studies/follower_headroom.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss"; \
+	    echo ".temp -40"; tail -n +2 benches/studies/follower_headroom.sp | \
+	    sed "s/^FOLLOWER/XMf VDD iin G G sky130_fd_pr__$$follower/"; } > build/studies/follower_headroom.sp; \
+	  echo "$$follower: $$(cd build/studies && ngspice -b follower_headroom.sp 2>&1 | grep '^headroom')"; done

@@ -34,7 +34,7 @@ First review
      - Follower with its body on VSS: at 10 nA, v(iin) reaches 1.87 V at ss, -40 C, above a 1.62 V supply.
      - high
      - The follower is drawn in its own isolated p-well tied to its source, with VSN about 0.3 V.
-     - Own row mirror_cell_headroom (headroom_v at least 0.3 V at 10 nA with a 1.62 V supply, every corner and temperature) on the extracted shifted_mirror. input_headroom on the front end is not built yet.
+     - Own row mirror_cell_headroom (headroom_v at least 0.3 V at 10 nA with a 1.62 V supply, every corner and temperature) on the extracted shifted_mirror. The body tie alone was not enough, see M1 below. input_headroom on the front end is not built yet.
    * - 5
      - pMOS comparator input at V_lo = 0.6 V: its tail current falls to 0.01 to 0.23 of nominal at tt, -40 C, 1.62 V.
      - high
@@ -113,3 +113,33 @@ Second review
      - medium
      - Not built yet. Rule for the check: one named ramp bridge between the rings is allowed, in upper metal over a metal shield on VSS, with no via or device in the gap. Every other shape outside stays an error.
      - Not built yet (guard-ring check on the front end).
+
+Mirror design
+-------------
+
+These cases came up while the mirror was sized and laid out. Each changed the circuit or the bench, so each is reviewed here like a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - With the follower's body on its source, a plain nfet_01v8 follower of 2/1 still leaves only 0.164 V of headroom at 10 nA, 1.62 V, ss and -40 C, because v(iin) is VSN plus the Vgs of Ma and of the follower. A plain follower would need about 300/1.
+     - high
+     - Follower drawn as nfet_01v8_lvt 40/1 in eight fingers, in its own isolated p-well. Headroom 0.354 V after extraction.
+     - Own row mirror_cell_headroom; ``make study-follower`` compares the three followers.
+   * - M2
+     - At 85 C the n+ junctions of iin and da leak about 3 pA with the mirror and its cascodes in two rows. At a 1 pA input the loop collapses (v(iin) near 0.04 V), and the v(iin) guard then voided the whole run, including the binding rows from 10 pA.
+     - high
+     - Each finger is stacked with its cascode so that da and db are uncontacted gaps, and the input and output sides carry equal junctions. Leakage fell to about 1.5 pA. The binding rows take a sweep from 10 pA, and a second sweep from 1 pA withholds only the stretch figure when its v(iin) leaves VSN to VDD. The 1 pA point at 85 C stays open, because less leakage needs a narrower mirror than row 5 allows.
+     - mirror_dc in every sign-off run; unit cases of the floor sweep in tests/test_measure.py; the row plan:stretch:mirror_cell_floor in signoff/pending.
+   * - M3
+     - With the ``.nodeset`` of iin below its 1 pA solution, ngspice lost the continuation of the sweep at some points on the schematic, and its fallback found the false solution with iin at 80 kV to 100 kV (ss at -40 C, ff at -40 C and 27 C).
+     - high
+     - The ``.nodeset`` puts iin at 1.5 V and G at 0.9 V, above the solution at every corner.
+     - The v(iin) guard of mirror_dc at every point of every run; the 27 kV case of tests/test_measure.py.

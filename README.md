@@ -28,6 +28,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/smidgen.toml` is si
 
 Every package was served on the machines we set up. Hdl21 and sky130-hdl21 install into `.venv`, so no plain-SPICE stand-in is used for the schematics. Hdl21's own sky130 primitives write sizes such as `w='4u'`, which under the kit's `.option scale=1.0u` would be a 4 pm device, so the schematics use our own external-module wrappers that write bare micrometre numbers.
 
+## Studies
+
+Three short studies of the mirror run outside CI, each by one make target: `make study-follower` (headroom for three followers), `make study-cascode` (a cascode on one side only) and `make study-stability` (small-signal response with 2 pF on iin). doc/mirror.rst gives their results.
+
 ## Layout of the repository
 
 | folder | holds |
