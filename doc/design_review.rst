@@ -139,7 +139,7 @@ These cases came up while the mirror was sized and laid out. Each changed the ci
      - Each finger is stacked with its cascode so that da and db are uncontacted gaps, and the input and output sides carry equal junctions. Leakage fell to about 1.5 pA. The binding rows take a sweep from 10 pA, and a second sweep from 1 pA withholds only the stretch figure when its v(iin) leaves VSN to VDD. The 1 pA point at 85 C stays open, because less leakage needs a narrower mirror than row 5 allows.
      - mirror_dc in every sign-off run; unit cases of the floor sweep in tests/test_measure.py; the row plan:stretch:mirror_cell_floor in signoff/pending.
    * - M3
-     - With the ``.nodeset`` of iin below its 1 pA solution, ngspice lost the continuation of the sweep at some points on the schematic, and its fallback found the false solution with iin at 80 kV to 100 kV (ss at -40 C, ff at -40 C and 27 C).
+     - With the ``.nodeset`` of iin below its 1 pA solution, ngspice lost the continuation of the sweep at some points, and its fallback found the false solution with iin at 80 kV to 100 kV (ss at -40 C, ff at -40 C and 27 C). This was seen in scratch runs of the schematic with an earlier follower (nfet_01v8, 300/1). With the drawn low-Vt follower, the same nodeset gave no false solution at ss and -40 C, ff and -40 C, ff and 27 C, or tt and 85 C.
      - high
-     - The ``.nodeset`` puts iin at 1.5 V and G at 0.9 V, above the solution at every corner.
+     - The ``.nodeset`` puts iin at 1.5 V and G at 0.9 V, above the solution at every corner, as a margin.
      - The v(iin) guard of mirror_dc at every point of every run; the 27 kV case of tests/test_measure.py.
