@@ -117,7 +117,7 @@ Second review
 Mirror design
 -------------
 
-These cases came up while the mirror was sized and laid out. Each changed the circuit or the bench, so each is reviewed here like a finding.
+These cases came up while the mirror was sized and laid out. Each changed the circuit or the bench, so each has a row here in the form of a finding.
 
 .. list-table::
    :header-rows: 1
