@@ -97,22 +97,22 @@ Second review
      - With path = 1 the calibration current passes the pMOS mirror and then the nMOS mirror, so k holds the pMOS mirror's ratio, which a sensor current never sees. A pMOS ratio of 1.08 makes every sensor reading 7 % low, and fe_calibration cannot see it because it inverts code 6 over the same path.
      - high
      - Not built yet. Rule for the calibration path: the pMOS mirror's ratio is measured once through itest (path 1 against path 0 at a known current) and divided out of k, and a mismatch bench inverts a known iin current with that k.
-     - Not built yet (fe_calibration, own row calibration).
+     - Not built yet (fe_calibration, own row calibration). The rule stands in the row plan:row:calibration of signoff/pending.
    * - 2
      - The sensor stays wired to iin while the splitter's current comes in through the pMOS mirror, so the nMOS mirror copies both and k comes out about twice too high with a 1 nA sensor.
      - high
      - Not built yet. Rule for the front end: with cal = 1, switches at iin steer the sensor current to the dump node, and fe_calibration runs with 10 nA flowing into iin.
-     - Not built yet (fe_calibration).
+     - Not built yet (fe_calibration). The rule stands in the row plan:row:calibration of signoff/pending.
    * - 3
      - Counted periods that start from the ``.ic`` level contain no real reset, so a reset error of 1.8 % shows as 0.9 % or less in rows 3 and 4.
      - medium
      - Not built yet. Rule for the converter benches: the ramp starts about 10 mV above V_lo and periods are measured only between fout pulses, so that every counted period begins with a real reset.
-     - Not built yet (fe_linearity, fe_line, fe_ripple).
+     - Not built yet (fe_linearity, fe_line, fe_ripple). The rule stands in the pending rows of rows 2, 3 and 4 in signoff/pending.
    * - 5
      - The ramp joins the core island to the reset pMOS's island, whose deep n-wells sit at different potentials, so the ramp wire must leave deep n-well and cross both p-tap rings, which the guard-ring check as written forbids for every shape.
      - medium
      - Not built yet. Rule for the check: one named ramp bridge between the rings is allowed, in upper metal over a metal shield on VSS, with no via or device in the gap. Every other shape outside stays an error.
-     - Not built yet (guard-ring check on the front end).
+     - Not built yet (guard-ring check on the front end). The rule stands in the row plan:check:guard_ring of signoff/pending.
 
 Mirror design
 -------------
