@@ -107,7 +107,7 @@ Second review
      - Counted periods that start from the ``.ic`` level contain no real reset, so a reset error of 1.8 % shows as 0.9 % or less in rows 3 and 4.
      - medium
      - Not built yet. Rule for the converter benches: the ramp starts about 10 mV above V_lo and periods are measured only between fout pulses, so that every counted period begins with a real reset.
-     - Not built yet (fe_linearity, fe_line, fe_ripple). The rule stands in the pending rows of rows 2, 3 and 4 in signoff/pending.
+     - Not built yet (fe_linearity, fe_line, fe_ripple). The rule stands in the pending rows of converter_linearity, line_regulation and ripple_rejection.
    * - 5
      - The ramp joins the core island to the reset pMOS's island, whose deep n-wells sit at different potentials, so the ramp wire must leave deep n-well and cross both p-tap rings, which the guard-ring check as written forbids for every shape.
      - medium
