@@ -50,7 +50,9 @@ DIFF_END = max(nm(rules.DIFF_EXTENSION), LICON_GATE + LICON + nm(rules.DIFF_LICO
 CONTACTED_SPACE = 2 * LICON_GATE + LICON
 PAD_WIDTH = LICON + 2 * nm(rules.POLY_LICON_END)
 PAD_HEIGHT = LICON + 2 * nm(rules.POLY_LICON_ENCLOSURE)
-PAD_OFFSET = nm(rules.POLY_LICON_DIFF_SPACE) - nm(rules.POLY_LICON_ENCLOSURE)
+PAD_OFFSET = {"n": nm(rules.POLY_LICON_DIFF_SPACE) - nm(rules.POLY_LICON_ENCLOSURE),   # diffusion edge to gate pad
+              "p": nm(rules.POLY_LICON_PDIFF_SPACE) - nm(rules.POLY_LICON_ENCLOSURE)}
+IMPLANTS = {"n": layers.NSDM, "p": layers.PSDM}
 NPC_MARGIN = nm(rules.NPC_LICON_ENCLOSURE)
 TRACK = VIA + 2 * nm(rules.M1_VIA_ENCLOSURE)              # width of met1 and met2 wires that take a via
 M1_SPACE = nm(rules.M1_SPACE)
@@ -60,6 +62,40 @@ IMPLANT = nm(rules.IMPLANT_ENCLOSURE)
 
 def box(x1, y1, x2, y2):
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def doping(polarity):
+    if polarity not in IMPLANTS:
+        raise ValueError(f"polarity must be 'n' or 'p', not {polarity!r}")
+    return IMPLANTS[polarity], PAD_OFFSET[polarity]
+
+
+def square_half(enclosure, area):
+    """Half side of a square pad that reaches enclosure from its centre and holds area (um2), on the grid."""
+    return max(enclosure, STEP * math.ceil(math.sqrt(area) / 2 / rules.GRID - 1e-9))
+
+
+def implant_and_well(drawing, diffusions, polarity):
+    """Implant over the diffusions of a row, and for p devices one n-well over them all; returns the n-well or None.
+
+    Dummies sit on islands of their own, closer than the implant and n-well spacings, so
+    the implant is bridged across such gaps and the n-well is drawn once for the row.
+    """
+    implant, _ = doping(polarity)
+    closing = nm(rules.IMPLANT_SPACE) // 2
+    covered = db.Region([diffusion.enlarged(IMPLANT, IMPLANT) for diffusion in diffusions])
+    drawing.draw(implant, covered.merged().sized(closing).sized(-closing))
+    if polarity == "n":
+        return None
+    bounds = db.Box()
+    for diffusion in diffusions:
+        bounds += diffusion
+    margin = nm(rules.PDIFF_NWELL_ENCLOSURE)
+    well = bounds.enlarged(margin, margin)
+    short_x = max(0, nm(rules.NWELL_WIDTH) - well.width())
+    short_y = max(0, nm(rules.NWELL_WIDTH) - well.height())
+    well = well.enlarged(STEP * math.ceil(short_x / (2 * STEP)), STEP * math.ceil(short_y / (2 * STEP)))
+    return drawing.draw(layers.NWELL, well)
 
 
 @dataclass
@@ -155,7 +191,7 @@ def via_stack(drawing, x, y, bottom="li", top="met2"):
         half = MCON // 2
         drawing.draw(layers.MCON, box(x - half, y - half, x + half, y + half))
         drawing.draw(layers.LI, box(x - half - nm(rules.LI_LICON_END), y - half, x + half + nm(rules.LI_LICON_END), y + half))
-        side = max(half + nm(rules.M1_MCON_END), nm(math.sqrt(rules.M1_AREA)) // 2 + STEP)
+        side = square_half(half + nm(rules.M1_MCON_END), rules.M1_AREA)
         pad = drawing.draw(layers.MET1, box(x - side, y - side, x + side, y + side))
     if low <= 1 < high:
         via(drawing, x, y)
@@ -163,10 +199,10 @@ def via_stack(drawing, x, y, bottom="li", top="met2"):
                   x + VIA // 2 + nm(rules.M1_VIA_END), y + VIA // 2 + nm(rules.M1_VIA_END))
     if high == 3:
         half = VIA2 // 2
-        side = half + nm(rules.M2_VIA2_END)
+        side = square_half(half + nm(rules.M2_VIA2_END), rules.M2_AREA)
         drawing.draw(layers.VIA2, box(x - half, y - half, x + half, y + half))
         drawing.draw(layers.MET2, box(x - side, y - side, x + side, y + side))
-        side = max(half + nm(rules.M3_VIA2_ENCLOSURE), nm(rules.M3_WIDTH) // 2)
+        side = square_half(max(half + nm(rules.M3_VIA2_ENCLOSURE), nm(rules.M3_WIDTH) // 2), rules.M3_AREA)
         pad = drawing.draw(layers.MET3, box(x - side, y - side, x + side, y + side))
     return pad
 
@@ -199,7 +235,7 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
         raise ValueError("fingers must hold at least one finger that is not a dummy")
     gate_net = gate_nets.pop()
 
-    implant, well = (layers.NSDM, None) if polarity == "n" else (layers.PSDM, layers.NWELL)
+    _, pad_offset = doping(polarity)
     pad_width = max(l, PAD_WIDTH)
     pad_extra = STEP * math.ceil((pad_width - l) / (2 * STEP))
     space = max(CONTACTED_SPACE, nm(rules.POLY_SPACE) + 2 * pad_extra)
@@ -208,8 +244,8 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
 
     placed = Placed()
     columns = contact_run(y, y + w, LICON, LICON_PITCH, nm(rules.DIFF_LICON_END))
-    floor = y - PAD_OFFSET - PAD_HEIGHT - NPC_MARGIN + nm(rules.POLY_LICON_ENCLOSURE)
-    licon_y = y - PAD_OFFSET - PAD_HEIGHT + nm(rules.POLY_LICON_ENCLOSURE)
+    floor = y - pad_offset - PAD_HEIGHT - NPC_MARGIN + nm(rules.POLY_LICON_ENCLOSURE)
+    licon_y = y - pad_offset - PAD_HEIGHT + nm(rules.POLY_LICON_ENCLOSURE)
     gate_licons, strap_x = [], None
     cursor, index = x, 0
     previous_wire = None
@@ -222,17 +258,17 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
         contacts = [(island[0].left, contact)]
         for position, finger in enumerate(island):
             if finger.dummy:
-                drawing.draw(layers.POLY, box(gate, y - nm(rules.POLY_ENDCAP), gate + l, y + w + PAD_OFFSET))
+                drawing.draw(layers.POLY, box(gate, y - nm(rules.POLY_ENDCAP), gate + l, y + w + pad_offset))
             else:
-                drawing.draw(layers.POLY, box(gate, y - PAD_OFFSET, gate + l, y + w + nm(rules.POLY_ENDCAP)))
+                drawing.draw(layers.POLY, box(gate, y - pad_offset, gate + l, y + w + nm(rules.POLY_ENDCAP)))
             pad_x = gate - pad_extra
             licon_x = pad_x + on_grid((l + 2 * pad_extra - LICON) / 2)
             if finger.dummy:
-                top = y + w + PAD_OFFSET
+                top = y + w + pad_offset
                 drawing.draw(layers.POLY, box(pad_x, top, pad_x + l + 2 * pad_extra, top + PAD_HEIGHT))
                 dummy_licon = (licon_x, top + nm(rules.POLY_LICON_ENCLOSURE))
             else:
-                bottom = y - PAD_OFFSET - PAD_HEIGHT
+                bottom = y - pad_offset - PAD_HEIGHT
                 drawing.draw(layers.POLY, box(pad_x, bottom, pad_x + l + 2 * pad_extra, bottom + PAD_HEIGHT))
                 gate_licons.append(licon_x)
             if position < len(island) - 1:
@@ -245,10 +281,6 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
         end = gate + DIFF_END
         drawing.draw(layers.DIFF, box(start, y, end, y + w))
         placed.diffusions.append(box(start, y, end, y + w))
-        drawing.draw(implant, box(start - IMPLANT, y - IMPLANT, end + IMPLANT, y + w + IMPLANT))
-        if well:
-            margin = nm(rules.NWELL_NTAP_ENCLOSURE)
-            drawing.draw(well, box(start - margin, y - margin, end + margin, y + w + margin))
 
         # source and drain columns
         for net, left in contacts:
@@ -290,8 +322,11 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
     drawing.draw(layers.MET1, wire)
     placed.terminals.append(Terminal(gate_net, wire))
 
-    top = y + w + (PAD_OFFSET + PAD_HEIGHT + NPC_MARGIN if any(finger.dummy for finger in fingers) else nm(rules.POLY_ENDCAP))
+    top = y + w + (pad_offset + PAD_HEIGHT + NPC_MARGIN if any(finger.dummy for finger in fingers) else nm(rules.POLY_ENDCAP))
     placed.extent = box(x - IMPLANT, floor, max(cursor - nm(rules.DIFF_SPACE) + IMPLANT, previous_wire), top)
+    well = implant_and_well(drawing, placed.diffusions, polarity)
+    if well:
+        placed.extent += well
     return placed
 
 
@@ -374,11 +409,11 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
     that no strap crosses. Returns met1 terminals that reach down to the row's floor.
     """
     gate_nets = _check_strips(w, strips)
-    implant, well = (layers.NSDM, None) if polarity == "n" else (layers.PSDM, layers.NWELL)
+    _, pad_offset = doping(polarity)
     last_active = max(index for index, strip in enumerate(strips) if not _is_dummy(strip))
     columns = contact_run(y, y + w, LICON, LICON_PITCH, nm(rules.DIFF_LICON_END))
-    floor = y - PAD_OFFSET - PAD_HEIGHT - NPC_MARGIN + nm(rules.POLY_LICON_ENCLOSURE)
-    pad_y = {False: y - PAD_OFFSET - PAD_HEIGHT, True: y + w + PAD_OFFSET}
+    floor = y - pad_offset - PAD_HEIGHT - NPC_MARGIN + nm(rules.POLY_LICON_ENCLOSURE)
+    pad_y = {False: y - pad_offset - PAD_HEIGHT, True: y + w + pad_offset}
     licon_y = {side: bottom + nm(rules.POLY_LICON_ENCLOSURE) for side, bottom in pad_y.items()}
     column_offset = nm(rules.DIFF_LICON_ENCLOSURE) + LICON // 2 - TRACK // 2  # diffusion edge to its column wire
 
@@ -450,9 +485,9 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
             above = strip.tie if strip.dummy else gate.above
             extra = _pad_extra(gate.length)
             if above:
-                drawing.draw(layers.POLY, box(gate_x, y - nm(rules.POLY_ENDCAP), gate_x + gate.length, y + w + PAD_OFFSET))
+                drawing.draw(layers.POLY, box(gate_x, y - nm(rules.POLY_ENDCAP), gate_x + gate.length, y + w + pad_offset))
             else:
-                drawing.draw(layers.POLY, box(gate_x, y - PAD_OFFSET, gate_x + gate.length, y + w + nm(rules.POLY_ENDCAP)))
+                drawing.draw(layers.POLY, box(gate_x, y - pad_offset, gate_x + gate.length, y + w + nm(rules.POLY_ENDCAP)))
             drawing.draw(layers.POLY, box(gate_x - extra, pad_y[above], gate_x + gate.length + extra, pad_y[above] + PAD_HEIGHT))
             licon_x = _gate_licon(gate_x, gate.length)
             drawing.draw(layers.LICON, box(licon_x, licon_y[above], licon_x + LICON, licon_y[above] + LICON))
@@ -460,10 +495,6 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
 
         drawing.draw(layers.DIFF, box(strip.start, y, strip.end, y + w))
         placed.diffusions.append(box(strip.start, y, strip.end, y + w))
-        drawing.draw(implant, box(strip.start - IMPLANT, y - IMPLANT, strip.end + IMPLANT, y + w + IMPLANT))
-        if well:
-            margin = nm(rules.NWELL_NTAP_ENCLOSURE)
-            drawing.draw(well, box(strip.start - margin, y - margin, strip.end + margin, y + w + margin))
 
         # source and drain columns
         for net, left in strip.contacts:
@@ -500,9 +531,12 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
         drawing.draw(layers.NPC, region.merged().sized(closing).sized(-closing))
 
     above_any = True in straps or any(strip.dummy and strip.tie for strip in planned)
-    top = y + w + (PAD_OFFSET + PAD_HEIGHT + NPC_MARGIN - nm(rules.POLY_LICON_ENCLOSURE) if above_any else nm(rules.POLY_ENDCAP))
+    top = y + w + (pad_offset + PAD_HEIGHT + NPC_MARGIN - nm(rules.POLY_LICON_ENCLOSURE) if above_any else nm(rules.POLY_ENDCAP))
     right = max(planned[-1].end + IMPLANT, max(wires) + TRACK // 2)
     placed.extent = box(x - IMPLANT, floor, right, top)
+    well = implant_and_well(drawing, placed.diffusions, polarity)
+    if well:
+        placed.extent += well
     return placed
 
 
@@ -512,7 +546,7 @@ def nfet(drawing, x, y, w, l, fingers=1, drain="d", gate="g", source="s", dummie
 
 
 def pfet(drawing, x, y, w, l, fingers=1, drain="d", gate="g", source="s", dummies=False, dummy_net="VDD"):
-    """pfet_01v8 of total width w and length l (um) split into fingers, in its own n-well."""
+    """pfet_01v8 of total width w and length l (um) split into fingers, under one n-well with its dummies."""
     return _fet(drawing, x, y, w, l, fingers, drain, gate, source, dummies, dummy_net, "p")
 
 
@@ -533,13 +567,21 @@ def _fet(drawing, x, y, w, l, fingers, drain, gate, source, dummies, dummy_net, 
 
 
 # TAPS
-def tap_ring(drawing, inner, net, polarity="p", width=TAP_WIDTH, metal=True):
-    """A closed tap ring whose inner edge is the box inner; returns its met1 (or li) as one terminal."""
+def tap_ring(drawing, inner, net, polarity="p", width=TAP_WIDTH, metal=True, well=True):
+    """A closed tap ring whose inner edge is the box inner; returns its met1 (or li) as one terminal.
+
+    An n-tap ring fills its outline with n-well, which merges with the n-well of the p
+    devices inside it. Pass well=False where the ring sits on an n-well drawn around a hole.
+    """
+    implant, _ = doping(polarity)
     outer = inner.enlarged(width, width)
     ring = db.Region(outer) - db.Region(inner)
     drawing.draw(layers.TAP, ring)
-    implant = layers.PSDM if polarity == "p" else layers.NSDM
     drawing.draw(implant, db.Region(outer.enlarged(IMPLANT, IMPLANT)) - db.Region(inner.enlarged(-IMPLANT, -IMPLANT)))
+    extent = outer.enlarged(IMPLANT, IMPLANT)
+    if polarity == "n" and well:
+        margin = nm(rules.NWELL_NTAP_ENCLOSURE)
+        extent = drawing.draw(layers.NWELL, outer.enlarged(margin, margin))
     margin = (width - LICON) // 2
     centre = db.Box(outer.left + margin, outer.bottom + margin, outer.right - margin, outer.top - margin)
     lines = db.Region(centre) - db.Region(centre.enlarged(-LICON, -LICON))
@@ -553,7 +595,7 @@ def tap_ring(drawing, inner, net, polarity="p", width=TAP_WIDTH, metal=True):
         for y in contact_run(centre.bottom + LICON + corner, centre.top - LICON - corner, LICON, LICON_PITCH, nm(rules.LICON_SPACE)):
             drawing.draw(layers.LICON, box(x, y, x + LICON, y + LICON))
     if not metal:
-        return Placed([Terminal(net, centre, "li")], outer.enlarged(IMPLANT, IMPLANT))
+        return Placed([Terminal(net, centre, "li")], extent)
     drawing.draw(layers.MET1, ring)
     for y in (centre.bottom, centre.top - LICON):
         for x in contact_run(centre.left, centre.right, MCON, 4 * MCON_PITCH, 0):
@@ -561,7 +603,7 @@ def tap_ring(drawing, inner, net, polarity="p", width=TAP_WIDTH, metal=True):
     for x in (centre.left, centre.right - LICON):
         for y in contact_run(centre.bottom + LICON + MCON_PITCH, centre.top - LICON - MCON_PITCH, MCON, 4 * MCON_PITCH, 0):
             mcon(drawing, x, y)
-    return Placed([Terminal(net, outer), Terminal(net, inner)], outer.enlarged(IMPLANT, IMPLANT))
+    return Placed([Terminal(net, outer), Terminal(net, inner)], extent)
 
 
 def tap_strip(drawing, area, net, polarity="p"):

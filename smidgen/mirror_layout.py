@@ -142,7 +142,7 @@ def follower(drawing, x, y, width, length, fingers=1, low_vt=False):
 
     # n-tap ring, tied to VDD where Mf's drain wire crosses it
     ring_inner = hole.enlarged(nm(rules.NWELL_NTAP_ENCLOSURE), nm(rules.NWELL_NTAP_ENCLOSURE))
-    ring = tap_ring(drawing, ring_inner, "VDD", "n", metal=False)
+    ring = tap_ring(drawing, ring_inner, "VDD", "n", metal=False, well=False)
     line = ring.terminals[0].box
     terminals = [Terminal("G", column)]
     for terminal in row.terminals:

@@ -14,6 +14,7 @@ NWELL_DNWELL_SPACE = 4.5        # nwell.7
 DIFF_WIDTH = 0.15               # difftap.1
 GATE_WIDTH = 0.42               # difftap.2, nfet_01v8 and pfet_01v8
 DIFF_SPACE = 0.27               # difftap.3
+PDIFF_NWELL_ENCLOSURE = 0.18    # difftap.8
 NDIFF_NWELL_SPACE = 0.34        # difftap.9
 NWELL_NTAP_ENCLOSURE = 0.18     # difftap.10
 PTAP_NWELL_SPACE = 0.13         # difftap.11
@@ -36,6 +37,7 @@ POLY_LICON_ENCLOSURE = 0.05     # licon.8
 POLY_LICON_END = 0.08           # licon.8a
 LICON_GATE_SPACE = 0.055        # licon.11
 POLY_LICON_DIFF_SPACE = 0.19    # licon.14
+POLY_LICON_PDIFF_SPACE = 0.235  # licon.9, with psd.5a
 NPC_LICON_ENCLOSURE = 0.1       # licon.15
 NPC_WIDTH = 0.27                # npc.1
 NPC_SPACE = 0.27                # npc.2
@@ -81,6 +83,7 @@ M2_VIA2_END = 0.085             # via2.4a
 M3_WIDTH = 0.3                  # m3.1
 M3_SPACE = 0.3                  # m3.2
 M3_VIA2_ENCLOSURE = 0.065       # m3.4
+M3_AREA = 0.24                  # m3.6
 
 # LOW-VT IMPLANT
 LVTN_WIDTH = 0.38               # lvtn.1a

@@ -3,8 +3,8 @@ import math
 import klayout.db as db
 import pytest
 
-from smidgen import layers
-from smidgen.devices import Drawing, Gate, mos_stack, nfet, nm
+from smidgen import layers, rules
+from smidgen.devices import Drawing, Gate, mos_stack, nfet, nm, pfet, tap_ring, via_stack
 
 
 def draw(**sizes):
@@ -121,3 +121,60 @@ def test_stack_terminals_and_sides():
 def test_stack_garbled_strips_raise(strips, words):
     with pytest.raises(ValueError, match=words):
         mos_stack(Drawing("stack"), 0, 0, 420, strips)
+
+
+# P DEVICES
+def p_row(**sizes):
+    drawing = Drawing("device")
+    row = pfet(drawing, 0, 0, **sizes)
+    return drawing, row
+
+
+@pytest.mark.parametrize("sizes", [
+    dict(w=2.0, l=0.5, fingers=2, dummies=True),
+    dict(w=0.42, l=0.15),
+    dict(w=3.0, l=0.15, fingers=3, dummies=True),
+])
+def test_pfet_well_is_one_shape_over_every_diffusion(sizes):
+    drawing, row = p_row(**sizes)
+    wells = list(drawing.region(layers.NWELL).merged().each())
+    assert len(wells) == 1
+    margin = nm(rules.PDIFF_NWELL_ENCLOSURE)
+    for diffusion in drawing.region(layers.DIFF).merged().each():
+        assert (db.Region(diffusion.bbox().enlarged(margin, margin)) - db.Region(wells[0])).is_empty()
+    assert wells[0].bbox().inside(row.extent)
+
+
+@pytest.mark.parametrize("sizes", [dict(w=2.0, l=0.5, fingers=2, dummies=True), dict(w=0.42, l=0.15)])
+def test_pfet_gate_contacts_clear_p_diffusion(sizes):
+    drawing, _ = p_row(**sizes)
+    diffusion = drawing.region(layers.DIFF)
+    poly_contacts = drawing.region(layers.LICON) & drawing.region(layers.POLY)
+    assert not poly_contacts.is_empty()
+    too_close = poly_contacts.separation_check(diffusion, nm(rules.POLY_LICON_PDIFF_SPACE))
+    assert too_close.is_empty()
+
+
+def test_pfet_shares_well_with_its_tap_ring():
+    drawing, row = p_row(w=2.0, l=0.5, fingers=2, dummies=True)
+    ring = tap_ring(drawing, row.extent.enlarged(800, 800), "VDD", "n")
+    wells = list(drawing.region(layers.NWELL).merged().each())
+    assert len(wells) == 1
+    margin = nm(rules.NWELL_NTAP_ENCLOSURE)
+    assert (drawing.region(layers.TAP).sized(margin) - db.Region(wells[0])).is_empty()
+    assert ring.extent == wells[0].bbox()
+
+
+# VIA STACKS
+METALS = [("li", None), ("met1", rules.M1_AREA), ("met2", rules.M2_AREA), ("met3", rules.M3_AREA)]
+
+
+@pytest.mark.parametrize("bottom, top", [("li", "met1"), ("li", "met2"), ("li", "met3"), ("met1", "met3")])
+def test_via_stack_pads_meet_minimum_area(bottom, top):
+    drawing = Drawing("stack")
+    via_stack(drawing, 0, 0, bottom, top)
+    names = [name for name, _ in METALS]
+    for name, area in METALS[max(1, names.index(bottom)):names.index(top) + 1]:
+        pads = list(drawing.region(layers.METALS[name]).merged().each())
+        assert len(pads) == 1
+        assert pads[0].area() * 1e-6 >= area
