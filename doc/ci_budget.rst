@@ -6,7 +6,7 @@ CI has 60 minutes on a machine that may have only two cores. We time the whole `
 Shifted-source mirror
 ---------------------
 
-With the shifted-source mirror as the only cell, the whole run took 48.8 s of wall time (47.9 s user, 5.1 s system) and ended with SIGNOFF OPEN and exit 0. Its steps, timed again one by one on the same two cores:
+With the shifted-source mirror as the only cell, the whole run took 45.8 s of wall time (45.0 s user, 4.7 s system) and ended with SIGNOFF OPEN and exit 0. Its steps, timed again one by one on the same two cores:
 
 .. list-table::
    :header-rows: 1
@@ -14,11 +14,13 @@ With the shifted-source mirror as the only cell, the whole run took 48.8 s of wa
    * - step
      - time (s)
    * - virtual environment and packages, with an empty pip cache
-     - 18.1
-   * - ``make test`` (builds the cells, 93 unit tests)
-     - 16.2
+     - 26.7
+   * - ``make test`` (builds the cells, 103 unit tests)
+     - 17.2
    * - ``signoff run signoff/smidgen.toml``
      - 5.8
+
+The package install depends on the registry's speed and varies from run to run, which is why the steps add up to more than the whole run.
 
 The checks of the sign-off inside the whole run, from its report.json. signoff runs them side by side, so their times add up to more than a run's wall time.
 
@@ -33,16 +35,16 @@ The checks of the sign-off inside the whole run, from its report.json. signoff r
      - 0.0
    * - drc
      - pass
-     - 3.9
+     - 4.4
    * - lvs
      - pass
      - 0.7
    * - pex
      - pass
-     - 0.6
+     - 0.7
    * - spec (mirror_dc at 18 points)
      - open
-     - 6.4
+     - 6.0
    * - lef, rebuilt, goals, faults
      - not applicable
      - 0.0
