@@ -166,6 +166,19 @@ def contact_run(start, stop, cut, pitch, margin):
     return [first + index * pitch for index in range(number)]
 
 
+def contact_column(drawing, placed, net, left, columns, floor):
+    """A source or drain column: licons at columns, li over them, and a met1 wire down to floor."""
+    for bottom in columns:
+        drawing.draw(layers.LICON, box(left, bottom, left + LICON, bottom + LICON))
+    drawing.draw(layers.LI, box(left, columns[0] - nm(rules.LI_LICON_END), left + LICON, columns[-1] + LICON + nm(rules.LI_LICON_END)))
+    mcon(drawing, left, columns[0])
+    centre = left + LICON // 2
+    wire = box(centre - TRACK // 2, floor, centre + TRACK // 2, columns[0] + MCON + nm(rules.M1_MCON_END))
+    drawing.draw(layers.MET1, wire)
+    placed.terminals.append(Terminal(net, wire))
+    return wire
+
+
 def mcon(drawing, x, y):
     """An mcon with its met1 pad, lower left corner at (x, y)."""
     drawing.draw(layers.MCON, box(x, y, x + MCON, y + MCON))
@@ -236,8 +249,7 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
     gate_net = gate_nets.pop()
 
     _, pad_offset = doping(polarity)
-    pad_width = max(l, PAD_WIDTH)
-    pad_extra = STEP * math.ceil((pad_width - l) / (2 * STEP))
+    pad_extra = _pad_extra(l)
     space = max(CONTACTED_SPACE, nm(rules.POLY_SPACE) + 2 * pad_extra)
     strap_on_gate = l >= 2 * TRACK + 2 * M1_SPACE - space
     last_active = max(index for index, finger in enumerate(fingers) if not finger.dummy)  # short gates are strapped after it
@@ -262,7 +274,7 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
             else:
                 drawing.draw(layers.POLY, box(gate, y - pad_offset, gate + l, y + w + nm(rules.POLY_ENDCAP)))
             pad_x = gate - pad_extra
-            licon_x = pad_x + on_grid((l + 2 * pad_extra - LICON) / 2)
+            licon_x = _gate_licon(gate, l)
             if finger.dummy:
                 top = y + w + pad_offset
                 drawing.draw(layers.POLY, box(pad_x, top, pad_x + l + 2 * pad_extra, top + PAD_HEIGHT))
@@ -284,16 +296,7 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
 
         # source and drain columns
         for net, left in contacts:
-            for bottom in columns:
-                drawing.draw(layers.LICON, box(left, bottom, left + LICON, bottom + LICON))
-            li_top = columns[-1] + LICON + nm(rules.LI_LICON_END)
-            drawing.draw(layers.LI, box(left, columns[0] - nm(rules.LI_LICON_END), left + LICON, li_top))
-            mcon(drawing, left, columns[0])
-            centre = left + LICON // 2
-            wire = box(centre - TRACK // 2, floor, centre + TRACK // 2, columns[0] + MCON + nm(rules.M1_MCON_END))
-            drawing.draw(layers.MET1, wire)
-            placed.terminals.append(Terminal(net, wire))
-            previous_wire = wire.right
+            previous_wire = contact_column(drawing, placed, net, left, columns, floor).right
         # dummy gate tied to its own diffusion above the row
         if island[0].dummy:
             dummy_x, dummy_y = dummy_licon
@@ -498,14 +501,7 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
 
         # source and drain columns
         for net, left in strip.contacts:
-            for bottom in columns:
-                drawing.draw(layers.LICON, box(left, bottom, left + LICON, bottom + LICON))
-            drawing.draw(layers.LI, box(left, columns[0] - nm(rules.LI_LICON_END), left + LICON, columns[-1] + LICON + nm(rules.LI_LICON_END)))
-            mcon(drawing, left, columns[0])
-            centre = left + LICON // 2
-            wire = box(centre - TRACK // 2, floor, centre + TRACK // 2, columns[0] + MCON + nm(rules.M1_MCON_END))
-            drawing.draw(layers.MET1, wire)
-            placed.terminals.append(Terminal(net, wire))
+            contact_column(drawing, placed, net, left, columns, floor)
 
         # dummy gate tied to its own diffusion
         if strip.dummy:
