@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from .cell import Cell
-from .mirror_sizes import PORTS, MirrorSizes
+from .mirror_sizes import FOLLOWER_DEVICES, PORTS, MirrorSizes
 from .schematic import DEVICES, NFET, mos, to_spice
 
 
@@ -32,8 +32,8 @@ def mirror_schematic(sizes: MirrorSizes, name="shifted_mirror"):
         module.add(h.Signal(name=net))
     net = {signal.name: signal for signal in list(module.ports.values()) + list(module.signals.values())}
 
-    if sizes.follower_device not in ("nfet_01v8", "nfet_01v8_lvt"):
-        raise ValueError(f"follower_device must be nfet_01v8 or nfet_01v8_lvt, not {sizes.follower_device!r}")
+    if sizes.follower_device not in FOLLOWER_DEVICES:
+        raise ValueError(f"follower_device must be one of {', '.join(FOLLOWER_DEVICES)}, not {sizes.follower_device!r}")
 
     def add(instance_name, w, l, d, g, s, b, model=NFET):
         device = mos(model, w, l)

@@ -3,7 +3,7 @@ import klayout.db as db
 from . import layers, rules
 from .devices import (M1_SPACE, TRACK, Drawing, Finger, Gate, Placed, Terminal, box, count, finger_width, mcon,
                       mos_row, mos_stack, nm, size, tap_ring, tap_strip)
-from .mirror_sizes import PORTS, MirrorSizes
+from .mirror_sizes import FOLLOWER_DEVICES, PORTS, MirrorSizes
 
 VIA_PAD = TRACK // 2 + (nm(rules.M1_VIA_END) - nm(rules.M1_VIA_ENCLOSURE))  # half length of a via pad along its wire
 PITCH = TRACK + nm(rules.M2_SPACE)
@@ -158,8 +158,8 @@ def follower(drawing, x, y, width, length, fingers=1, low_vt=False):
 def check(sizes):
     if sizes.polarity != "n":
         raise ValueError(f"polarity must be 'n' for this generator, not {sizes.polarity!r}")
-    if sizes.follower_device not in ("nfet_01v8", "nfet_01v8_lvt"):
-        raise ValueError(f"follower_device must be nfet_01v8 or nfet_01v8_lvt, not {sizes.follower_device!r}")
+    if sizes.follower_device not in FOLLOWER_DEVICES:
+        raise ValueError(f"follower_device must be one of {', '.join(FOLLOWER_DEVICES)}, not {sizes.follower_device!r}")
     count("ratio", sizes.ratio)
     count("fingers", sizes.fingers)
     if sizes.fingers % 2:

@@ -23,3 +23,4 @@ class MirrorSizes:
 
 
 PORTS = ("VDD", "VSS", "VSN", "iin", "iout", "ibias", "vcas")
+FOLLOWER_DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
