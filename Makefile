@@ -17,8 +17,13 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# The island's bench is mirror_dc with the island as its device under test.
 build: venv
 	$(VPY) -m smidgen.build --out build
+	mkdir -p build/benches
+	sed -e '1s/^mirror_dc: shifted-source mirror alone/island_dc: shifted-source mirror in its deep n-well island/' \
+	    -e 's/ shifted_mirror$$/ mirror_island/' benches/mirror_dc.sp > build/benches/island_dc.sp
+	grep -q ' mirror_island$$' build/benches/island_dc.sp
 
 test: build
 	$(VPY) -m pytest -q

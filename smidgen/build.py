@@ -1,6 +1,7 @@
 import argparse
 from pathlib import Path
 
+from .island import dnw_guard_ring, mirror_island
 from .mim import mim_array
 from .mirror import shifted_mirror, shifted_mirror_p
 from .pair import matched_pair
@@ -12,6 +13,8 @@ GENERATORS = {
     "matched_pair": matched_pair,
     "mim_array": mim_array,
     "splitter_ladder": splitter_ladder,
+    "dnw_guard_ring": dnw_guard_ring,
+    "mirror_island": mirror_island,
 }
 
 
@@ -25,7 +28,11 @@ def build(out_dir, names=None):
             raise SystemExit(f"unknown cell {name!r}; known: {', '.join(GENERATORS)}")
         cell = GENERATORS[name]()
         cell.write(out_dir / "gds" / f"{name}.gds", out_dir / "netlist" / f"{name}.spice")
-        (out_dir / "netlist" / f"{name}.picoampere").write_text("\n".join(cell.picoampere_nets) + "\n")
+        listed = out_dir / "netlist" / f"{name}.picoampere"
+        if cell.island:
+            listed.write_text("\n".join(cell.picoampere_nets) + "\n")
+        else:
+            listed.unlink(missing_ok=True)
         built.append(name)
     return built
 

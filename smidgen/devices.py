@@ -161,6 +161,10 @@ class Drawing:
         self.draw(layers.label_layer(metal), db.Text(name, db.Trans(area.center())))
         self.draw(layers.pin_layer(metal), area)
 
+    def name(self, net, layer, point):
+        """A text that names an inner net, with no pin, so that it is no port."""
+        self.draw(layer, db.Text(net, db.Trans(point)))
+
 
 # CONTACT ROWS
 def contact_run(start, stop, cut, pitch, margin):
@@ -340,6 +344,12 @@ def mos_row(drawing, x, y, w, l, fingers, polarity="n"):
 
 
 # GATES IN SERIES
+@dataclass(frozen=True)
+class Open:
+    """A diffusion node between two gates of a stack, left without contact and named by a text."""
+    net: str
+
+
 @dataclass
 class Gate:
     """A gate of a stack, its length in database units, contacted below the diffusion unless above."""
@@ -390,10 +400,10 @@ def _check_strips(w, strips):
     for strip in strips:
         nets, gates = list(strip[0::2]), list(strip[1::2])
         shaped = len(strip) >= 3 and len(strip) % 2 == 1 and all(isinstance(gate, Gate) for gate in gates) \
-            and all(net is None or isinstance(net, str) for net in nets)
+            and all(net is None or isinstance(net, (str, Open)) for net in nets)
         if not shaped:
             raise ValueError(f"a strip must run net, Gate, net, ..., Gate, net, not {strip!r}")
-        if nets[0] is None or nets[-1] is None:
+        if not isinstance(nets[0], str) or not isinstance(nets[-1], str):
             raise ValueError(f"a strip must end in a contacted net on each side, not {strip!r}")
         for gate in gates:
             _at_least("l", gate.length, rules.GATE_LENGTH)
@@ -412,8 +422,8 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
     """Strips of diffusion of width w (database units), bottom at y, from x to the right, with gates in series.
 
     A strip runs net, Gate, net, ..., Gate, net from left to right, and its gates may differ
-    in length. A net of None is a diffusion left without contact between two gates, at the
-    least poly spacing. The gates of one side are strapped in li and share one net. A strip
+    in length. A net of None (or Open, which names it by a text) is a diffusion left without
+    contact between two gates, at the least poly spacing. The gates of one side are strapped in li and share one net. A strip
     of one gate whose nets are all one is a dummy, its gate tied to its diffusion on a side
     that no strap crosses. Returns met1 terminals that reach down to the row's floor.
     """
@@ -427,7 +437,7 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
     column_offset = nm(rules.DIFF_LICON_ENCLOSURE) + LICON // 2 - TRACK // 2  # diffusion edge to its column wire
 
     # STRIP POSITIONS
-    planned, wires, gate_wires = [], [], {}
+    planned, wires, gate_wires, opens = [], [], {}, []
     cursor = x
     for index, strip in enumerate(strips):
         if wires:
@@ -447,9 +457,12 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
             following = gates[position + 1]
             extras = (_pad_extra(gate.length), _pad_extra(following.length))
             space = nm(rules.POLY_SPACE) + (max(extras) if gate.above != following.above else sum(extras))
-            if nets[position + 1] is not None:
+            node = nets[position + 1]
+            if isinstance(node, str):
                 space = max(CONTACTED_SPACE, space)
-                contacts.append((nets[position + 1], gate_x + on_grid((space - LICON) / 2)))
+                contacts.append((node, gate_x + on_grid((space - LICON) / 2)))
+            elif isinstance(node, Open):
+                opens.append((node.net, gate_x + on_grid(space / 2)))
             gate_x += space
         contacts.append((nets[-1], gate_x + LICON_GATE))
         end = gate_x + DIFF_END
@@ -517,6 +530,9 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
             low, high = (columns[-1], tie_y) if strip.tie else (tie_y + LICON, columns[0] + LICON)
             for _, left in strip.contacts:
                 drawing.draw(layers.LI, box(left, low, left + LICON, high))
+
+    for net, x_open in opens:
+        drawing.name(net, layers.DIFF_LABEL, db.Point(x_open, y + w // 2))
 
     # gate straps and their wires
     for above, (left, right) in straps.items():

@@ -1,8 +1,9 @@
 import klayout.db as db
 
 from . import layers, rules
-from .devices import (M1_SPACE, TAP_WIDTH, TRACK, Drawing, Finger, Gate, Placed, Terminal, box, count, finger_width,
+from .devices import (M1_SPACE, TAP_WIDTH, TRACK, Drawing, Finger, Gate, Open, Placed, Terminal, box, count, finger_width,
                       mcon, mos_row, mos_stack, nm, size, tap_ring, tap_strip)
+from .dnw_ring import NTAP_CENTRE, NWELL_GAP, draw_dnw_guard_ring
 from .mirror_sizes import BODY, NAMES, PORTS, SHIFT, MirrorSizes, check_devices
 
 VIA_PAD = TRACK // 2 + (nm(rules.M1_VIA_END) - nm(rules.M1_VIA_ENCLOSURE))  # half length of a via pad along its wire
@@ -22,13 +23,18 @@ def stacked_units(sequence, length, cascode_length, shift="VSN"):
     """One strip of the units of sequence, sharing their shifted-source ends.
 
     A unit is two stacks of a mirror finger and its cascode about the shared output, so
-    that da (db) is only the uncontacted diffusion between the two gates of a stack.
+    that da (db) is only the uncontacted diffusion between the two gates of a stack. The
+    nodes are named da0, da1, ... and db0, db1, ... in the order of the strip.
     """
     mirror, cascode = Gate("G", length), Gate("vcas", cascode_length, above=True)
     outputs = {"A": "iin", "B": "iout"}
+    prefixes = {"A": "da", "B": "db"}
+    used = {"A": 0, "B": 0}
     strip = [shift]
     for label in sequence:
-        strip += [mirror, None, cascode, outputs[label], cascode, None, mirror, shift]
+        first, second = (Open(f"{prefixes[label]}{used[label] + index}") for index in (0, 1))
+        used[label] += 2
+        strip += [mirror, first, cascode, outputs[label], cascode, second, mirror, shift]
     return strip
 
 
@@ -216,9 +222,13 @@ def check(sizes):
     }
 
 
-def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
+def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes(), name=None, well_net=None) -> db.Layout:
+    """The mirror's layout. With well_net, its substrate ring is the inner ring of a deep n-well
+    island whose n-tap ring is on well_net, so the nMOS devices sit in an isolated p-well."""
     dims = check(sizes)
     polarity = sizes.polarity
+    if well_net is not None and polarity != "n":
+        raise ValueError("only the nMOS mirror is drawn in a deep n-well island")
     shift, body = SHIFT[polarity], BODY[polarity]
     mirror_lvt = sizes.mirror_device.endswith("_lvt")
     width, length = dims["mirror"]
@@ -260,6 +270,7 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
     spine_x = {net: inner_left + 300 + TRACK // 2 + index * PITCH for index, net in enumerate(spine_nets)}
     start = inner_left + 300 + len(spine_nets) * PITCH + 300
     ring_centre = ring_x + ring_width // 2
+    well_tie = inner_left - NTAP_CENTRE
 
     # row x positions
     one_dx = start - row_one.extent.left
@@ -273,6 +284,8 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
         extra = {net: [spine_x[net]] for net in spine_nets}
         extra[SUBSTRATE] = [ring_centre]
         extra[body] = [ring_centre if body == SUBSTRATE else body_centre]
+        if well_net is not None:
+            extra[well_net] = [well_tie]
         return plan_channel(terminals, extra)
 
     terminals_one = shifted(row_one, one_dx).terminals
@@ -292,7 +305,7 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
     top = y_two + max(group.extent.top for group in groups)
 
     # drawing
-    drawing = Drawing(NAMES[polarity])
+    drawing = Drawing(name or NAMES[polarity])
     row_one = draw_stack(drawing, one_dx, y_one)
     drawn = [place(drawing, dx, y_two) for place, dx in zip(upper, two_dx)]
     terminals_two = [t for group in drawn for t in group.terminals]
@@ -311,10 +324,18 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
             via_on_wires(drawing, ring_centre, placed[SUBSTRATE][0])
         if body != SUBSTRATE and body in placed:
             via_on_wires(drawing, body_centre, placed[body][0])
+        if well_net in placed:
+            via_on_wires(drawing, well_tie, placed[well_net][0])
+    if well_net is not None and well_net not in placed_one and well_net not in placed_two:
+        raise ValueError(f"well_net {well_net} reaches no wire of the mirror")
 
     # substrate ring, and for p devices the n-tap ring with the follower's well cut out of its n-well
-    inner = box(inner_left, inner_bottom, right + 300, top + 300)
-    if polarity == "n":
+    # In an island the follower's n-well must keep the n-well spacing from the island's n-well ring.
+    edge = 300 if well_net is None else max(300, nm(rules.NWELL_SPACE) - TAP_WIDTH - NWELL_GAP)
+    inner = box(inner_left, inner_bottom, right + edge, top + edge)
+    if well_net is not None:
+        ring = draw_dnw_guard_ring(drawing, inner, well_net, SUBSTRATE).ptap
+    elif polarity == "n":
         ring = tap_ring(drawing, inner, SUBSTRATE, "p")
     else:
         ring = tap_ring(drawing, inner.enlarged(ring_width + RING_GAP, ring_width + RING_GAP), SUBSTRATE, "p")
@@ -324,7 +345,9 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes()) -> db.Layout:
 
     drawing.merge_implants()
 
-    # ports
+    # ports, and a text on the gate net so that the guard-ring check can trace it
+    gate_track = (placed_one.get("G") or placed_two.get("G"))[1]
+    drawing.name("G", layers.label_layer("met2"), gate_track.center())
     for port in PORTS[polarity]:
         if port == SUBSTRATE:
             outer = ring.terminals[0].box
