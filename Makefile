@@ -4,7 +4,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build test signoff pictures clean study-cascode study-stability study-follower study-pmirror \
+.PHONY: all venv build test signoff guard-ring pictures clean study-cascode study-stability study-follower study-pmirror \
 	study-pair-leakage
 
 all: signoff
@@ -25,6 +25,13 @@ test: build
 
 signoff: build
 	signoff run signoff/smidgen.toml
+
+# Every cell that lists picoampere nets, checked against its own GDS and schematic
+guard-ring: build
+	@found=0; failed=0; for nets in build/netlist/*.picoampere; do [ -f "$$nets" ] || continue; found=1; \
+	  cell=$$(basename $$nets .picoampere); \
+	  $(VPY) -m smidgen.guard_ring build/gds/$$cell.gds --nets $$nets --schematic build/netlist/$$cell.spice || failed=1; done; \
+	if [ $$found = 0 ]; then echo "guard ring: no build/netlist/*.picoampere file"; exit 1; fi; exit $$failed
 
 # Layout pictures for doc/, committed
 pictures: build

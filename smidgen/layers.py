@@ -40,3 +40,12 @@ VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
 METALS["met4"] = MET4
+
+
+# GUARD-RING CHECK
+VIA4 = (71, 44)
+MET5 = (72, 20)
+DIFF_LABEL = (65, 6)            # text on diffusion, which Magic reads as a net name
+TAP_LABEL = (65, LABEL)
+POLY_LABEL = (66, LABEL)
+METALS["met5"] = MET5
