@@ -9,7 +9,6 @@ PIN = 16
 DNWELL = (64, 18)
 NWELL = (64, 20)
 DIFF = (65, 20)
-DIFF_LABEL = (65, 6)            # names an uncontacted diffusion node
 TAP = (65, 44)
 POLY = (66, 20)
 LICON = (66, 44)
