@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-Release 1 draws four primitives beside the nMOS shifted-source mirror: its pMOS version, a matched pair, the MiM unit array of C_int and C_res, and the splitter ladder. Each is a generator of a few sizes that returns its layout, its schematic (written apart from the layout, from the same sizes) and the list of its picoampere nets. CI builds one cell of each, and ``signoff run`` judges every one in drc, lvs and pex.
+Release 1 draws five primitives beside the nMOS shifted-source mirror: its pMOS version, a matched pair, the MiM unit array of C_int and C_res, the splitter ladder and the deep n-well guard ring, and places the nMOS mirror in a guard ring as mirror_island. Each is a generator of a few sizes that returns its layout, its schematic (written apart from the layout, from the same sizes) and the list of its picoampere nets. CI builds one cell of each, and ``signoff run`` judges every one in drc, lvs and pex. The guard ring alone is the one exception in lvs, which the sign-off refuses on a cell with no device (see dnw_guard_ring below).
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +21,12 @@ Release 1 draws four primitives beside the nMOS shifted-source mirror: its pMOS 
    * - splitter_ladder
      - ``smidgen.splitter.splitter_ladder``
      - 3-bit nMOS ladder of 1/8 units, 9 units a branch, one-unit links and termination
+   * - dnw_guard_ring
+     - ``smidgen.island.dnw_guard_ring``
+     - deep n-well island around an empty 20 um by 20 um box, n-well ring on VDD
+   * - mirror_island
+     - ``smidgen.island.mirror_island``
+     - the nMOS shifted_mirror in a deep n-well island on VDD
 
 The pictures are written by ``make pictures`` (``python -m smidgen.picture``) from the built GDS in the kit's layer colours, and each PNG names its generator in a text chunk.
 
@@ -716,3 +722,169 @@ The same command with ``--at temp=85`` and ``--at temp=-40`` gave:
      - 288 (miss)
 
 At 85 C the junction leakage of the nodes and outputs (0.84 pA per um² and 0.18 pA per um) gives a floor of about 4 pA, so codes 4 to 0 miss and code 5 holds with little margin. At -40 C the floor of 14 fA is almost all gmin, and the step error of the upper codes grows to 9 % a step.
+
+dnw_guard_ring
+--------------
+
+Every picoampere net lies inside deep n-well and inside a closed p-tap ring. The guard ring is that island: a p-tap ring on VSS just outside the inner box, in the isolated p-well, and around it an n-well ring that ties the deep n-well through a closed n-tap ring on a given net. The p-tap ring takes the surface leakage and the substrate noise of the logic before they reach a signal node. ``draw_dnw_guard_ring(drawing, inner, well_net="VDD", substrate_net="VSS")`` in smidgen/dnw_ring.py draws it around any box, and ``dnw_guard_ring(inner_width=20.0, inner_height=20.0, well_net="VDD")`` builds the cell alone.
+
+.. image:: images/dnw_guard_ring.png
+   :width: 60%
+
+Outward from the inner box, every width comes from the rules module:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - um
+     - rule
+   * - p-tap ring, contacted, with met1
+     - 0.41
+     - licon.7 on both sides of a licon
+   * - p-tap to the n-well hole
+     - 0.13
+     - difftap.11
+   * - n-well hole to the n-tap ring
+     - 0.18
+     - difftap.10
+   * - n-tap ring, contacted, with met1
+     - 0.41
+     - licon.7
+   * - n-well hole to the deep n-well edge
+     - 1.03
+     - nwell.6
+   * - n-well past the deep n-well edge
+     - 0.40
+     - nwell.5
+
+The n-well ring is 1.43 um wide. The p-tap and n-tap rings lie 0.31 um apart, above the 0.27 um tap spacing, and their implants do not overlap. Any inner box of positive size gives a deep n-well above its 3 um width, and an empty box raises a ValueError. The well net and the substrate net must differ.
+
+The cell's ports are VDD on the n-tap ring and VSS on the p-tap ring, each labelled on the bottom side of its met1. Its schematic holds the two ports and no device. ``signoff run -v signoff/smidgen.toml --only drc,lvs,pex`` on commit 5c69f9a passes drc and pex (573.1 um², 139.5 fF of wiring), but lvs stops with "the schematic holds no device", because the sign-off refuses a cell with no device. That item is a 'tool:' row of signoff/pending. The ring's own test in tests/test_island.py stands in: each tap ring is one closed piece of tap and of met1 with one hole, its port label lies on it, and the two rings touch nowhere. The same ring passes lvs inside mirror_island.
+
+Magic names the substrate outside the island untied_substrate, because the cell has no substrate tap of its own. In the front end the substrate is tied by the p-tap rings of the logic around the island.
+
+mirror_island
+-------------
+
+mirror_island is the nMOS shifted_mirror drawn inside a guard ring on VDD, as the front end's picoampere core will hold it. The mirror's own substrate ring becomes the island's p-tap ring, so the cell has exactly one p-tap ring around the mirror. Ma, Mb, their cascodes, the tail and the bias diode sit in the isolated p-well. The follower's own deep n-well merges with the island's, so its n-tap ring and the island's n-well ring are both on VDD. The VDD track of the upper channel runs on met2 over the p-tap ring and drops onto the n-tap ring on the left. The follower's n-well keeps the 1.27 um n-well spacing (nwell.2a) from the island's n-well ring, so the island leaves 0.73 um between its content and the p-tap ring at the top and on the right, where the bare mirror leaves 0.3 um. The schematic is the mirror's, renamed.
+
+.. image:: images/mirror_island.png
+   :width: 100%
+
+The generator lists iin, G, da0, da1, db0, db1 and iout as picoampere nets. Each carries a text in the top cell: iin and iout their port labels, G a text on its met2 track, and each uncontacted node between a mirror finger and its cascode a text on the diffusion (65/6, which Magic reads as the net's name). These texts have no pin, so they are not ports. The bare shifted_mirror now carries the same texts. Only a cell that holds its own island writes ``build/netlist/CELL.picoampere``. A primitive hands its list to the island that holds it, so mirror_island is the one cell that CI checks today.
+
+On commit 5c69f9a, ``signoff run -v signoff/smidgen.toml --only drc,lvs,pex`` passes drc, lvs (12 devices and 7 ports) and pex, with 1,316.4 um² and 374.2 fF of wiring. The added wiring over the bare mirror's 86.1 fF is the rings' metal and the deep n-well on VDD and VSS. On the picoampere nets it is unchanged (iin 15.6 fF and G 37.5 fF, against 15.7 fF and 36.8 fF).
+
+The mirror's DC results in the island are in the shifted-source mirror note, under "Mirror in its island".
+
+Guard-ring check
+----------------
+
+Extraction gives only R and C, so a missing ring can fail only our own check. ``python -m smidgen.guard_ring GDS --nets NETS --schematic SPICE`` reads a cell's GDS, its list of picoampere nets and its schematic. It traces each net with KLayout's LayoutToNetlist through the kit's connectivity: source and drain diffusion (diffusion less poly), tap, poly, licon, li, mcon, met1 to met5 and their vias, and the MiM top plate (capm) through via3 to met4. A via3 over capm joins the top plate and never the met3 under it. Wells are not traced. Every drawn finger is extracted as a three-terminal MOS device, and a capm plate over met3 as a capacitor, so that the check can count device terminals.
+
+For every listed net it requires:
+
+- a text of the net's name in the top cell, on a label purpose (or on diffusion for an uncontacted node), lying on a traced shape
+- the net's name among the nets of the schematic's top subcircuit
+- every shape of the net inside deep n-well
+- every shape of the net inside the hole of a closed p-tap ring, where p-tap is tap with p+ implant outside n-well, and the ring itself lies inside deep n-well; a closed n-tap ring or a substrate ring outside the island cannot stand in for a cut p-tap ring
+- at least as many device terminals in the layout as the flattened schematic gives the net (drain, gate and source of a MOS, both plates of a MiM, two ends of a resistor, three terminals of a pnp)
+
+It prints each net's shapes per layer and its terminals in the layout and in the schematic, then each problem, and its last line is ``guard ring: PASS CELL`` or ``guard ring: FAIL CELL`` (exit status 1). A missing or unreadable input, an empty net list, a schematic line it cannot parse, a device model it does not know or a missing subcircuit stop it with ``guard ring: cannot run:`` and exit status 2. ``make guard-ring`` runs it on every ``build/netlist/*.picoampere`` file and fails when there is none. CI runs it after the unit tests, and a failure fails CI.
+
+On commit 5c69f9a, ``make guard-ring`` gives for mirror_island:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - shapes
+     - terminals, layout
+     - terminals, schematic
+   * - iin
+     - 54
+     - 10
+     - 3
+   * - G
+     - 150
+     - 13
+     - 6
+   * - da0, da1, db0, db1
+     - 1 each (diffusion)
+     - 2 each
+     - 2 each
+   * - iout
+     - 15
+     - 2
+     - 2
+
+By hand, iin is the drain of the two Mca fingers and the gate of the follower. The follower is one schematic device of 40 um but eight drawn fingers, so the layout shows 2 + 8 = 10 terminals against 3. G is the gate of the two Ma and two Mb fingers, the source of the follower and the drain of the tail: 6 in the schematic, and 4 + 8 + 1 = 13 in the layout, where each follower finger has one source on G. Each da and db node is the drain of a mirror finger and the source of its cascode (2), and iout is the drain of the two Mcb fingers (2). Every count agrees with the hand count.
+
+Unit cases
+~~~~~~~~~~
+
+Each case is a small layout drawn at test time by tests/cases/guard_ring/islands.py into build/tests/guard_ring/, with its net list and schematic. The island has a deep n-well, an n-well ring with its n-tap ring, a closed p-tap ring, one nfet on iin, G and iout (its schematic reached through a subcircuit), and a two-gate stack whose middle node is named on the diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - result
+   * - clean island, with the terminals and shapes of every net
+     - passes
+   * - a wire that ends exactly on the deep n-well edge
+     - passes
+   * - MiM plates as listed nets, one terminal each
+     - passes
+   * - the p-tap ring with one side removed
+     - fails, outside every closed p-tap ring
+   * - a 1 um gap in the p-tap ring inside the closed n-tap ring
+     - fails, outside every closed p-tap ring
+   * - a cut p-tap ring with a closed substrate ring outside the deep n-well
+     - fails, outside every closed p-tap ring
+   * - G with no label
+     - fails, no label
+   * - a label on no shape
+     - fails, label on no shape
+   * - a net that the schematic does not have
+     - fails, not a net of the schematic
+   * - a wire 5 nm past the deep n-well edge
+     - fails, outside deep n-well
+   * - a schematic that gives iin and G one more terminal
+     - fails, fewer terminals
+   * - G routed on met2 over the ring to a via outside, with no label there
+     - fails, outside every closed p-tap ring
+   * - a missing GDS, an empty net list, a garbled schematic line
+     - cannot run
+   * - the command line on the clean island and on the gate jumper
+     - exit status 0 and 1, last line PASS and FAIL
+
+The pair of edge cases needs a wire near the deep n-well edge that still lies inside the p-tap ring, so these two cases draw a 2 um hole in the deep n-well inside the ring, which no real island has. The wire that ends on the edge passes, because touching counts as inside. A wire that stops one grid step short of the edge is not drawn.
+
+Faults
+~~~~~~
+
+Two planted faults in signoff/smidgen.toml patch a copy of mirror_island's generator, rebuild it (``make build``) and run ``make guard-ring``, which must fail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - the check prints
+   * - ring_segment_deleted
+     - tests/faults/ring_segment_deleted.patch cuts the right side of the p-tap ring away (tap, contacts, li and met1)
+     - every net: shapes outside every closed p-tap ring
+   * - gate_jumper_unlabelled
+     - tests/faults/gate_jumper_unlabelled.patch carries G's met2 track over both rings to a via and met1 pad 2 um outside the island, with no text there
+     - G: 3 shapes outside deep n-well, and outside every closed p-tap ring
+
+``signoff run -v signoff/smidgen.toml --only faults`` on commit 5c69f9a caught both. When the front end is drawn, the faults move to its core.
+
+Known limits
+~~~~~~~~~~~~
+
+- Wells are not traced. A net reaches a well only through a tap, and every tap on a listed net is itself a traced shape that must lie inside the island.
+- The check does not ask which net the p-tap ring is on. A ring on a listed net would fail anyway, because its own shapes cannot lie inside its own hole. No unit case draws this.
+- The front end has two islands joined by the ramp, which must cross between them over a VSS shield. The check does not yet allow that bridge. It comes with the front end, and signoff/pending keeps the row.
