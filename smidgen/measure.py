@@ -95,15 +95,17 @@ def check_sweep(sweep, vdd=None):
             raise OutsideWindow(f"v(iin) is {node:.6g} V at {current:.4g} A, outside VSN ({low:g} V) to VDD ({high:g} V)")
 
 
+def point_index(sweep, current):
+    """Index of the swept point at current, which must be swept."""
+    for i, value in enumerate(sweep.input):
+        if abs(value / current - 1) <= TOLERANCE:
+            return i
+    raise MeasureError(f"the sweep has no point at {current:g} A")
+
+
 def _window(sweep, low, high):
     """Indices of the points from low to high, which must both be swept, with no gap over a quarter decade."""
-    def index(current):
-        for i, value in enumerate(sweep.input):
-            if abs(value / current - 1) <= TOLERANCE:
-                return i
-        raise MeasureError(f"the sweep has no point at {current:g} A")
-
-    first, last = index(low), index(high)
+    first, last = point_index(sweep, low), point_index(sweep, high)
     for below, above in zip(sweep.input[first:last], sweep.input[first + 1:last + 1]):
         if above / below > STEP * (1 + TOLERANCE):
             raise MeasureError(f"the sweep skips from {below:.4g} A to {above:.4g} A")
