@@ -4,15 +4,15 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build test signoff pictures clean study-cascode study-stability study-follower study-pmirror \
-	study-pair-leakage
+.PHONY: all venv build test signoff pictures mirror-plot clean study-cascode study-stability study-follower study-pmirror \
+	study-pair-leakage study-crossings
 
 all: signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VPY) -m pip install --quiet --upgrade pip
-	$(VPY) -m pip install --quiet -e '.[test]'
+	$(VPY) -m pip install --quiet -e '.[test,plot]'
 	touch $@
 
 venv: $(VENV)/.installed
@@ -29,6 +29,10 @@ signoff: build
 # Layout pictures for doc/, committed
 pictures: build
 	$(VPY) -m smidgen.picture --out doc/images
+
+# Gain error table and plot of doc/mirror.rst, committed
+mirror-plot: build
+	$(VPY) -m smidgen.mirror_plot mirror_dc --table doc/mirror_dc_table.rst --plot doc/images/mirror_dc_gain.png
 
 clean:
 	rm -rf build
@@ -71,3 +75,15 @@ study-pair-leakage: build
 	{ head -n 1 benches/studies/pair_leakage.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
 	  echo ".include ../extracted/matched_pair.spice"; tail -n +2 benches/studies/pair_leakage.sp; } > build/studies/pair_leakage.sp
 	cd build/studies && ngspice -b pair_leakage.sp 2>&1 | grep '^temp'
+
+# The skewed corners sf and fs are not in the locked limits, so signoff/crossings.toml adds them.
+study-crossings: build
+	signoff sim signoff/smidgen.toml mirror_dc --corner ss --at temp=-40 --at vdd=1.62 -j 3 --out build/studies/crossings/ss
+	signoff sim signoff/smidgen.toml mirror_dc --corner ff --at temp=85 --at vdd=1.62,1.98 -j 3 --out build/studies/crossings/ff
+	signoff sim signoff/crossings.toml mirror_dc --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 -j 3 \
+	  --out build/studies/crossings/skewed
+	@for run in build/studies/crossings/*/spec/mirror_dc/*/; do \
+	  awk 'FNR == 1 {for (i = 1; i <= NF; i++) if ($$i == "input_node") column = i; file++; next} \
+	    {if (FNR == 2 || $$column < low[file]) low[file] = $$column; if (FNR == 2 || $$column > high[file]) high[file] = $$column} \
+	    END {printf "%s: v(iin) %.3f V to %.3f V from 10 pA, %.3f V to %.3f V from 1 pA\n", name, low[1], high[1], low[2], high[2]}' \
+	    name=$$(basename $$run) $$run/mirror_dc.txt $$run/mirror_dc_floor.txt; done
