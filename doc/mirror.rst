@@ -157,6 +157,141 @@ Operating points at tt and 27 C from the same run:
 
 The gain error at 10 nA, tt and 27 C from the sweep agrees with a separate ``.op`` of the same netlist at exactly 10 nA within 0.5 percentage points (tests/test_mirror_op.py, which runs both). With the output squeezed to 0.40 V, where the ratio sits about 2 % below unity, the two agree as well, so a factor of 2 or an inverted ratio cannot pass.
 
+Gain error against input current
+--------------------------------
+
+``make mirror-plot`` runs mirror_dc at tt, ss and ff by -40, 27 and 85 C, each at 1.8 V and at 1.62 V, and writes the plot and the table below. Each curve joins the floor sweep below 10 pA to the main sweep, and a floor point whose v(iin) falls below VSN is left out.
+
+.. image:: images/mirror_dc_gain.png
+   :alt: gain error of mirror_dc against input current at nine corners and temperatures
+
+.. include:: mirror_dc_table.rst
+
+From 100 pA to 10 nA the gain error stays below 0.16 % at every point, and it is largest at 10 nA and -40 C. At 85 C it rises below 100 pA and peaks at 3.16 pA (1.79 % at ff), where iin sits lowest and Mca leaves saturation (see Circuit).
+
+Crossings of the ranges
+-----------------------
+
+The specification allows a supply from 1.62 V to 1.98 V and a temperature from -40 to 85 C. We ran mirror_dc on the extracted cell at these crossings: ss at -40 C and 1.62 V, ff at 85 C at both supply ends, and the skewed corners sf and fs at both temperatures and both supply ends. The locked limits define no skewed corners, so ``signoff/crossings.toml`` adds sf and fs (nominal resistors and capacitors) to the sign-off configuration for this study. ``make study-crossings`` on commit 82f9647 made the table below. It prints the same figures and the range of v(iin) of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
+     - supply (V)
+     - gain_error_pct
+     - gain_error_1p_pct
+     - headroom_v
+     - ratio_drift_pct
+     - v(iin) from 10 pA (V)
+     - rows not met
+   * - ss
+     - -40
+     - 1.62
+     - 0.136
+     - 0.136
+     - 0.354
+     - 0.090
+     - 1.060 to 1.266
+     - none
+   * - ff
+     - 85
+     - 1.62
+     - 1.219
+     - withheld
+     - 0.716
+     - 0.045
+     - 0.587 to 0.904
+     - mirror_cell_floor
+   * - ff
+     - 85
+     - 1.98
+     - 1.269
+     - withheld
+     - 1.081
+     - 0.046
+     - 0.584 to 0.899
+     - mirror_cell_floor
+   * - sf
+     - -40
+     - 1.62
+     - 0.150
+     - 0.150
+     - 0.454
+     - 0.117
+     - 0.960 to 1.166
+     - none
+   * - sf
+     - -40
+     - 1.98
+     - 0.149
+     - 0.149
+     - 0.818
+     - 0.116
+     - 0.957 to 1.162
+     - none
+   * - sf
+     - 85
+     - 1.62
+     - 1.488
+     - withheld
+     - 0.737
+     - 0.056
+     - 0.567 to 0.883
+     - mirror_cell_floor
+   * - sf
+     - 85
+     - 1.98
+     - 1.539
+     - withheld
+     - 1.101
+     - 0.059
+     - 0.563 to 0.879
+     - mirror_cell_floor
+   * - fs
+     - -40
+     - 1.62
+     - 0.139
+     - 0.139
+     - 0.333
+     - 0.090
+     - 1.082 to 1.287
+     - none
+   * - fs
+     - -40
+     - 1.98
+     - 0.138
+     - 0.138
+     - 0.696
+     - 0.090
+     - 1.078 to 1.284
+     - none
+   * - fs
+     - 85
+     - 1.62
+     - 0.319
+     - withheld
+     - 0.615
+     - 0.034
+     - 0.688 to 1.005
+     - mirror_cell_floor
+   * - fs
+     - 85
+     - 1.98
+     - 0.349
+     - withheld
+     - 0.979
+     - 0.033
+     - 0.684 to 1.001
+     - mirror_cell_floor
+
+Every binding row holds at every crossing. The headroom row mirror_cell_headroom is taken at 1.62 V, so its figures at 1.98 V are given for comparison only.
+
+Headroom binds. Its least value is 0.333 V at fs, -40 C and 1.62 V, which is 21 mV below ss at the same point (0.354 V). The mirror is made of nMOS devices only, and in the PDK's fs corner the thresholds of nfet_01v8 and nfet_01v8_lvt rise by 27 mV, against 15 mV and 19 mV at ss. At 10 nA v(G) rises by 12 mV and the follower's Vgs by 9 mV from ss to fs. The margin to the 0.3 V limit is therefore 33 mV, not the 54 mV seen at the three locked corners.
+
+The gain error is largest at sf and 85 C (1.539 % at 1.98 V). In sf the nMOS thresholds fall by 27 mV, more than at ff, so v(iin) sits lowest there (0.563 V at 10 pA) and Mca leaves saturation at the lowest currents. The supply moves the gain error by 0.052 points at most and the drift by less than 0.004 points, because in this bench VDD reaches the cell only through Mf and its well ring, and the bias currents come from ideal sources. The stretch row mirror_cell_floor holds at every crossing at -40 C and is withheld at every crossing at 85 C, where v(iin) falls to between 0.069 V and 0.101 V at 1 pA for the reason given in The 1 pA floor at 85 C.
+
 Loop stability
 --------------
 

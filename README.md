@@ -23,6 +23,7 @@ Both create the virtual environment `.venv` on first use. CI runs `bash .ci/run`
 | sky130A under `PDK_ROOT` | device models and rule decks |
 | Python 3.11 with venv, as `python3.11` on the PATH | the package, its generators and tests; hdl21 7.0.0 does not install on 3.13, which is Debian 13's `python3` |
 | Hdl21 7.0.0 and sky130-hdl21 7.0.0 | schematic netlists, installed from PyPI into `.venv` |
+| matplotlib | the plot of `make mirror-plot`, installed from PyPI into `.venv` as the `plot` extra |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/smidgen.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
@@ -39,8 +40,9 @@ Short studies run outside CI, each by one make target:
 | `make study-stability` | small-signal response with 2 pF on iin | doc/mirror.rst |
 | `make study-pmirror` | the extracted pMOS mirror at tt, 27 C and at ss, -40 C, 1.62 V | doc/primitives.rst |
 | `make study-pair-leakage` | drain leakage of the extracted matched pair | doc/primitives.rst |
+| `make study-crossings` | the extracted nMOS mirror at the crossings of the supply and temperature ranges, with the skewed corners of signoff/crossings.toml | doc/mirror.rst |
 
-`make pictures` writes the layout pictures of doc/primitives.rst from the built GDS.
+`make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make mirror-plot` writes the nMOS mirror's gain error plot and its nine-point table for doc/mirror.rst.
 
 ## Layout of the repository
 
@@ -48,7 +50,7 @@ Short studies run outside CI, each by one make target:
 | --- | --- |
 | smidgen/ | device drawing, rules, generators, schematics and our own measurements |
 | benches/ | ngspice decks, one per bench of the specification |
-| signoff/ | smidgen.toml, the locked smidgen.limits.toml, and pending |
+| signoff/ | smidgen.toml, the locked smidgen.limits.toml, pending, and the study configuration crossings.toml |
 | tests/ | pytest tests, with cases/, fixtures/ and faults/ |
 | doc/ | design notes, the review table and reports |
 | build/ | everything built, never committed |
