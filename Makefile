@@ -45,6 +45,7 @@ pictures: build
 # Gain error table and plot of doc/mirror.rst, committed
 mirror-plot: build
 	$(VPY) -m smidgen.mirror_plot mirror_dc --table doc/mirror_dc_table.rst --plot doc/images/mirror_dc_gain.png
+	$(VPY) -m smidgen.mirror_plot island_dc --files mirror_dc --table doc/island_dc_table.rst --plot doc/images/island_dc_gain.png
 
 clean:
 	rm -rf build

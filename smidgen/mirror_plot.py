@@ -77,13 +77,15 @@ def read_headroom(folder, bench, vdd=HEADROOM_VDD):
     return mirror_dc(read_mirror_dc(Path(folder) / f"{bench}.txt"), vdd)["headroom_v"]
 
 
-def read_points(out, bench):
+def read_points(out, bench, files=None):
+    """The nine points of bench, whose deck writes FILES.txt and FILES_floor.txt (files defaults to bench)."""
+    files = files or bench
     points = []
     for corner in CORNERS:
         for temperature in TEMPERATURES:
             try:
-                currents, errors = read_curve(run_folder(out, bench, corner, temperature, NOMINAL_VDD), bench)
-                headroom = read_headroom(run_folder(out, bench, corner, temperature, HEADROOM_VDD), bench)
+                currents, errors = read_curve(run_folder(out, bench, corner, temperature, NOMINAL_VDD), files)
+                headroom = read_headroom(run_folder(out, bench, corner, temperature, HEADROOM_VDD), files)
             except MeasureError as error:
                 raise MeasureError(f"{corner}, {temperature} C: {error}") from None
             points.append(Point(corner, temperature, currents, errors, headroom))
@@ -155,7 +157,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m smidgen.mirror_plot",
                                      description="Gain error of a mirror DC bench at tt, ss and ff by -40, 27 and 85 C.")
-    parser.add_argument("bench", nargs="?", default="mirror_dc", help="a bench whose deck writes BENCH.txt and BENCH_floor.txt")
+    parser.add_argument("bench", nargs="?", default="mirror_dc", help="a bench whose deck writes FILES.txt and FILES_floor.txt")
+    parser.add_argument("--files", help="name of the deck's tables (default: the bench's name)")
     parser.add_argument("--config", default="signoff/smidgen.toml")
     parser.add_argument("--out", help="folder for the signoff runs (default build/plot/BENCH)")
     parser.add_argument("--table", help="RST table (default doc/BENCH_table.rst)")
@@ -179,7 +182,7 @@ def main(argv=None):
 
     # TABLE AND PLOT
     try:
-        points = read_points(out, args.bench)
+        points = read_points(out, args.bench, args.files)
     except MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
