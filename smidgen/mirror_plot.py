@@ -13,6 +13,7 @@ NOMINAL_VDD = 1.8               # V, gain error
 HEADROOM_VDD = 1.62             # V, headroom
 TABLE_CURRENTS = (1e-12, 10e-12, 100e-12, 1e-9, 10e-9)      # A
 CURRENT_NAMES = ("1 pA", "10 pA", "100 pA", "1 nA", "10 nA")
+OUTPUTS = ("doc/*_table.rst", "doc/images/*_gain.png")   # written by this generator, so no source change
 
 
 @dataclass(frozen=True)
@@ -145,10 +146,11 @@ def write_plot(points, path, bench, origin):
 
 
 # PROVENANCE
-def commit():
-    """The short hash of HEAD, marked where tracked files differ from it."""
+def commit(outputs=()):
+    """The short hash of HEAD, marked where tracked files other than outputs differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+    excluded = [f":(exclude){path}" for path in outputs]
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *excluded],
                              capture_output=True, text=True, check=True).stdout.strip()
     return f"{head} with local changes" if changes else head
 
@@ -186,7 +188,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
-    origin = (f"Made by ``python -m smidgen.mirror_plot {shlex.join(argv)}`` on commit {commit()}, "
+    origin = (f"Made by ``python -m smidgen.mirror_plot {shlex.join(argv)}`` on commit {commit(OUTPUTS)}, "
               f"which ran ``{shlex.join(simulation)}`` on the extracted netlist.")
     write_table(points, table, origin)
     write_plot(points, plot, args.bench, origin.replace("``", ""))
