@@ -28,7 +28,7 @@ build: venv
 test: build
 	$(VPY) -m pytest -q
 
-signoff: build
+signoff: guard-ring
 	signoff run signoff/smidgen.toml
 
 # Every cell that lists picoampere nets, checked against its own GDS and schematic

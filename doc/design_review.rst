@@ -203,3 +203,53 @@ These cases came up while the four primitives of release 1 were drawn and run al
      - low
      - None now. The generator's ``dummy_width`` draws a narrower ring (4,622 um² with 2 um). The front end's area row decides.
      - Own area figure mim_array.area_um2 in every sign-off run; the area row waits for the front-end layout.
+
+Guard ring
+----------
+
+These cases came up while the deep n-well guard ring, the mirror in its island and the guard-ring check were built, and in the mirror's crossings study. The figures and the runs that made them are in the primitives note and the shifted-source mirror note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The mirror placed in a guard ring with its 0.3 um margin: the follower's n-well ring lies 0.84 um from the island's n-well ring at the top, below the 1.27 um spacing (nwell.2a, one KLayout and two Magic violations).
+     - high
+     - In an island the mirror leaves 0.73 um between its content and the p-tap ring at the top and on the right, which with the 0.41 um ring and the 0.13 um gap gives exactly 1.27 um.
+     - drc of mirror_island in every sign-off run.
+   * - G2
+     - The guard ring alone has no device, and the sign-off's lvs fails it with "the schematic holds no device".
+     - medium
+     - None in the cell, because a ring is wells, taps and metal. A 'tool:' row of signoff/pending keeps the item open. The same ring passes lvs inside mirror_island.
+     - tests/test_island.py (each ring one closed piece of tap and met1 under its own port, the two apart) stands in.
+   * - G3
+     - The check would fail every bare primitive, which lists picoampere nets but holds no island. Listing such nets for a cell that is not checked could also hide a cell that should be.
+     - medium
+     - A primitive hands its list to the island that holds it. Only a cell that holds its own island (``Cell.island``) writes ``build/netlist/CELL.picoampere``, and ``make guard-ring`` fails when there is none. A new cell must choose.
+     - tests/test_island.py (the build lists the island's nets only); ``make guard-ring`` in CI.
+   * - G4
+     - G and the uncontacted stack nodes da0 to db1 had no text, so the check would stop on "no label" for five of the seven nets.
+     - medium
+     - A text without pin on G's met2 track, and a text on the diffusion (65/6) of each uncontacted node, which Magic reads as the net's name. The bare mirror carries them too and still passes lvs.
+     - tests/test_island.py (every listed net named, the inner names carry no pin and lie between gates); ``make guard-ring`` on mirror_island.
+   * - G5
+     - Headroom at the skewed corners: at fs, -40 C and 1.62 V it is 0.333 V, 21 mV less than at ss and 33 mV above the limit. The locked corners are tt, ss and ff, so no sign-off row runs there. The landed-mirror review gave 0.354 V at ss as the worst crossing.
+     - medium
+     - None needed now, because the row holds. The margin is written in the mirror note, and the converter's crossings must run fs too.
+     - ``make study-crossings`` (signoff/crossings.toml adds sf and fs).
+   * - G6
+     - The guard ring and mirror_island alone have no substrate tap, so Magic names the substrate outside the island untied_substrate in the extracted netlist.
+     - low
+     - None. In the front end the logic's p-tap rings tie the substrate around the island, and no picoampere net couples to it.
+     - pex of both cells.
+   * - G7
+     - The check's pair of edge cases needs a wire near the deep n-well edge inside the p-tap ring. The cases draw a 2 um hole in the deep n-well inside the ring, which no real island has, and no case stops one grid step short of the edge.
+     - low
+     - Left as drawn. The wire that ends on the edge passes and the one 5 nm past it fails.
+     - tests/test_guard_ring.py (edge_on, edge_outside).

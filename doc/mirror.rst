@@ -292,6 +292,18 @@ Headroom binds. Its least value is 0.333 V at fs, -40 C and 1.62 V, which is 21 
 
 The gain error is largest at sf and 85 C (1.539 % at 1.98 V). In sf the nMOS thresholds fall by 27 mV, more than at ff, so v(iin) sits lowest there (0.563 V at 10 pA) and Mca leaves saturation at the lowest currents. The supply moves the gain error by 0.052 points at most and the drift by less than 0.004 points, because in this bench VDD reaches the cell only through Mf and its well ring, and the bias currents come from ideal sources. The stretch row mirror_cell_floor holds at every crossing at -40 C and is withheld at every crossing at 85 C, where v(iin) falls to between 0.069 V and 0.101 V at 1 pA for the reason given in The 1 pA floor at 85 C.
 
+Mirror in its island
+--------------------
+
+mirror_island holds the same mirror inside a deep n-well guard ring on VDD, as the front end's picoampere core will (see the primitives note, mirror_island). Its bench island_dc is mirror_dc with mirror_island as the device under test, written into build/benches/ by ``make build``. signoff/smidgen.toml holds its rows mirror_island_gain_error and mirror_island_headroom, with the limits of the bare mirror's rows, and the stretch row mirror_island_floor, so every sign-off run takes the extracted island through tt, ss and ff by -40, 27 and 85 C. ``make mirror-plot`` wrote the plot and the table below.
+
+.. image:: images/island_dc_gain.png
+   :alt: gain error of the mirror in its island against input current at nine corners and temperatures
+
+.. include:: island_dc_table.rst
+
+Every entry lies within 0.002 points of the bare mirror's table above. The island adds the deep n-well junction and the rings' metal on VDD and VSS only. On iin and G the extracted capacitance is unchanged within 0.7 fF, and the nMOS bodies are still on VSS through the p-tap ring, so the mirror itself sees the same circuit.
+
 Loop stability
 --------------
 

@@ -4,7 +4,7 @@ smidgen is a Python library of SKY130 layout primitives and the sub-picoampere c
 
 ## Set-up on a fresh machine
 
-The main job builds every layout and netlist from source and runs the sign-off:
+The main job builds every layout and netlist from source, runs our guard-ring check on every cell that holds its own deep n-well island (`make guard-ring`), and runs the sign-off:
 
     make signoff
 
@@ -25,6 +25,8 @@ Both create the virtual environment `.venv` on first use. CI runs `bash .ci/run`
 | Hdl21 7.0.0 and sky130-hdl21 7.0.0 | schematic netlists, installed from PyPI into `.venv` |
 | matplotlib | the plot of `make mirror-plot`, installed from PyPI into `.venv` as the `plot` extra |
 
+The guard-ring check is ours, because extraction gives only R and C and the sign-off cannot see a missing ring. It ends in `guard ring: PASS CELL` or `guard ring: FAIL CELL`, and CI fails on a failure.
+
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/smidgen.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 Every package was served on the machines we set up. Hdl21 and sky130-hdl21 install into `.venv`, so no plain-SPICE stand-in is used for the schematics. Hdl21's own sky130 primitives write sizes such as `w='4u'`, which under the kit's `.option scale=1.0u` would be a 4 pm device, so the schematics use our own external-module wrappers that write bare micrometre numbers.
@@ -42,7 +44,7 @@ Short studies run outside CI, each by one make target:
 | `make study-pair-leakage` | drain leakage of the extracted matched pair | doc/primitives.rst |
 | `make study-crossings` | the extracted nMOS mirror at the crossings of the supply and temperature ranges, with the skewed corners of signoff/crossings.toml | doc/mirror.rst |
 
-`make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make mirror-plot` writes the nMOS mirror's gain error plot and its nine-point table for doc/mirror.rst.
+`make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make mirror-plot` writes the gain error plots and nine-point tables of the nMOS mirror and of the mirror in its island for doc/mirror.rst.
 
 ## Layout of the repository
 
