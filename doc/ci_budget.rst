@@ -93,3 +93,37 @@ The checks of the sign-off inside the whole run, from its log:
      - 10
 
 Of the unit tests, the two decks of tests/test_mirror_op.py take 17 s and the MiM extraction test (``signoff extract`` and one ngspice run) 6 s. The splitter_dc bench is one operating point per run, so its ``minutes = 1`` is a generous ceiling. The whole run stays far inside the hour, with the front-end benches still to come.
+
+Guard ring and the mirror in its island
+---------------------------------------
+
+With the guard ring, mirror_island, its island_dc bench and rows, the guard-ring check and its two faults, the whole ``.ci/run`` on a fresh clone of commit 27e5157 took 76.6 s of wall time (79.2 s user, 9.8 s system) on two cores with ``CI=true`` and an empty HOME, and 81.6 s with the plain PATH as well. The two runs went at the same time on different pairs of cores. Both ended with SIGNOFF OPEN and exit 0, with 440 unit tests passing and ``guard ring: PASS mirror_island``.
+
+The checks of the sign-off in the first run, from its log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - status
+     - time (s)
+   * - lock
+     - pass
+     - 0
+   * - drc (7 cells)
+     - pass
+     - 5
+   * - lvs
+     - open (dnw_guard_ring, a 'tool:' row)
+     - 4
+   * - pex
+     - pass
+     - 4
+   * - spec (mirror_dc and island_dc at 18 points each, splitter_dc at 9)
+     - open
+     - 12
+   * - faults (ring_segment_deleted, gate_jumper_unlabelled)
+     - pass
+     - 9
+
+Each fault copies the project, rebuilds it and runs ``make guard-ring``, about 9 s for both side by side. The run stays far inside the 60 minutes.
