@@ -423,9 +423,10 @@ def mos_stack(drawing, x, y, w, strips, polarity="n"):
 
     A strip runs net, Gate, net, ..., Gate, net from left to right, and its gates may differ
     in length. A net of None (or Open, which names it by a text) is a diffusion left without
-    contact between two gates, at the least poly spacing. The gates of one side are strapped in li and share one net. A strip
-    of one gate whose nets are all one is a dummy, its gate tied to its diffusion on a side
-    that no strap crosses. Returns met1 terminals that reach down to the row's floor.
+    contact between two gates, at the least poly spacing. The gates of one side are strapped
+    in li and share one net. A strip of one gate whose nets are all one is a dummy, its gate
+    tied to its diffusion on a side that no strap crosses. Returns met1 terminals that reach
+    down to the row's floor.
     """
     gate_nets = _check_strips(w, strips)
     _, pad_offset = doping(polarity)
