@@ -625,6 +625,12 @@ def tap_ring(drawing, inner, net, polarity="p", width=TAP_WIDTH, metal=True, wel
     return Placed([Terminal(net, outer), Terminal(net, inner)], extent)
 
 
+def ring_side(ring, width=TAP_WIDTH):
+    """The bottom side of a tap ring's met1, where its port is labelled."""
+    outer = ring.terminals[0].box
+    return box(outer.left, outer.bottom, outer.right, outer.bottom + width)
+
+
 def tap_strip(drawing, area, net, polarity="p"):
     """A contacted tap of the box area with a met1 wire over it; returns the wire."""
     drawing.draw(layers.TAP, area)

@@ -11,7 +11,6 @@ NTAP_INSET = nm(rules.NWELL_NTAP_ENCLOSURE)     # n-well hole to the n-tap ring
 DEEP_INSET = nm(rules.NWELL_HOLE_ENCLOSURE)     # n-well hole to the deep n-well edge
 WELL_OVERLAP = nm(rules.NWELL_DNWELL_OVERLAP)   # n-well beyond the deep n-well edge
 NTAP_CENTRE = TAP_WIDTH + NWELL_GAP + NTAP_INSET + TAP_WIDTH // 2   # inner edge to the n-tap ring's centre line
-WIDTH = TAP_WIDTH + NWELL_GAP + DEEP_INSET + WELL_OVERLAP           # inner edge to the outer n-well edge
 
 
 @dataclass

@@ -1,7 +1,7 @@
 import hdl21 as h
 
 from .cell import Cell
-from .devices import TAP_WIDTH, Drawing, box, nm, size
+from .devices import Drawing, box, ring_side, size
 from .dnw_ring import draw_dnw_guard_ring
 from .mirror import mirror_schematic, picoampere_nets
 from .mirror_layout import draw_shifted_mirror
@@ -11,19 +11,13 @@ from .schematic import to_spice
 SUBSTRATE = "VSS"
 
 
-def strip_of(ring):
-    """The bottom side of a ring's met1, where its port is labelled."""
-    outer = ring.terminals[0].box
-    return box(outer.left, outer.bottom, outer.right, outer.bottom + TAP_WIDTH)
-
-
 def dnw_guard_ring(inner_width=20.0, inner_height=20.0, well_net="VDD"):
     """The deep n-well island alone, around an empty inner box of the given size in um."""
     inner = box(0, 0, size("inner_width", inner_width, 0.005), size("inner_height", inner_height, 0.005))
     drawing = Drawing("dnw_guard_ring")
     guard = draw_dnw_guard_ring(drawing, inner, well_net, SUBSTRATE)
-    drawing.label(well_net, "met1", strip_of(guard.ntap))
-    drawing.label(SUBSTRATE, "met1", strip_of(guard.ptap))
+    drawing.label(well_net, "met1", ring_side(guard.ntap))
+    drawing.label(SUBSTRATE, "met1", ring_side(guard.ptap))
 
     module = h.Module(name="dnw_guard_ring")
     for port in (well_net, SUBSTRATE):

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from . import layers, rules
 from .devices import (M1_SPACE, TAP_WIDTH, TRACK, Drawing, Finger, Gate, Open, Placed, Terminal, box, count, finger_width,
-                      mcon, mos_row, mos_stack, nm, size, tap_ring, tap_strip)
+                      mcon, mos_row, mos_stack, nm, ring_side, size, tap_ring, tap_strip)
 from .dnw_ring import NTAP_CENTRE, NWELL_GAP, draw_dnw_guard_ring
 from .mirror_sizes import BODY, NAMES, PORTS, SHIFT, MirrorSizes, check_devices
 
@@ -350,8 +350,7 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes(), name=None, well_net=
     drawing.name("G", layers.label_layer("met2"), gate_track.center())
     for port in PORTS[polarity]:
         if port == SUBSTRATE:
-            outer = ring.terminals[0].box
-            drawing.label(port, "met1", box(outer.left, outer.bottom, outer.right, outer.bottom + ring_width))
+            drawing.label(port, "met1", ring_side(ring, ring_width))
             continue
         placed = placed_two.get(port) or placed_one.get(port)
         if placed is None:
