@@ -8,8 +8,26 @@ MIRROR_DC_FILE = "mirror_dc.txt"
 MIRROR_FLOOR_FILE = "mirror_dc_floor.txt"
 MIRROR_DC_COLUMNS = ("input", "input_node", "output", "supply", "shift")
 
+MIRROR_AC_FILE = "mirror_ac.txt"
+MIRROR_AC_OP_FILE = "mirror_ac_op.txt"
+MIRROR_AC_COLUMNS = ("frequency", "input", "sensor", "output")
+MIRROR_AC_OP_COLUMNS = ("input", "sensor", "input_node", "shift", "supply")
+AC_CURRENTS = (10e-12, 100e-12, 1e-9, 10e-9)
+AC_SENSORS = (0.0, 50e-15, 2e-12)           # capacitance on iin
+COMBINATIONS = tuple((current, sensor) for current in AC_CURRENTS for sensor in AC_SENSORS)
+
+MIRROR_RECOVERY_FILE = "mirror_recovery.txt"
+MIRROR_RECOVERY_COLUMNS = ("time", "input", "output", "input_node", "supply")
+HELD = 1e-12                    # input before the step
+STEPPED = 10e-12                # input after the step
+BAND = 0.05                     # relative, around STEPPED
+LATE = 0.8                      # fraction of the run after which settling is too late to judge
+BELOW_VSS = -0.05               # lowest v(iin) of a real recovery, in V
+
 STEP = 10 ** 0.25               # quarter decade
 TOLERANCE = 1e-5                # relative, on a swept current
+FLAT = 1e-3                     # relative, between the first two points of a response
+LEVEL = 1e-3                    # relative, on the held and stepped input
 
 
 class MeasureError(Exception):
@@ -42,6 +60,11 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: unreadable ({error})") from None
 
     lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), start=1) if line.strip()]
+
+    # Lines above the header that begin with # are notes, such as the one that names the
+    # generator of a test case. ngspice never writes them.
+    while lines and lines[0][1][0].startswith("#"):
+        del lines[0]
     if not lines:
         raise MeasureError(f"{path}: empty")
     if not text.endswith("\n"):
@@ -148,7 +171,8 @@ def measure_mirror_dc(path, vdd=None, floor_path=None, report=None):
     exceed 1 pA and pull iin down, which says nothing of the points from 10 pA up.
     Any other fault of the floor file fails the run.
     """
-    figures = mirror_dc(read_mirror_dc(path), vdd)
+    sweep = read_mirror_dc(path)
+    figures = mirror_dc(sweep, vdd)
     floor = read_mirror_dc(floor_path if floor_path is not None else Path(path).with_name(MIRROR_FLOOR_FILE))
     try:
         figures.update(mirror_floor(floor, vdd))
@@ -156,12 +180,167 @@ def measure_mirror_dc(path, vdd=None, floor_path=None, report=None):
         if report is None:
             raise
         report(f"gain_error_1p_pct withheld: floor sweep: {error}")
+    figures["ratio_100p"] = _ratios(sweep)[point_index(sweep, 100e-12)]
     return figures
 
 
+# SMALL-SIGNAL RESPONSE
+def _engineering(value, unit):
+    """A value with its SI prefix, 50 fF for 5e-14 F."""
+    for scale, prefix in ((1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"),
+                          (1e-15, "f")):
+        if abs(value) >= scale * (1 - TOLERANCE):
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:g} {unit}"
+
+
+def _label(combination):
+    current, sensor = combination
+    return f"{_engineering(current, 'A')} with {_engineering(sensor, 'F')} on iin"
+
+
+def _near(value, nominal):
+    return value == 0 if nominal == 0 else abs(value / nominal - 1) <= TOLERANCE
+
+
+def _combination(path, current, sensor):
+    """The bench's combination of input current and sensor capacitance that a row was run at."""
+    for combination in COMBINATIONS:
+        if _near(current, combination[0]) and _near(sensor, combination[1]):
+            return combination
+    raise MeasureError(f"{path}: {current:g} A with {sensor:g} F is not a combination of the bench")
+
+
+def check_operating_points(path, vdd=None):
+    """Raise unless the file holds one real operating point for every combination."""
+    table = read_table(path, MIRROR_AC_OP_COLUMNS)
+    seen = set()
+    for current, sensor, node, low, high in zip(*(table[name] for name in MIRROR_AC_OP_COLUMNS)):
+        combination = _combination(path, current, sensor)
+        if combination in seen:
+            raise MeasureError(f"{path}: the operating point at {_label(combination)} is written twice")
+        seen.add(combination)
+        if vdd is not None and abs(high - vdd) > 1e-3:
+            raise MeasureError(f"{path}: the bench ran at vdd {high:g} V, not at {vdd:g} V")
+
+        # A false DC solution here sits tens of kV outside the rails, and its response means nothing.
+        if not low <= node <= high:
+            raise OutsideWindow(f"{path}: v(iin) is {node:.6g} V at {_label(combination)}, "
+                                f"outside VSN ({low:g} V) to VDD ({high:g} V)")
+
+    missing = [combination for combination in COMBINATIONS if combination not in seen]
+    if missing:
+        raise MeasureError(f"{path}: no operating point at {_label(missing[0])}")
+
+
+def read_responses(path):
+    """|Iout| against frequency for every combination, {combination: (frequencies, magnitudes)}."""
+    table = read_table(path, MIRROR_AC_COLUMNS)
+    responses = {}
+    previous = None
+    for frequency, current, sensor, output in zip(*(table[name] for name in MIRROR_AC_COLUMNS)):
+        combination = _combination(path, current, sensor)
+        if combination != previous:
+            if combination in responses:
+                raise MeasureError(f"{path}: the response at {_label(combination)} is written twice")
+            responses[combination] = ([], [])
+            previous = combination
+        frequencies, magnitudes = responses[combination]
+        if frequencies and frequency <= frequencies[-1]:
+            again = abs(frequency / frequencies[0] - 1) <= TOLERANCE
+            raise MeasureError(f"{path}: the response at {_label(combination)} "
+                               + ("is written twice" if again else f"does not rise in frequency at {frequency:g} Hz"))
+        frequencies.append(frequency)
+        magnitudes.append(output)
+
+    missing = [combination for combination in COMBINATIONS if combination not in responses]
+    if missing:
+        raise MeasureError(f"{path}: no response at {_label(missing[0])}")
+    return responses
+
+
+def peaking(path, combination, frequencies, magnitudes):
+    """max(|Iout|) over |Iout| at the lowest frequency, and the frequency of the maximum."""
+    if len(frequencies) < 2:
+        raise MeasureError(f"{path}: the response at {_label(combination)} has fewer than two points")
+    if frequencies[0] <= 0:
+        raise MeasureError(f"{path}: the response at {_label(combination)} starts at {frequencies[0]:g} Hz")
+    if min(magnitudes) <= 0:
+        raise MeasureError(f"{path}: |Iout| is not positive in the response at {_label(combination)}")
+
+    # A response that still moves at its first points was swept from too high a
+    # frequency, so its first value is not the low-frequency gain.
+    if abs(magnitudes[1] / magnitudes[0] - 1) > FLAT:
+        raise MeasureError(f"{path}: the response at {_label(combination)} is not flat from {frequencies[0]:g} Hz "
+                           f"to {frequencies[1]:g} Hz ({magnitudes[0]:.6g} to {magnitudes[1]:.6g})")
+    top = max(range(len(magnitudes)), key=magnitudes.__getitem__)
+    return magnitudes[top] / magnitudes[0], frequencies[top]
+
+
+def measure_mirror_ac(path, vdd=None, op_path=None, report=None):
+    """The largest peaking of Iout/Iin over every current and sensor capacitance, in dB."""
+    check_operating_points(op_path if op_path is not None else Path(path).with_name(MIRROR_AC_OP_FILE), vdd)
+    responses = read_responses(path)
+    found = {combination: peaking(path, combination, *responses[combination]) for combination in COMBINATIONS}
+    worst = max(COMBINATIONS, key=lambda combination: found[combination][0])
+    ratio, frequency = found[worst]
+    if report is not None:
+        report(f"peaking_db is largest at {_label(worst)}, "
+               f"{20 * math.log10(ratio):.3g} dB at {_engineering(frequency, 'Hz')}")
+    return {"peaking_db": 20 * math.log10(ratio)}
+
+
+# RECOVERY
+def measure_mirror_recovery(path, vdd=None, report=None):
+    """Time from the step after which Iout stays within 5 % of 10 pA, in ms."""
+    table = read_table(path, MIRROR_RECOVERY_COLUMNS)
+    time, current, output, node, supply = (table[name] for name in MIRROR_RECOVERY_COLUMNS)
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if time[0] != 0:
+        raise MeasureError(f"{path}: the run starts at {time[0]:g} s, not at the step (t = 0)")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: the time does not rise from point to point")
+    if abs(current[0] / HELD - 1) > LEVEL or abs(current[-1] / STEPPED - 1) > LEVEL:
+        raise MeasureError(f"{path}: the input runs from {current[0]:g} A to {current[-1]:g} A, "
+                           f"not from {HELD:g} A to {STEPPED:g} A")
+    if max(supply) - min(supply) > 1e-6:
+        raise MeasureError(f"{path}: the supply changes within the run")
+    if vdd is not None and abs(supply[0] - vdd) > 1e-3:
+        raise MeasureError(f"{path}: the run was at vdd {supply[0]:g} V, not at {vdd:g} V")
+
+    # The held state may sit below VSN (junction leakage at 85 C), so only the rails bound v(iin).
+    for moment, voltage, high in zip(time, node, supply):
+        if not BELOW_VSS <= voltage <= high:
+            raise MeasureError(f"{path}: v(iin) is {voltage:.6g} V at {1e3 * moment:.6g} ms, "
+                                f"outside VSS ({BELOW_VSS:g} V allowed) to VDD ({high:g} V)")
+
+    # SETTLING
+    band = f"{_engineering(STEPPED, 'A')} +/- {100 * BAND:g} %"
+    outside = [abs(value - STEPPED) > BAND * STEPPED for value in output]
+    if outside[-1]:
+        raise MeasureError(f"{path}: the output is {output[-1]:.4g} A at the end of the run, outside {band}, "
+                           f"so it has not settled")
+    if not any(outside):
+        raise MeasureError(f"{path}: the output is within {band} from the first point, "
+                           f"so the held state was not {_engineering(HELD, 'A')}")
+    last = max(i for i, away in enumerate(outside) if away)
+    edge = STEPPED * (1 + BAND if output[last] > STEPPED else 1 - BAND)
+    settled = time[last] + (edge - output[last]) / (output[last + 1] - output[last]) * (time[last + 1] - time[last])
+    if settled > LATE * time[-1]:
+        raise MeasureError(f"{path}: the output settles at {1e3 * settled:.4g} ms, in the last "
+                           f"{100 * (1 - LATE):.0f} % of the {1e3 * time[-1]:.4g} ms run, too late to show that it stays")
+    return {"recovery_ms": 1e3 * settled}
+
+
 BENCHES = {
-    "mirror_dc": (MIRROR_DC_FILE, measure_mirror_dc),
+    "mirror_dc": ((MIRROR_DC_FILE, MIRROR_FLOOR_FILE), measure_mirror_dc),
+    "mirror_ac": ((MIRROR_AC_FILE, MIRROR_AC_OP_FILE), measure_mirror_ac),
+    "mirror_recovery": ((MIRROR_RECOVERY_FILE,), measure_mirror_recovery),
 }
+USAGE = """usage: python3 -m smidgen.measure mirror_dc [FILE [FLOOR_FILE]]
+       python3 -m smidgen.measure mirror_ac [FILE [OP_FILE]]
+       python3 -m smidgen.measure mirror_recovery [FILE]"""
 
 
 def run_file(given, default):
@@ -175,24 +354,25 @@ def run_file(given, default):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2, 3) or argv[0] not in BENCHES:
-        print(f"usage: python3 -m smidgen.measure {{{'|'.join(BENCHES)}}} [FILE [FLOOR_FILE]]", file=sys.stderr)
+    if not argv or argv[0] not in BENCHES or len(argv) > 1 + len(BENCHES[argv[0]][0]):
+        print(USAGE, file=sys.stderr)
         return 2
     name, *given = argv
-    default, measure = BENCHES[name]
+    files, measure = BENCHES[name]
 
     # Under signoff the supply is the run's.
-    floor = Path(given[1]) if len(given) == 2 else None
-    path = run_file(given[0] if given else None, default)
+    path = run_file(given[0] if given else None, files[0])
     if path is None:
         print("error: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
-        figures = measure(path, vdd, floor, report=lambda text: print(f"note: {text}", file=sys.stderr))
     except ValueError:
         print(f"error: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
         return 1
+    try:
+        figures = measure(path, vdd, *map(Path, given[1:]),
+                          report=lambda text: print(f"note: {text}", file=sys.stderr))
     except MeasureError as error:
         print(f"error: {name}: {error}", file=sys.stderr)
         return 1

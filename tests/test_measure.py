@@ -51,6 +51,13 @@ def test_headroom_is_taken_at_the_top_point():
     assert figures("headroom.txt", vdd=1.62)["headroom_v"] == pytest.approx(0.315, abs=1e-9)
 
 
+# RATIO AT 100 pA
+@pytest.mark.parametrize("name, ratio", [("worst_first.txt", 0.97), ("worst_last.txt", 1.02)])
+def test_ratio_is_taken_at_100p_of_the_main_sweep(name, ratio):
+    found = measure_mirror_dc(CASES / name, None, CASES / "headroom.txt")
+    assert found["ratio_100p"] == pytest.approx(ratio, abs=1e-9)
+
+
 # FILES THAT MUST FAIL
 @pytest.mark.parametrize("name, message", [
     ("no_such_file.txt", "no such file"),
@@ -97,8 +104,9 @@ def test_command_prints_every_figure():
     done = run("mirror_dc", str(CASES / "worst_first.txt"), str(CASES / "worst_first.txt"))
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert list(printed) == ["gain_error_pct", "headroom_v", "ratio_drift_pct", "gain_error_1p_pct"]
+    assert list(printed) == ["gain_error_pct", "headroom_v", "ratio_drift_pct", "gain_error_1p_pct", "ratio_100p"]
     assert float(printed["gain_error_pct"]) == pytest.approx(7.0, rel=1e-5)
+    assert float(printed["ratio_100p"]) == pytest.approx(0.97, rel=1e-5)
 
 
 def test_command_reads_the_run_folder(tmp_path):
@@ -127,7 +135,7 @@ def test_command_needs_a_file_and_a_known_bench(monkeypatch):
 def test_floor_below_shift_withholds_only_the_floor_figure():
     notes = []
     found = measure_mirror_dc(CASES / "worst_first.txt", None, CASES / "below_shift.txt", report=notes.append)
-    assert sorted(found) == ["gain_error_pct", "headroom_v", "ratio_drift_pct"]
+    assert list(found) == ["gain_error_pct", "headroom_v", "ratio_drift_pct", "ratio_100p"]
     assert found["gain_error_pct"] == pytest.approx(7.0, abs=1e-6)
     assert len(notes) == 1 and "outside VSN" in notes[0]
 
