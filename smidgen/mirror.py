@@ -1,7 +1,9 @@
 import hdl21 as h
 
 from .cell import Cell
-from .mirror_sizes import BODY, FOLLOWER_DRAIN, NAMES, P_SIZES, PORTS, SHIFT, TAIL_DEVICE, MirrorSizes, check_devices
+from .mim import MIM, MimParams
+from .mirror_sizes import (BODY, FOLLOWER_DRAIN, NAMES, P_SIZES, PORTS, SHIFT, TAIL_DEVICE, MirrorSizes, check_devices,
+                           compensation_plate)
 from .schematic import DEVICES, mos, to_spice
 
 
@@ -22,6 +24,9 @@ def mirror_schematic(sizes: MirrorSizes, name=None):
         raise ValueError(f"ratio must be a whole number of at least 1, got {sizes.ratio!r}")
     if not isinstance(sizes.fingers, int) or sizes.fingers < 1:
         raise ValueError(f"fingers must be a whole number of at least 1, got {sizes.fingers!r}")
+    if not isinstance(sizes.tail_copies, int) or sizes.tail_copies < 1:
+        raise ValueError(f"tail_copies must be a whole number of at least 1, got {sizes.tail_copies!r}")
+    compensation = compensation_plate(sizes)
     drains_a, drains_b = stack_nodes(sizes)
     polarity = sizes.polarity
     shift, body, rail = SHIFT[polarity], BODY[polarity], FOLLOWER_DRAIN[polarity]
@@ -51,9 +56,15 @@ def mirror_schematic(sizes: MirrorSizes, name=None):
 
     # FOLLOWER AND BIAS
     add("mf", sizes.follower_w, sizes.follower_l, rail, "iin", "G", "G", DEVICES[sizes.follower_device])
-    add("mt", sizes.tail_w, sizes.tail_l, "G", "ibias", body, body, tail)
+    for index in range(sizes.tail_copies):
+        add(f"mt{index}", sizes.tail_w, sizes.tail_l, "G", "ibias", body, body, tail)
     add("mn", sizes.tail_w, sizes.tail_l, "ibias", "ibias", body, body, tail)
     add("mr", sizes.bias_w, sizes.bias_l, "vcas", "vcas", shift, body, mirror)
+
+    # COMPENSATION
+    if compensation:
+        width, length = compensation
+        module.add(MIM(MimParams(w=width, l=length))(c0=net["iin"], c1=net[body]), name="cc")
     return module
 
 

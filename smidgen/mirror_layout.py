@@ -1,10 +1,11 @@
 import klayout.db as db
 
 from . import layers, rules
-from .devices import (M1_SPACE, TAP_WIDTH, TRACK, Drawing, Finger, Gate, Open, Placed, Terminal, box, count, finger_width,
-                      mcon, mos_row, mos_stack, nm, ring_side, size, tap_ring, tap_strip)
+from .devices import (M1_SPACE, TAP_WIDTH, TRACK, VIA2, Drawing, Finger, Gate, Open, Placed, Terminal, box, count, finger_width,
+                      mcon, mos_row, mos_stack, nm, ring_side, size, square_half, tap_ring, tap_strip, via_stack)
 from .dnw_ring import NTAP_CENTRE, NWELL_GAP, draw_dnw_guard_ring
-from .mirror_sizes import BODY, NAMES, PORTS, SHIFT, MirrorSizes, check_devices
+from .mim_layout import PAD_LENGTH, PAD_WIDTH, VIA3, draw_unit
+from .mirror_sizes import BODY, NAMES, PORTS, SHIFT, MirrorSizes, check_devices, compensation_plate
 
 VIA_PAD = TRACK // 2 + (nm(rules.M1_VIA_END) - nm(rules.M1_VIA_ENCLOSURE))  # half length of a via pad along its wire
 PITCH = TRACK + nm(rules.M2_SPACE)
@@ -194,6 +195,40 @@ def follower_p(drawing, x, y, width, length, fingers=1, low_vt=False):
     return Placed([Terminal("G", column)] + row.terminals, keep_out)
 
 
+# COMPENSATION CAPACITOR
+def compensation(drawing, x, y, width, length, top_net, bottom_net):
+    """A cap_mim_m3_1 of width by length from top_net to bottom_net, both nets on met1 at its foot.
+
+    The top plate leaves by met4 to a via stack of its own, whose met3 keeps the capm.11 and
+    capm.2b spaces from the plates. The bottom plate comes down to its via stack by a met3 tab at the left.
+    """
+    enclosure = nm(rules.M3_CAPM_ENCLOSURE)
+    pad_half = square_half(max(VIA2 // 2 + nm(rules.M3_VIA2_ENCLOSURE), nm(rules.M3_WIDTH) // 2), rules.M3_AREA)
+    foot = y + pad_half
+    clearance = max(nm(rules.CAPM_MET3_SPACE), nm(rules.PLATE_MET3_SPACE) + enclosure)
+    capm = box(x + enclosure, foot + pad_half + clearance, x + enclosure + width, foot + pad_half + clearance + length)
+    plate = capm.enlarged(enclosure, enclosure)
+    drawing.draw(layers.MET3, plate)
+
+    # top plate
+    centre = capm.center().x
+    pad = box(centre - PAD_WIDTH // 2, capm.bottom, centre + PAD_WIDTH // 2, capm.bottom + PAD_LENGTH)
+    draw_unit(drawing, capm, pad)
+    via_stack(drawing, centre, foot, bottom="met1", top="met3")
+    drawing.draw(layers.VIA3, box(centre - VIA3 // 2, foot - VIA3 // 2, centre + VIA3 // 2, foot + VIA3 // 2))
+    stub_half = VIA3 // 2 + nm(rules.M4_VIA3_ENCLOSURE)
+    drawing.draw(layers.MET4, box(centre - stub_half, foot - stub_half, centre + stub_half, pad.bottom))
+
+    # bottom plate
+    tab = x + pad_half
+    via_stack(drawing, tab, foot, bottom="met1", top="met3")
+    drawing.draw(layers.MET3, box(tab - pad_half, foot - pad_half, tab + pad_half, plate.bottom))
+
+    terminals = [Terminal(net, box(column - TRACK // 2, foot - TRACK // 2, column + TRACK // 2, foot + TRACK // 2))
+                 for net, column in ((bottom_net, tab), (top_net, centre))]
+    return Placed(terminals, box(x, y, plate.right, plate.top))
+
+
 # CELL
 def minimum_length(device):
     return rules.PFET_LVT_GATE_LENGTH if device == "pfet_01v8_lvt" else rules.GATE_LENGTH
@@ -203,6 +238,7 @@ def check(sizes):
     check_devices(sizes)
     count("ratio", sizes.ratio)
     count("fingers", sizes.fingers)
+    count("tail_copies", sizes.tail_copies)
     if sizes.fingers % 2:
         raise ValueError(f"fingers must be even, so that each output is shared by two stacks, not {sizes.fingers}")
     shortest = minimum_length(sizes.mirror_device)
@@ -219,6 +255,7 @@ def check(sizes):
                      sizes.follower_device.endswith("_lvt")),
         "tail": (size("tail_w", sizes.tail_w, rules.GATE_WIDTH), size("tail_l", sizes.tail_l, rules.GATE_LENGTH)),
         "bias": (size("bias_w", sizes.bias_w, rules.GATE_WIDTH), size("bias_l", sizes.bias_l, shortest)),
+        "compensation": compensation_plate(sizes) and tuple(nm(value) for value in compensation_plate(sizes)),
     }
 
 
@@ -236,7 +273,7 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes(), name=None, well_net=
     sequence = alternate(units, units * sizes.ratio)[::-1]  # an A unit first, nearest the spine, to keep iin short
     dummy = [body, Gate(body, length), body]
     stack = [dummy, stacked_units(sequence, length, dims["cascode"][1], shift), dummy]
-    tail = orient(["T", "N"], {"T": (body, "G"), "N": (body, "ibias")}, {"T": "ibias", "N": "ibias"})
+    tail = orient(["T"] * sizes.tail_copies + ["N"], {"T": (body, "G"), "N": (body, "ibias")}, {"T": "ibias", "N": "ibias"})
     bias = [Finger(shift, "vcas", "vcas")]
 
     def draw_stack(drawing, x, y):
@@ -252,6 +289,8 @@ def draw_shifted_mirror(sizes: MirrorSizes = MirrorSizes(), name=None, well_net=
     upper = [lambda drawing, x, y: draw_follower(drawing, x, y, *dims["follower"]),
              lambda drawing, x, y: mos_row(drawing, x, y, *dims["tail"], tail, polarity),
              draw_bias]
+    if dims["compensation"]:
+        upper.append(lambda drawing, x, y: compensation(drawing, x, y, *dims["compensation"], "iin", body))
 
     # rows drawn in a scratch cell to learn their extents
     scratch = Drawing("scratch")

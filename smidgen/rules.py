@@ -101,7 +101,8 @@ CAPM_SPACE = 0.84               # capm.2a
 M3_CAPM_ENCLOSURE = 0.14        # capm.3
 CAPM_VIA3_ENCLOSURE = 0.14      # capm.4
 CAPM_VIA3_SPACE = 0.14          # capm.5
-CAPM_MET3_SPACE = 0.5           # capm.11, met3 that does not overlap capm
+CAPM_MET3_SPACE = 1.34          # capm.11 as Magic's deck checks it, met3 that does not overlap capm
+PLATE_MET3_SPACE = 1.2          # capm.2b, bottom plate to other met3
 
 # VIA3 AND MET4
 VIA3_SIZE = 0.2                 # via3.1

@@ -1,3 +1,4 @@
+import re
 from collections import defaultdict
 
 import klayout.db as db
@@ -34,8 +35,9 @@ def drawn_gates(layout):
 
 def schematic_gates(sizes):
     totals = defaultdict(float)
-    for _, _, w, l in devices(to_spice(mirror_schematic(sizes))).values():
-        totals[l] += w
+    for _, model, w, l in devices(to_spice(mirror_schematic(sizes))).values():
+        if "fet" in model:
+            totals[l] += w
     # one dummy finger of the mirror's length at each end of the stacked row
     totals[sizes.l] += 2 * sizes.w / sizes.fingers
     return {length: round(width, 3) for length, width in totals.items()}
@@ -44,6 +46,43 @@ def schematic_gates(sizes):
 @pytest.mark.parametrize("sizes", [SMALL, LARGE], ids=["small", "large"])
 def test_netlist_sizes_equal_drawn_sizes(sizes):
     assert drawn_gates(draw_shifted_mirror(sizes)) == schematic_gates(sizes)
+
+
+def drawn_plates(layout):
+    top = layout.top_cell()
+    capm = db.Region(top.begin_shapes_rec(layout.layer(*layers.CAPM))).merged()
+    return sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3)) for box in (p.bbox() for p in capm.each()))
+
+
+def mim_lines(sizes):
+    joined = re.sub(r"\n\+", " ", to_spice(mirror_schematic(sizes)))
+    return [line.split() for line in joined.splitlines() if "sky130_fd_pr__cap_mim_m3_1" in line.split()[3:4]]
+
+
+def schematic_plates(sizes):
+    return sorted(tuple(float(re.search(rf"\b{key}='?([\d.]+)", " ".join(fields)).group(1)) for key in ("w", "l"))
+                  for fields in mim_lines(sizes))
+
+
+@pytest.mark.parametrize("sizes", [SMALL, LARGE, MirrorSizes(compensation_w=9.0, compensation_l=21.0)],
+                         ids=["small", "large", "tall"])
+def test_compensation_plate_equals_schematic(sizes):
+    assert drawn_plates(draw_shifted_mirror(sizes)) == schematic_plates(sizes) == [(sizes.compensation_w, sizes.compensation_l)]
+
+
+def test_compensation_from_iin_to_the_body_rail():
+    assert [fields[:3] for fields in mim_lines(MirrorSizes())] == [["xcc", "iin", "VSS"]]
+
+
+def test_no_compensation_draws_no_plate():
+    sizes = MirrorSizes(compensation_w=0.0, compensation_l=0.0)
+    assert drawn_plates(draw_shifted_mirror(sizes)) == schematic_plates(sizes) == []
+
+
+def test_tail_copies_repeat_the_instance():
+    found = devices(to_spice(mirror_schematic(MirrorSizes(tail_copies=2))))
+    assert sorted(name for name in found if name.startswith("xmt")) == ["xmt0", "xmt1"]
+    assert all(found[name][0] == ["G", "ibias", "VSS", "VSS"] for name in ("xmt0", "xmt1"))
 
 
 def test_two_sizes_differ():
@@ -58,6 +97,9 @@ def test_two_sizes_differ():
     ("follower_w", 0.415),
     ("tail_w", 0.415),
     ("bias_l", 0.145),
+    ("compensation_w", 0.995),
+    ("compensation_l", 0.5),
+    ("tail_copies", 0),
 ])
 def test_layout_below_minimum_names_parameter(name, value):
     with pytest.raises(ValueError, match=rf"^{name}\b"):
@@ -65,7 +107,9 @@ def test_layout_below_minimum_names_parameter(name, value):
 
 
 @pytest.mark.parametrize("name, value", [("w", "4"), ("l", None), ("ratio", 1.5), ("fingers", "2"), ("fingers", 3), ("cascode_w", 3.0),
-                                         ("follower_device", "nokit_nfet"), ("polarity", "q")])
+                                         ("follower_device", "nokit_nfet"), ("polarity", "q"),
+                                         ("compensation_w", "15"), ("compensation_l", -1.0), ("compensation_w", float("nan")),
+                                         ("tail_copies", 1.5)])
 def test_layout_garbled_parameter_raises(name, value):
     with pytest.raises(ValueError, match=name):
         draw_shifted_mirror(MirrorSizes(**{name: value}))

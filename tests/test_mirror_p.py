@@ -85,7 +85,7 @@ def test_devices_and_nets():
     found = devices(to_spice(mirror_schematic(P_SIZES)))
     assert found["xma0"] == (["da0", "G", "VSP", "VDD"], "sky130_fd_pr__pfet_01v8_lvt", 2.0, 8.0)
     assert found["xmcb1"] == (["iout", "vcas", "db1", "VDD"], "sky130_fd_pr__pfet_01v8_lvt", 2.0, 2.0)
-    assert found["xmt"] == (["G", "ibias", "VDD", "VDD"], "sky130_fd_pr__pfet_01v8", 1.0, 4.0)
+    assert found["xmt0"] == (["G", "ibias", "VDD", "VDD"], "sky130_fd_pr__pfet_01v8", 1.0, 4.0)
     assert found["xmr"][0] == ["vcas", "vcas", "VSP", "VDD"]
 
 

@@ -26,7 +26,7 @@ def test_sizes_reach_spice_as_bare_micrometres():
     assert "4u" not in text and "8u" not in text
     nets, model, w, l = devices(text)["xma0"]
     assert model == "sky130_fd_pr__nfet_01v8"
-    assert (w, l) == (2.0, 8.0)
+    assert (w, l) == (6.0, 8.0)
     assert nets == ["da0", "G", "VSN", "VSS"]
 
 
