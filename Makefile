@@ -4,7 +4,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-stability study-follower \
+.PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-follower \
 	study-pmirror study-pair-leakage study-crossings
 
 all: signoff
@@ -57,14 +57,6 @@ study-cascode:
 	  tail -n +2 benches/studies/cascode_one_side.sp; } > build/studies/cascode_one_side.sp
 	cd build/studies && ngspice -b cascode_one_side.sp
 
-study-stability: build
-	mkdir -p build/studies
-	for point in "tt 27" "ss -40" "ff 85"; do set -- $$point; \
-	  { head -n 1 benches/studies/mirror_stability.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$1"; \
-	    echo ".temp $$2"; echo ".include ../netlist/shifted_mirror.spice"; tail -n +2 benches/studies/mirror_stability.sp; \
-	  } > build/studies/mirror_stability_$$1.sp; \
-	  echo "corner $$1, $$2 C"; (cd build/studies && ngspice -b mirror_stability_$$1.sp 2>&1 | grep '^input'); done
-
 study-follower:
 	mkdir -p build/studies
 	for follower in "nfet_01v8 w=2 l=1" "nfet_01v8 w=300 l=1" "nfet_01v8_lvt w=40 l=1"; do \
@@ -91,10 +83,14 @@ study-pair-leakage: build
 
 # The skewed corners sf and fs are not in the locked limits, so signoff/crossings.toml adds them.
 study-crossings: build
-	signoff sim signoff/smidgen.toml mirror_dc --corner ss --at temp=-40 --at vdd=1.62 -j 3 --out build/studies/crossings/ss
-	signoff sim signoff/smidgen.toml mirror_dc --corner ff --at temp=85 --at vdd=1.62,1.98 -j 3 --out build/studies/crossings/ff
-	signoff sim signoff/crossings.toml mirror_dc --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 -j 3 \
+	signoff sim signoff/smidgen.toml mirror_dc --corner ss --at temp=-40 --at vdd=1.62 --samples 0 -j 3 --out build/studies/crossings/ss
+	signoff sim signoff/smidgen.toml mirror_dc --corner ff --at temp=85 --at vdd=1.62,1.98 --samples 0 -j 3 --out build/studies/crossings/ff
+	signoff sim signoff/crossings.toml mirror_dc --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 -j 3 \
 	  --out build/studies/crossings/skewed
+	signoff sim signoff/crossings.toml mirror_ac --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 -j 3 \
+	  --out build/studies/crossings/skewed_ac
+	signoff sim signoff/crossings.toml mirror_recovery --corner sf,fs --at temp=-40,85 --samples 0 -j 3 \
+	  --out build/studies/crossings/skewed_recovery
 	@for run in build/studies/crossings/*/spec/mirror_dc/*/; do \
 	  awk 'FNR == 1 {for (i = 1; i <= NF; i++) if ($$i == "input_node") column = i; file++; next} \
 	    {if (FNR == 2 || $$column < low[file]) low[file] = $$column; if (FNR == 2 || $$column > high[file]) high[file] = $$column} \

@@ -64,7 +64,7 @@ First review
      - Calibration on the direct path misses the nMOS mirror's ratio, which drifts from 0.963 at 1 pA to 0.918 at 10 nA.
      - medium
      - Calibration through a pMOS mirror into the nMOS mirror, and the nMOS mirror cascoded so that its ratio is flat within 0.5 % from 100 pA to 10 nA.
-     - Own row mirror_cell_flatness (ratio_drift_pct at most 0.5) on the extracted shifted_mirror at three corners and temperatures. fe_calibration and the fault cal_switch_miswired are not built yet.
+     - Own rows mirror_cell_flatness (ratio_drift_pct at most 0.5 on 40 mismatch samples at three temperatures) and mirror_cell_flatness_corners (the nominal netlist at three corners and temperatures) on the extracted shifted_mirror. fe_calibration and the fault cal_switch_miswired are not built yet.
    * - 11
      - The guard-ring check passes an unlabelled net and a cut p-tap ring inside a closed n-tap ring.
      - medium
@@ -131,7 +131,7 @@ These cases came up while the mirror was sized and laid out. Each changed the ci
    * - M1
      - With the follower's body on its source, a plain nfet_01v8 follower of 2/1 still leaves only 0.164 V of headroom at 10 nA, 1.62 V, ss and -40 C, because v(iin) is VSN plus the Vgs of Ma and of the follower. A plain follower would need about 300/1.
      - high
-     - Follower drawn as nfet_01v8_lvt 40/1 in eight fingers, in its own isolated p-well. Headroom 0.354 V after extraction.
+     - Follower drawn as nfet_01v8_lvt 40/1 in eight fingers, in its own isolated p-well. Headroom 0.354 V after extraction, and 0.366 V with the 12 um mirror of M4.
      - Own row mirror_cell_headroom; ``make study-follower`` compares the three followers.
    * - M2
      - At 85 C the n+ junctions of iin and da leak about 3 pA with the mirror and its cascodes in two rows. At a 1 pA input the loop collapses (v(iin) near 0.04 V), and the v(iin) guard then voided the whole run, including the binding rows from 10 pA.
@@ -143,6 +143,26 @@ These cases came up while the mirror was sized and laid out. Each changed the ci
      - high
      - The ``.nodeset`` puts iin at 1.5 V and G at 0.9 V, above the solution at every corner, as a margin.
      - The v(iin) guard of mirror_dc at every point of every run; the 27 kV case of tests/test_measure.py.
+   * - M4
+     - Flatness held only on the nominal netlist. On 40 mismatch samples at tt and -40 C, ratio_drift_pct of the 4/8 mirror ran from 0.063 % to 1.25 %, a quarter of the samples over 0.5 %, and 0.72 % was the worst at 27 C. Each sample's drift is about -0.14 times its own ratio error at 100 pA, because the kit's mismatch is a threshold shift and Ma and Mb leave weak inversion towards 10 nA. A die is calibrated at one current, so the row must hold on every sample.
+     - high
+     - Ma, Mb and their cascodes widened to 12 um (12/8 and 12/2 in two fingers), which lowers both the ratio sigma and the inversion level at 10 nA. The worst of the 40 samples is 0.46 % at -40 C, 0.27 % at 27 C and 0.15 % at 85 C. The margin at -40 C is small, see the mirror note. 16 um and 20 um were flatter but need more compensation than the recovery row allows (M6).
+     - mirror_cell_flatness on 40 samples at -40, 27 and 85 C; mirror_cell_flatness_corners on the nominal netlist at every corner; mirror_cell_sigma (ratio sigma at 100 pA) in every sign-off run.
+   * - M5
+     - The loop nearly oscillates with little capacitance on iin. The extracted 4/8 cell's Iout/Iin peaked 14 dB to 18 dB over its low-frequency value with 0 F or 50 fF on iin, 4.7 times at 10 nA (tt, 27 C). The cascode node da and the follower each put a pole near the loop's unity-gain frequency gm_a/C_in once C_in is tens of fF, as in calibration through the pMOS mirror.
+     - high
+     - A cap_mim_m3_1 of 17.5 um by 12.8 um (0.46 pF) from iin to VSS inside the cell, and the follower's tail raised from 50 nA to 150 nA by three copies of Mt. The MiM adds no junction leakage. The largest peak is now 0.15 dB (ff, -40 C, 10 nA, 0 F).
+     - mirror_ac on the extracted cell at 0, 50 fF and 2 pF by 10 pA to 10 nA, at every corner and temperature and at 1.62 V and 1.98 V, through the own row mirror_cell_peaking; the hand calculation of the two poles in tests/test_mirror_poles.py.
+   * - M6
+     - After an input below the junction leakage the mirror takes long to recover at 85 C. With 2 pF on iin, 1 pA held leaves v(iin) near 0.08 V, and a step to 10 pA took 146 ms to 172 ms to come within 5 % (4/8 cell). The DC sweep never starts from that state. At 27 C recovery takes about 5 C n U_T / I, 38 ms here, so every picofarad added to iin costs about 18 ms.
+     - medium
+     - None at 85 C yet. The compensation is kept just large enough for the peaking row, so that 27 C still recovers in 46.8 ms at most. The 12 um mirror leaks about 4 pA on its input side at 85 C, and recovery there takes 246 ms to 299 ms. The leakage itself is left to a later issue.
+     - mirror_recovery on the extracted cell at every corner and temperature through the own row mirror_cell_recovery, listed in signoff/pending with its figures.
+   * - M7
+     - A fresh machine with Debian's Python fails the set-up: python3 is 3.13 on a plain PATH, and hdl21 7.0.0 needs Python below 3.13, so ``make venv`` stops.
+     - medium
+     - The Makefile builds the venv with python3.11 by name, .ci/run stops with a clear message when python3.11 is missing, and the README names Python 3.11.
+     - ``bash .ci/run`` on a clean clone with an empty HOME under the plain PATH and under the usual one.
 
 Primitives
 ----------

@@ -1,4 +1,4 @@
-Made by ``python -m smidgen.mirror_plot island_dc --files mirror_dc --table doc/island_dc_table.rst --plot doc/images/island_dc_gain.png`` on commit 344827d, which ran ``signoff sim signoff/smidgen.toml island_dc --corner tt,ss,ff --at temp=-40,27,85 --at vdd=1.8,1.62 -j 3 --out build/plot/island_dc`` on the extracted netlist. Gain error is |Iout/Iin - 1| at 1.8 V, and headroom is VDD less v(iin) at 10 nA with a 1.62 V supply. A point whose v(iin) left VSN to VDD is withheld.
+Made by ``python -m smidgen.mirror_plot island_dc --files mirror_dc --table doc/island_dc_table.rst --plot doc/images/island_dc_gain.png`` on commit 79acef5 with local changes, which ran ``signoff sim signoff/smidgen.toml island_dc --corner tt,ss,ff --at temp=-40,27,85 --at vdd=1.8,1.62 --samples 0 -j 3 --out build/plot/island_dc`` on the extracted netlist. Gain error is |Iout/Iin - 1| at 1.8 V, and headroom is VDD less v(iin) at 10 nA with a 1.62 V supply. A point whose v(iin) left VSN to VDD is withheld.
 
 .. list-table::
    :header-rows: 1
@@ -13,73 +13,73 @@ Made by ``python -m smidgen.mirror_plot island_dc --files mirror_dc --table doc/
      - headroom_v (V)
    * - tt
      - -40
-     - 0.053
-     - 0.034
-     - 0.041
-     - 0.060
-     - 0.143
-     - 0.392
-   * - tt
-     - 27
-     - 0.084
-     - 0.002
-     - 0.012
-     - 0.024
-     - 0.063
-     - 0.545
-   * - tt
-     - 85
-     - withheld
-     - 0.839
-     - 0.013
-     - 0.004
-     - 0.025
-     - 0.676
-   * - ss
-     - -40
-     - 0.067
-     - 0.040
-     - 0.046
-     - 0.064
-     - 0.135
-     - 0.354
-   * - ss
-     - 27
-     - 0.024
-     - 0.008
-     - 0.017
-     - 0.029
-     - 0.064
-     - 0.506
-   * - ss
-     - 85
-     - withheld
-     - 0.493
-     - 0.004
-     - 0.009
-     - 0.029
-     - 0.636
-   * - ff
-     - -40
-     - 0.040
-     - 0.029
-     - 0.036
-     - 0.056
-     - 0.153
-     - 0.433
-   * - ff
-     - 27
-     - 0.273
-     - 0.005
-     - 0.007
-     - 0.020
-     - 0.061
-     - 0.585
-   * - ff
-     - 85
-     - withheld
-     - 1.245
+     - 0.042
      - 0.026
+     - 0.028
+     - 0.039
+     - 0.069
+     - 0.403
+   * - tt
+     - 27
+     - 0.232
      - 0.001
-     - 0.020
-     - 0.716
+     - 0.008
+     - 0.016
+     - 0.031
+     - 0.558
+   * - tt
+     - 85
+     - withheld
+     - 0.834
+     - 0.022
+     - 0.003
+     - 0.013
+     - 0.689
+   * - ss
+     - -40
+     - 0.056
+     - 0.030
+     - 0.032
+     - 0.041
+     - 0.068
+     - 0.366
+   * - ss
+     - 27
+     - 0.074
+     - 0.007
+     - 0.012
+     - 0.019
+     - 0.033
+     - 0.520
+   * - ss
+     - 85
+     - withheld
+     - 0.634
+     - 0.007
+     - 0.006
+     - 0.016
+     - 0.652
+   * - ff
+     - -40
+     - 0.034
+     - 0.021
+     - 0.025
+     - 0.036
+     - 0.071
+     - 0.442
+   * - ff
+     - 27
+     - 0.481
+     - 0.005
+     - 0.005
+     - 0.013
+     - 0.029
+     - 0.595
+   * - ff
+     - 85
+     - withheld
+     - 1.049
+     - 0.061
+     - 0.001
+     - 0.010
+     - 0.728

@@ -15,30 +15,38 @@ Circuit
      - reason
    * - Ma, Mb
      - da or db, G, VSN, VSS
-     - 4/8 in two fingers
-     - ratio sigma of about 2.5 % at 100 pA
+     - 12/8 in two fingers
+     - ratio sigma of 1.6 % at 100 pA and -40 C, and flat on every mismatch sample (see Flatness on every die)
    * - Mca, Mcb
      - iin or iout, vcas, da or db, VSS
-     - 4/2 in two fingers
+     - 12/2 in two fingers
      - holds da and db together, so the ratio stays flat from 100 pA to 10 nA
    * - Mf
      - VDD, iin, G, G
      - nfet_01v8_lvt 40/1 in eight fingers
      - follower in its own isolated p-well tied to its source, sets the input headroom
-   * - Mt, Mn
-     - G or ibias, ibias, VSS, VSS
+   * - Mt
+     - G, ibias, VSS, VSS
+     - three copies of 1/4
+     - 150 nA follower tail, three times the current into ibias
+   * - Mn
+     - ibias, ibias, VSS, VSS
      - 1/4
-     - 50 nA follower tail, mirrored from ibias
+     - bias diode of the tail
    * - Mr
      - vcas, vcas, VSN, VSS
      - 0.5/8
      - cascode bias diode, 20 nA from vcas
+   * - Cc
+     - iin, VSS
+     - cap_mim_m3_1, 17.5/12.8 (0.46 pF)
+     - compensation of the loop (see Compensation)
 
-Ports are VDD, VSS, VSN, iin, iout, ibias and vcas. The bench feeds ibias with 50 nA and vcas with 20 nA, and holds VSN at 0.3 V. In the front end these come from the specific-current extractor and the shift generator. The cell draws 70 nA of bias in all.
+Ports are VDD, VSS, VSN, iin, iout, ibias and vcas. The bench feeds ibias with 50 nA and vcas with 20 nA, and holds VSN at 0.3 V. In the front end these come from the specific-current extractor and the shift generator. The cell takes 220 nA in all: 150 nA of tail through the follower from VDD, and the two bias currents.
 
-The follower sets the headroom, because v(iin) = VSN + Vgs(Ma) + Vgs(Mf) and Ma is fixed by mismatch. ``make study-follower`` compares three followers on the schematic at 10 nA, 1.62 V, ss and -40 C, the worst point of the own row mirror_cell_headroom (at least 0.3 V). A plain nfet_01v8 of 2/1 leaves 0.164 V, a plain one of 300/1 leaves 0.322 V, and the low-Vt device of 40/1 leaves 0.360 V (0.354 V after extraction). Its gate capacitance on iin is about 0.35 pF and mostly bootstrapped.
+The follower sets the headroom, because v(iin) = VSN + Vgs(Ma) + Vgs(Mf) and Ma is fixed by mismatch. ``make study-follower`` compares three followers on the schematic at 10 nA, 1.62 V, ss and -40 C, the worst point of the own row mirror_cell_headroom (at least 0.3 V). A plain nfet_01v8 of 2/1 leaves 0.164 V, a plain one of 300/1 leaves 0.322 V, and the low-Vt device of 40/1 leaves 0.360 V. That study uses the first 4/8 mirror with a 50 nA tail. The drawn cell, with Ma at 12/8 and a 150 nA tail, leaves 0.366 V after extraction (Results). The wider Ma lowers its Vgs at 10 nA by more than the larger tail raises the follower's. The follower's gate capacitance on iin is about 0.35 pF and mostly bootstrapped.
 
-The cascode bias current trades the low-current error at 85 C against the drift at -40 C. At 85 C iin sits near 0.5 V at a few picoamperes, so Mca leaves saturation there, and a larger vcas pushes it further. We use 20 nA. ``signoff sim signoff/smidgen.toml mirror_dc --corner ff --at temp=T --at icascode=I`` on the extracted cell gave:
+The cascode bias current trades the low-current error at 85 C against the drift at -40 C. At 85 C iin sits near 0.55 V at 10 pA, so Mca leaves saturation there, and a larger vcas pushes it further. We use 20 nA. ``signoff sim signoff/smidgen.toml mirror_dc --corner ff --at temp=-40,85 --at icascode=10n,20n,40n`` on the extracted cell of commit 79acef5 gave:
 
 .. list-table::
    :header-rows: 1
@@ -46,27 +54,33 @@ The cascode bias current trades the low-current error at 85 C against the drift 
    * - current into vcas
      - ratio_drift_pct at ff, -40 C
      - gain_error_pct at ff, 85 C
+     - worst ratio_drift_pct of 40 samples at ff, -40 C
    * - 10 nA
-     - 0.288
-     - 0.890
+     - 0.084
+     - 0.863
+     - 0.535
    * - 20 nA
-     - 0.117
-     - 1.245
+     - 0.045
+     - 1.049
+     - 0.470
    * - 40 nA
-     - 0.058
-     - 1.636
+     - 0.028
+     - 1.235
+     - 0.441
+
+On the mismatch samples the cascode bias moves the worst drift by less than 0.1 point, because that drift comes from Ma and Mb themselves (see Flatness on every die).
 
 Layout
 ------
 
 Every finger of Ma is drawn in series with a finger of Mca in one diffusion strip, and likewise Mb with Mcb. The node between the two gates (da or db) has no contact and is only 0.21 um long, so its junction is as small as the rules allow. A unit reads VSN, Ma, da, Mca, iin, Mca, da, Ma, VSN. The A and B units alternate and share their VSN ends, and a dummy tied to VSS closes each end of the row. The drains iin and iout are the shared middle diffusions of their units, so the input and output sides carry equal junctions and their leakage cancels in the ratio. The schematic has one stack per finger, because the node between the series devices cannot be merged.
 
-Mf sits in a deep n-well with an n-well ring on VDD and a p-tap on G inside it, under a low-Vt implant. The mirror's nfets sit in the substrate inside a closed p-tap ring on VSS. The cell measures 1,042 um² (63.7 um by 16.4 um) in the sign-off run below. The deep n-well island of the picoampere core is left to the front end.
+Mf sits in a deep n-well with an n-well ring on VDD and a p-tap on G inside it, under a low-Vt implant. The mirror's nfets sit in the substrate inside a closed p-tap ring on VSS. Cc sits at the top right, beside the follower's row. Its bottom plate (met3) is on VSS and comes down to the VSS track by a tab, and its top plate leaves by met4 to a via stack onto iin's track. That stack's met3 keeps 1.34 um from the capm and 1.2 um from the bottom plate (capm.11 as Magic checks it, capm.2b). Nothing else of the cell uses met3 or met4. The cell measures 1,806 um² (63.7 um by 28.4 um) in the sign-off run below. The deep n-well island of the picoampere core is left to the front end.
 
 Results
 -------
 
-All figures below come from ``signoff run signoff/smidgen.toml`` on commit 20e4932, on the extracted netlist, with gmin 1e-15 S and abstol 1e-16 A. The input is swept in quarter decades by one ngspice process per corner and temperature. The binding rows take a sweep from 10 pA, and the 1 pA figure comes from a second sweep in the same process. The output is held at V_lo (0.80 V). Gain error, its 1 pA form and drift are at 1.8 V. Headroom is at 1.62 V.
+All figures below come from ``signoff run signoff/smidgen.toml`` on commit 79acef5, on the extracted netlist, with gmin 1e-15 S and abstol 1e-16 A. The input is swept in quarter decades by one ngspice process per corner and temperature. The binding rows take a sweep from 10 pA, and the 1 pA figure comes from a second sweep in the same process. The output is held at V_lo (0.80 V). Gain error, its 1 pA form and drift are at 1.8 V. Headroom is at 1.62 V.
 
 .. list-table::
    :header-rows: 1
@@ -79,60 +93,60 @@ All figures below come from ``signoff run signoff/smidgen.toml`` on commit 20e49
      - ratio_drift_pct
    * - tt
      - -40
-     - 0.143
-     - 0.143
-     - 0.392
-     - 0.102
+     - 0.069
+     - 0.069
+     - 0.403
+     - 0.041
    * - tt
      - 27
-     - 0.063
-     - 0.085
-     - 0.545
-     - 0.050
+     - 0.031
+     - 0.231
+     - 0.558
+     - 0.023
    * - tt
      - 85
-     - 0.839
+     - 0.834
      - withheld
-     - 0.676
-     - 0.038
+     - 0.689
+     - 0.035
    * - ss
      - -40
-     - 0.135
-     - 0.135
-     - 0.354
-     - 0.089
+     - 0.068
+     - 0.068
+     - 0.366
+     - 0.036
    * - ss
      - 27
-     - 0.064
-     - 0.064
-     - 0.506
-     - 0.047
+     - 0.033
+     - 0.073
+     - 0.520
+     - 0.022
    * - ss
      - 85
-     - 0.493
+     - 0.635
      - withheld
-     - 0.636
-     - 0.034
+     - 0.652
+     - 0.023
    * - ff
      - -40
-     - 0.153
-     - 0.153
-     - 0.433
-     - 0.117
+     - 0.071
+     - 0.071
+     - 0.442
+     - 0.045
    * - ff
      - 27
-     - 0.061
-     - 0.273
-     - 0.585
-     - 0.053
+     - 0.029
+     - 0.488
+     - 0.595
+     - 0.024
    * - ff
      - 85
-     - 1.245
+     - 1.049
      - withheld
-     - 0.716
-     - 0.046
+     - 0.728
+     - 0.070
 
-The limits are 20 % for gain_error_pct (mirror_cell_gain_error), at least 0.3 V for headroom_v (mirror_cell_headroom) and at most 0.5 % for ratio_drift_pct (mirror_cell_flatness). All three hold at every point. The largest gain error is at ff and 85 C, where Mca leaves saturation below about 30 pA.
+The limits are 20 % for gain_error_pct (mirror_cell_gain_error), at least 0.3 V for headroom_v (mirror_cell_headroom) and at most 0.5 % for ratio_drift_pct (mirror_cell_flatness_corners on the nominal netlist, mirror_cell_flatness on 40 mismatch samples). All hold at every point. The largest gain error is at ff and 85 C, where Mca leaves saturation below about 30 pA. The same run's mismatch rows, peaking and recovery are in the sections below.
 
 Operating points at tt and 27 C from the same run:
 
@@ -145,15 +159,15 @@ Operating points at tt and 27 C from the same run:
      - vcas (V)
      - Iout/Iin
    * - 100 pA
-     - 0.896
-     - 0.635
+     - 0.889
+     - 0.591
      - 0.927
-     - 0.99988
+     - 0.99992
    * - 10 nA
-     - 1.072
-     - 0.809
+     - 1.060
+     - 0.759
      - 0.927
-     - 0.99937
+     - 0.99969
 
 The gain error at 10 nA, tt and 27 C from the sweep agrees with a separate ``.op`` of the same netlist at exactly 10 nA within 0.5 percentage points (tests/test_mirror_op.py, which runs both). With the output squeezed to 0.40 V, where the ratio sits about 2 % below unity, the two agree as well, so a factor of 2 or an inverted ratio cannot pass.
 
@@ -167,12 +181,12 @@ Gain error against input current
 
 .. include:: mirror_dc_table.rst
 
-From 100 pA to 10 nA the gain error stays below 0.16 % at every point, and it is largest at 10 nA and -40 C. At 85 C it rises below 100 pA and peaks at 3.16 pA (1.79 % at ff), where iin sits lowest and Mca leaves saturation (see Circuit).
+From 100 pA to 10 nA the gain error stays below 0.08 % at every point, and it is largest at 10 nA and -40 C. At 85 C it rises below 100 pA to 1.05 % at 10 pA (ff), where iin sits lowest and Mca leaves saturation (see Circuit). Below 10 pA at 85 C, v(iin) falls under VSN, because the input side leaks about 4 pA there (see The 1 pA floor at 85 C), so the plot leaves those points out.
 
 Crossings of the ranges
 -----------------------
 
-The specification allows a supply from 1.62 V to 1.98 V and a temperature from -40 to 85 C. We ran mirror_dc on the extracted cell at these crossings: ss at -40 C and 1.62 V, ff at 85 C at both supply ends, and the skewed corners sf and fs at both temperatures and both supply ends. The locked limits define no skewed corners, so ``signoff/crossings.toml`` adds sf and fs (nominal resistors and capacitors) to the sign-off configuration for this study. ``make study-crossings`` on commit 82f9647 made the table below. It prints the same figures and the range of v(iin) of each run.
+The specification allows a supply from 1.62 V to 1.98 V and a temperature from -40 to 85 C. We ran mirror_dc on the extracted cell at these crossings: ss at -40 C and 1.62 V, ff at 85 C at both supply ends, and the skewed corners sf and fs at both temperatures and both supply ends. The locked limits define no skewed corners, so ``signoff/crossings.toml`` adds sf and fs (nominal resistors and capacitors) to the sign-off configuration for this study. ``make study-crossings`` on commit CROSSINGS made the table below. It prints the same figures and the range of v(iin) of each run.
 
 .. list-table::
    :header-rows: 1
@@ -189,108 +203,110 @@ The specification allows a supply from 1.62 V to 1.98 V and a temperature from -
    * - ss
      - -40
      - 1.62
-     - 0.136
-     - 0.136
-     - 0.354
-     - 0.090
-     - 1.060 to 1.266
+     - 0.068
+     - 0.068
+     - 0.366
+     - 0.037
+     - 1.055 to 1.254
      - none
    * - ff
      - 85
      - 1.62
-     - 1.219
+     - 1.035
      - withheld
-     - 0.716
-     - 0.045
-     - 0.587 to 0.904
+     - 0.728
+     - 0.066
+     - 0.570 to 0.892
      - mirror_cell_floor
    * - ff
      - 85
      - 1.98
-     - 1.269
+     - 1.063
      - withheld
-     - 1.081
+     - 1.092
+     - 0.074
+     - 0.566 to 0.888
+     - mirror_cell_floor
+   * - sf
+     - -40
+     - 1.62
+     - 0.069
+     - 0.069
+     - 0.463
      - 0.046
-     - 0.584 to 0.899
-     - mirror_cell_floor
-   * - sf
-     - -40
-     - 1.62
-     - 0.150
-     - 0.150
-     - 0.454
-     - 0.117
-     - 0.960 to 1.166
+     - 0.959 to 1.157
      - none
    * - sf
      - -40
      - 1.98
-     - 0.149
-     - 0.149
-     - 0.818
-     - 0.116
-     - 0.957 to 1.162
+     - 0.068
+     - 0.068
+     - 0.827
+     - 0.045
+     - 0.955 to 1.153
      - none
    * - sf
      - 85
      - 1.62
-     - 1.488
+     - 1.182
      - withheld
-     - 0.737
-     - 0.056
-     - 0.567 to 0.883
+     - 0.749
+     - 0.115
+     - 0.550 to 0.871
      - mirror_cell_floor
    * - sf
      - 85
      - 1.98
-     - 1.539
+     - 1.211
      - withheld
-     - 1.101
-     - 0.059
-     - 0.563 to 0.879
+     - 1.113
+     - 0.129
+     - 0.546 to 0.867
      - mirror_cell_floor
    * - fs
      - -40
      - 1.62
-     - 0.139
-     - 0.139
-     - 0.333
-     - 0.090
-     - 1.082 to 1.287
+     - 0.070
+     - 0.074
+     - 0.346
+     - 0.036
+     - 1.076 to 1.274
      - none
    * - fs
      - -40
      - 1.98
-     - 0.138
-     - 0.138
-     - 0.696
-     - 0.090
-     - 1.078 to 1.284
+     - 0.070
+     - 0.070
+     - 0.710
+     - 0.036
+     - 1.072 to 1.270
      - none
    * - fs
      - 85
      - 1.62
-     - 0.319
+     - 0.496
      - withheld
-     - 0.615
-     - 0.034
-     - 0.688 to 1.005
+     - 0.631
+     - 0.020
+     - 0.666 to 0.989
      - mirror_cell_floor
    * - fs
      - 85
      - 1.98
-     - 0.349
+     - 0.520
      - withheld
-     - 0.979
-     - 0.033
-     - 0.684 to 1.001
+     - 0.995
+     - 0.020
+     - 0.663 to 0.985
      - mirror_cell_floor
 
 Every binding row holds at every crossing. The headroom row mirror_cell_headroom is taken at 1.62 V, so its figures at 1.98 V are given for comparison only.
 
-Headroom binds. Its least value is 0.333 V at fs, -40 C and 1.62 V, which is 21 mV below ss at the same point (0.354 V). The mirror is made of nMOS devices only, and in the PDK's fs corner the thresholds of nfet_01v8 and nfet_01v8_lvt rise by 27 mV, against 15 mV and 19 mV at ss. At 10 nA v(G) rises by 12 mV and the follower's Vgs by 9 mV from ss to fs. The margin to the 0.3 V limit is therefore 33 mV, not the 54 mV seen at the three locked corners.
+Headroom binds. Its least value is 0.346 V at fs, -40 C and 1.62 V, which is 20 mV below ss at the same point (0.366 V), so the margin to the 0.3 V limit is 46 mV. The mirror is made of nMOS devices only, and in the PDK's fs corner the thresholds of nfet_01v8 and nfet_01v8_lvt rise by 27 mV, against 15 mV and 19 mV at ss, so both Vgs in v(iin) = VSN + Vgs(Ma) + Vgs(Mf) grow.
 
-The gain error is largest at sf and 85 C (1.539 % at 1.98 V). In sf the nMOS thresholds fall by 27 mV, more than at ff, so v(iin) sits lowest there (0.563 V at 10 pA) and Mca leaves saturation at the lowest currents. The supply moves the gain error by 0.052 points at most and the drift by less than 0.004 points, because in this bench VDD reaches the cell only through Mf and its well ring, and the bias currents come from ideal sources. The stretch row mirror_cell_floor holds at every crossing at -40 C and is withheld at every crossing at 85 C, where v(iin) falls to between 0.069 V and 0.101 V at 1 pA for the reason given in The 1 pA floor at 85 C.
+The gain error is largest at sf and 85 C (1.211 % at 1.98 V). In sf the nMOS thresholds fall by 27 mV, more than at ff, so v(iin) sits lowest there (0.546 V at 10 pA) and Mca leaves saturation at the lowest currents. The supply moves the gain error by 0.03 points at most and the drift by 0.014 points at most, because in this bench VDD reaches the cell only through Mf and its well ring, and the bias currents come from ideal sources. The stretch row mirror_cell_floor holds at every crossing at -40 C and is withheld at every crossing at 85 C, where v(iin) falls to between 0.040 V and 0.069 V at 1 pA for the reason given in The 1 pA floor at 85 C.
+
+The same target runs mirror_ac and mirror_recovery at sf and fs. The peak is 0 dB at every skewed point (both temperatures, both supplies). Recovery takes 35.4 ms at -40 C on both and misses its row at 85 C (239 ms at sf, 304 ms at fs), as at the three locked corners.
 
 Mirror in its island
 --------------------
@@ -302,26 +318,152 @@ mirror_island holds the same mirror inside a deep n-well guard ring on VDD, as t
 
 .. include:: island_dc_table.rst
 
-Every entry lies within 0.002 points of the bare mirror's table above. The island adds the deep n-well junction and the rings' metal on VDD and VSS only. On iin and G the extracted capacitance is unchanged within 0.7 fF, and the nMOS bodies are still on VSS through the p-tap ring, so the mirror itself sees the same circuit.
+Every entry lies within 0.007 points of the bare mirror's table above. The island adds the deep n-well junction and the rings' metal on VDD and VSS only, and the nMOS bodies are still on VSS through the p-tap ring, so the mirror itself sees the same circuit. The island's rows take mirror_dc only. Peaking and recovery are run on the bare mirror.
 
-Loop stability
---------------
+Flatness on every die
+---------------------
 
-``make study-stability`` runs a small-signal Iout/Iin of the schematic with 2 pF of sensor capacitance on iin, at tt and 27 C, ss and -40 C, and ff and 85 C. The response has no peak above its low-frequency value at 10 nA or 100 pA at any of the three, so the follower's pole stays clear of the loop. The corner frequency at 10 nA is 20.6 kHz at tt and 27 C (1.3e5 rad/s), close to gm_a/C_D for gm_a of about 0.25 uS. At 100 pA it is 219 Hz.
+A die is calibrated at one current, so the ratio must stay flat from 100 pA to 10 nA on every mismatch sample, not only on the nominal netlist. The kit models mismatch as a threshold shift of each device, scaled by one over the square root of its area. In weak inversion a threshold difference between Ma and Mb gives a ratio error that does not depend on the current. Towards 10 nA, Ma and Mb leave weak inversion and gm/Id falls, so the same threshold difference gives a smaller error there. Each sample's drift is therefore a fixed fraction of its own ratio error at 100 pA, and the fraction shrinks only slowly as the devices widen.
+
+The first cell (4/8) passed on the nominal netlist (0.10 % at -40 C) and failed on the samples. We widened Ma, Mb and their cascodes, keeping L at 8 um. Each line below is ``signoff sim ... mirror_dc --corner tt --samples 40 --at temp=-40`` on the extracted cell. The first comes from commit 7730758. The variants were built by the generator from other sizes in scratch runs that are not kept, and the last line is the sign-off run of commit 79acef5. The slope is the least-squares fit of each sample's change of ratio from 100 pA to 10 nA against its ratio error at 100 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ma, Mb, Mca, Mcb (W/L of Ma)
+     - ratio sigma at 100 pA (%)
+     - slope
+     - worst ratio_drift_pct (%)
+     - samples over 0.5 %
+   * - 4/8, first cell
+     - 3.27
+     - -0.142
+     - 1.255
+     - 10
+   * - 6/4
+     - 3.28
+     - -0.093
+     - 0.747
+     - 5
+   * - 8/2
+     - 5.05
+     - -0.061
+     - 0.737
+     - 8
+   * - 8/4
+     - 2.32
+     - -0.083
+     - 0.478
+     - 0
+   * - 8/8
+     - 2.02
+     - -0.107
+     - 0.565
+     - 2
+   * - 10/8
+     - 2.19
+     - -0.097
+     - 0.630
+     - 1
+   * - 12/4
+     - 3.14
+     - -0.069
+     - 0.578
+     - 1
+   * - 12/8
+     - 1.69
+     - -0.093
+     - 0.367
+     - 0
+   * - 16/8
+     - 1.58
+     - -0.082
+     - 0.305
+     - 0
+   * - 12/8 as drawn, 79acef5
+     - 1.59
+     - -0.093
+     - 0.462
+     - 0
+
+The variants above 8/8 carry the first 50 nA tail and no compensation capacitor. The drawn cell adds the tail copies and Cc, which changes the order of the random draws, so its worst sample differs from the 12/8 variant's although its sigma and slope do not. A shorter L raises the sigma more than its lower inversion level saves. We chose 12/8 because 16/8 and 20/8 need more compensation than the recovery row allows at 27 C (see Compensation), while the drift's sigma falls only from about 0.15 to 0.13 and 0.10 points.
+
+The sign-off run of commit 79acef5 gave these figures on the 40 samples at tt (mirror_cell_flatness and mirror_cell_sigma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature (C)
+     - ratio sigma at 100 pA (%)
+     - worst ratio_drift_pct (%)
+     - mean ratio_drift_pct (%)
+   * - -40
+     - 1.59
+     - 0.462
+     - 0.124
+   * - 27
+     - 1.24
+     - 0.272
+     - 0.073
+   * - 85
+     - 1.00
+     - 0.151
+     - 0.053
+
+The first cell's sigma was 2.5 % at 27 C and 3.3 % at -40 C. Every sample holds, and the margin at -40 C is 0.04 point. With a drift sigma of about 0.15 point at -40 C, the worst of 40 samples lies near 2.5 sigma, but the worst of 500 samples would come close to the limit. The 500-sample study of the plan will show it.
+
+Compensation
+------------
+
+The loop around Ma has a current integrator on iin, whose unity-gain frequency is gm_a/C_in, and two more poles: the cascode node da (gm of Mca over the capacitance on da) and the follower (gm_f over the capacitance on G). With 2 pF of sensor capacitance, C_in is large and the loop is a single pole. With only tens of fF on iin, as in calibration through the pMOS mirror, the unity-gain frequency rises past both poles. The first cell's extracted Iout/Iin then peaked 14 dB to 18 dB over its low-frequency value (bench mirror_ac on commit 7730758, worst 18.2 dB at ff, 85 C, 1.62 V and 1 nA).
+
+We put a fixed MiM capacitor (Cc, 0.46 pF at tt) from iin to VSS inside the cell, because a MiM plate adds no junction leakage. The follower's tail is three copies of Mt (150 nA), which moves its pole up and lets Cc stay small. The cascode pole moves with the current as gm_a does, so only more capacitance on iin tames it. Every picofarad on iin slows the recovery from a low input by about 18 ms at 27 C (see Recovery), so Cc is no larger than the peaking row needs at ff, where the MiM corner is low.
+
+mirror_ac sweeps the input at 10 pA, 100 pA, 1 nA and 10 nA, each with 0, 50 fF and 2 pF on iin, and prints the largest peak as peaking_db. The own row mirror_cell_peaking holds it to at most 1 dB at every corner and temperature, at 1.62 V and 1.98 V. The sign-off run of commit 79acef5 gave 0 dB everywhere except ff at -40 C, where 10 nA with 0 F on iin peaks by 0.151 dB (1.62 V) and 0.155 dB (1.98 V) at 112 kHz. The 2 pF case never peaks.
+
+HANDCALC
+
+Recovery
+--------
+
+At 85 C the input side leaks about 4 pA (see The 1 pA floor at 85 C). A 1 pA input then leaves iin near 0.05 V, below VSN, with Ma off. After a step to 10 pA, about 6 pA must recharge the sensor's 2 pF and Cc by some 0.6 V before Ma takes the current again. mirror_recovery holds 1 pA (the DC operating point), steps to 10 pA, and prints the time after which the output stays within 5 % of 10 pA. The own row mirror_cell_recovery asks for at most 50 ms at every corner and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (ms)
+     - 27 C (ms)
+     - 85 C (ms)
+   * - tt
+     - 35.4
+     - 45.8
+     - 272.4
+   * - ss
+     - 36.3
+     - 46.8
+     - 299.0
+   * - ff
+     - 34.7
+     - 44.8
+     - 246.4
+
+The figures come from the sign-off run of commit 79acef5. At -40 C and 27 C the loop is not collapsed, and the time is about 5 C n U_T / I (with C the capacitance on iin): 37.7 ms for the first cell at 27 C, and 8 ms more with Cc. The first cell took 146 ms to 172 ms at 85 C, and the 12 um mirror takes 246 ms to 299 ms, because it leaks almost three times as much. The row is listed in ``signoff/pending`` with these figures. The 85 C leakage itself is left to a later issue.
 
 Cascode on one side only
 ------------------------
 
-``make study-cascode`` runs the mirror with a cascode on Mb alone and the output at V_lo, at tt and 27 C. Ma's drain then sits at iin (1.06 V at 10 nA) and Mb's at 0.43 V. The ratio falls from 0.954 at 100 pA to 0.911 at 10 nA, a drift of 4.7 %, against 0.050 % for the drawn mirror in the table above.
+``make study-cascode`` runs the mirror with a cascode on Mb alone and the output at V_lo, at tt and 27 C. Ma's drain then sits at iin (1.06 V at 10 nA) and Mb's at 0.43 V. The ratio falls from 0.954 at 100 pA to 0.911 at 10 nA, a drift of 4.7 %, against 0.023 % for the drawn mirror in the Results table.
 
 The 1 pA floor at 85 C
 ----------------------
 
-At 85 C the reverse-biased n+ junctions of the picoampere nodes leak about 0.84 pA per um² of junction area and 0.18 pA per um of free edge, from the kit's diode models. The input side (iin and the two da nodes) carries about 1.5 pA of it. At a 1 pA input the loop cannot supply that, so iin falls to about 0.08 V, below VSN, and the floor sweep withholds gain_error_1p_pct at tt, ss and ff (the stretch row mirror_cell_floor). The binding rows are unaffected, because their sweep starts at 10 pA, where v(iin) stays at 0.58 V or more at every corner.
+At 85 C the reverse-biased n+ junctions of the picoampere nodes leak about 0.84 pA per um² of junction area and 0.18 pA per um of free edge, from the kit's diode models. The input side (iin and the two da nodes) of the 12 um mirror carries about 4 pA of it. We took that from mirror_recovery: after the step to 10 pA, v(iin) rises at 2.35 V/s at tt and 85 C with about 2.5 pF on iin, which leaves 4.1 pA for the junctions (4.0 pA at ff, 4.2 pA at ss). At a 1 pA input the loop cannot supply that, so iin falls to about 0.05 V, below VSN, and the floor sweep withholds gain_error_1p_pct at tt, ss and ff (the stretch row mirror_cell_floor). The binding rows are unaffected, because their sweep starts at 10 pA, where v(iin) stays at 0.57 V or more at every locked corner (0.546 V at sf). The output side carries the same junctions, so its leakage adds to Iout about what the input side takes from Ma, and the ratio at 10 pA and 85 C stays within 1.05 %.
 
 The attempts so far:
 
 1. Mirror and cascodes in two rows joined by metal. The input side leaked about 3 pA, the loop collapsed up to 3.2 pA, and the output carried 2.96 pA at a 1 pA input.
-2. Each finger stacked with its cascode, as drawn now. The input side leaks about 1.5 pA. The 1.78 pA point now holds within 1.1 % at ff and 85 C, and 1 pA still falls below VSN.
+2. Each finger stacked with its cascode, as drawn now. The input side of the 4 um mirror leaked about 1.5 pA. The 1.78 pA point held within 1.1 % at ff and 85 C, and 1 pA still fell below VSN.
+3. Ma, Mb and their cascodes widened to 12 um, so that the ratio is flat on every die (see Flatness on every die). The input side now leaks about 4 pA, and at 85 C the loop holds from 10 pA up only.
 
-The leakage now scales with the total width of Ma and Mca, because the gaps are at their minimum length. Reaching 1 pA would need a width of about 2.5 um or less. A 2/4 pair showed a ratio sigma of 5.3 % in the plan's 25-sample estimate, above the 5 % limit of row 5. We therefore leave the 1 pA point at 85 C open, as printed by sign-off, with the reason in ``signoff/pending``.
+The leakage scales with the total width of Ma and Mca, because the gaps are at their minimum length. A narrower mirror would leak less but fails the flatness row, so less leakage must come from another route. We leave the 1 pA point at 85 C open, as printed by sign-off, with the reason in ``signoff/pending``. A later issue takes on the 85 C leakage.

@@ -821,6 +821,8 @@ On commit 5c69f9a, ``make guard-ring`` gives for mirror_island:
 
 By hand, iin is the drain of the two Mca fingers and the gate of the follower. The follower is one schematic device of 40 um but eight drawn fingers, so the layout shows 2 + 8 = 10 terminals against 3. G is the gate of the two Ma and two Mb fingers, the source of the follower and the drain of the tail: 6 in the schematic, and 4 + 8 + 1 = 13 in the layout, where each follower finger has one source on G. Each da and db node is the drain of a mirror finger and the source of its cascode (2), and iout is the drain of the two Mcb fingers (2). Every count agrees with the hand count.
 
+The mirror repairs of commit 79acef5 (Ma and Mb at 12/8, three copies of Mt, and the MiM Cc from iin to VSS, see the shifted-source mirror note) add terminals on both nets. ``make guard-ring`` then counts 11 terminals on iin in the layout against 4 in the schematic (the top plate of Cc adds one to each), and 15 against 8 on G (two more tail copies). The other nets are unchanged. In the sign-off run of the same commit mirror_island passes drc, lvs (15 devices and 7 ports) and pex, with 2,119.3 um² and 586.5 fF of wiring.
+
 Unit cases
 ~~~~~~~~~~
 

@@ -175,7 +175,7 @@ def main(argv=None):
     simulation = [
         "signoff", "sim", args.config, args.bench, "--corner", ",".join(CORNERS),
         "--at", "temp=" + ",".join(str(temperature) for temperature in TEMPERATURES),
-        "--at", f"vdd={NOMINAL_VDD},{HEADROOM_VDD}", "-j", str(args.jobs), "--out", str(out),
+        "--at", f"vdd={NOMINAL_VDD},{HEADROOM_VDD}", "--samples", "0", "-j", str(args.jobs), "--out", str(out),
     ]
     print(shlex.join(simulation), flush=True)
     if subprocess.run(simulation).returncode != 0:

@@ -39,10 +39,10 @@ Short studies run outside CI, each by one make target:
 | --- | --- | --- |
 | `make study-follower` | headroom of the nMOS mirror for three followers | doc/mirror.rst |
 | `make study-cascode` | a cascode on one side only | doc/mirror.rst |
-| `make study-stability` | small-signal response with 2 pF on iin | doc/mirror.rst |
+| `make study-poles` | the nMOS mirror's loop poles at 10 nA, tt and 27 C by hand against its small-signal response | doc/mirror.rst |
 | `make study-pmirror` | the extracted pMOS mirror at tt, 27 C and at ss, -40 C, 1.62 V | doc/primitives.rst |
 | `make study-pair-leakage` | drain leakage of the extracted matched pair | doc/primitives.rst |
-| `make study-crossings` | the extracted nMOS mirror at the crossings of the supply and temperature ranges, with the skewed corners of signoff/crossings.toml | doc/mirror.rst |
+| `make study-crossings` | the extracted nMOS mirror (mirror_dc, and mirror_ac and mirror_recovery at sf and fs) at the crossings of the supply and temperature ranges, with the skewed corners of signoff/crossings.toml | doc/mirror.rst |
 
 `make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make mirror-plot` writes the gain error plots and nine-point tables of the nMOS mirror and of the mirror in its island for doc/mirror.rst.
 
