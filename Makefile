@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-stability study-follower \
-	study-pmirror study-pair-leakage study-crossings
+	study-pmirror study-pair-leakage study-crossings study-poles
 
 all: signoff
 
@@ -100,3 +100,13 @@ study-crossings: build
 	    {if (FNR == 2 || $$column < low[file]) low[file] = $$column; if (FNR == 2 || $$column > high[file]) high[file] = $$column} \
 	    END {printf "%s: v(iin) %.3f V to %.3f V from 10 pA, %.3f V to %.3f V from 1 pA\n", name, low[1], high[1], low[2], high[2]}' \
 	    name=$$(basename $$run) $$run/mirror_dc.txt $$run/mirror_dc_floor.txt; done
+
+# The deck's op table would keep a stale value after a failed probe, so an ngspice error stops the study.
+study-poles: build
+	mkdir -p build/studies
+	{ head -n 1 tests/cases/mirror_poles/mirror_poles.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".option gmin=1e-15 abstol=1e-16 num_threads=1"; echo ".temp 27"; echo ".include ../netlist/shifted_mirror.spice"; \
+	  tail -n +2 tests/cases/mirror_poles/mirror_poles.sp; } > build/studies/mirror_poles.sp
+	cd build/studies && ngspice -b mirror_poles.sp > mirror_poles.log 2>&1
+	! grep -iE '^\s*(error|fatal)' build/studies/mirror_poles.log
+	$(VPY) -m smidgen.mirror_poles build/studies
