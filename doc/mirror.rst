@@ -421,7 +421,67 @@ We put a fixed MiM capacitor (Cc, 0.46 pF at tt) from iin to VSS inside the cell
 
 mirror_ac sweeps the input at 10 pA, 100 pA, 1 nA and 10 nA, each with 0, 50 fF and 2 pF on iin, and prints the largest peak as peaking_db. The own row mirror_cell_peaking holds it to at most 1 dB at every corner and temperature, at 1.62 V and 1.98 V. The sign-off run of commit 79acef5 gave 0 dB everywhere except ff at -40 C, where 10 nA with 0 F on iin peaks by 0.151 dB (1.62 V) and 0.155 dB (1.98 V) at 112 kHz. The 2 pF case never peaks.
 
-HANDCALC
+``make study-poles`` sets a hand calculation of the loop against the schematic's response at one point, 10 nA at tt and 27 C with no sensor capacitance, and tests/test_mirror_poles.py runs the same deck in every test run. The hand values use the small-signal parameters of the operating point (BSIM4 reports cgs, cgd and cgb as negative numbers without the overlaps, so each gate capacitance is the reported value with its sign flipped, plus the overlap):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - made of
+   * - gm_a
+     - 262.6 nS
+     - Ma's two fingers
+   * - gm of Mca
+     - 333.0 nS
+     - gm and gmbs of both fingers, the conductance into the cascode's source
+   * - gm_f
+     - 4.343 uS
+     - Mf at 150 nA
+   * - C_in
+     - 471.6 fF
+     - Cc 457.1 fF, the Mca drains 4.6 fF, Mf's gate to drain 10.0 fF
+   * - C on G
+     - 679.2 fF
+     - the gates of Ma and Mb 674.3 fF, the tail drains 1.2 fF, Mf's well 3.7 fF
+   * - C on da0 and da1
+     - 60.5 fF
+     - Ma's drain side and Mca's source side of both fingers
+   * - w_u = gm_a / C_in
+     - 0.557 Mrad/s
+     - the integrator's unity-gain frequency
+   * - follower pole, cascode pole
+     - 6.39 and 5.50 Mrad/s
+     - combined as 1/p2 = 1/p_follower + 1/p_cascode, p2 = 2.96 Mrad/s
+   * - drain zero gm_a / cdg
+     - 2.69 Mrad/s
+     - right half-plane, from Ma's drain charge, which follows its 8 um gate
+
+Mf's gate-source and gate-body capacitance (138 fF) is left out, because its body and source are G, which follows iin. With Iout/Iin = (1 - s/z) / (1 + s (1/w_u - 1/z) + s² / (w_u p2)), the hand values are w0 = sqrt(w_u p2) = 1.283 Mrad/s (204 kHz) and Q = 0.547. Without the drain zero the same poles give w0 1.216 Mrad/s and Q 0.458, and the shape of the response near 250 kHz is wrong, so we keep the zero.
+
+The simulated values come from a least-squares fit of the same form to |Iout/Iin| up to 2 w0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - w0 (Mrad/s)
+     - Q
+     - hand over simulated, w0 and Q
+   * - schematic, 1.8 V
+     - 1.400
+     - 0.571
+     - 0.917 and 0.959
+   * - extracted cell in mirror_ac, 1.62 V
+     - 1.317
+     - 0.560
+     - 0.974 and 0.977
+   * - extracted cell in mirror_ac, 1.98 V
+     - 1.321
+     - 0.560
+     - 0.972 and 0.977
+
+A Q of 0.56 gives no peak, which is the 0 dB that mirror_ac prints at this point. A factor of 2 in w_u moves w0 and Q by only about its square root each, so the test also holds w0 Q and w0/Q within a factor 1.5, and it shows that a doubled gm_a or a halved C_in in the hand model then fails. A fit of the complex response, tried once on the schematic and not kept, gave w0 1.20 Mrad/s and Q 0.61, so the method alone spreads the simulated values by about 15 %.
 
 Recovery
 --------
