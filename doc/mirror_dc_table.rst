@@ -1,4 +1,4 @@
-Made by ``python -m smidgen.mirror_plot mirror_dc --table doc/mirror_dc_table.rst --plot doc/images/mirror_dc_gain.png`` on commit 79acef5 with local changes, which ran ``signoff sim signoff/smidgen.toml mirror_dc --corner tt,ss,ff --at temp=-40,27,85 --at vdd=1.8,1.62 --samples 0 -j 3 --out build/plot/mirror_dc`` on the extracted netlist. Gain error is |Iout/Iin - 1| at 1.8 V, and headroom is VDD less v(iin) at 10 nA with a 1.62 V supply. A point whose v(iin) left VSN to VDD is withheld.
+Made by ``python -m smidgen.mirror_plot mirror_dc --table doc/mirror_dc_table.rst --plot doc/images/mirror_dc_gain.png`` on commit f05260e, which ran ``signoff sim signoff/smidgen.toml mirror_dc --corner tt,ss,ff --at temp=-40,27,85 --at vdd=1.8,1.62 --samples 0 -j 3 --out build/plot/mirror_dc`` on the extracted netlist. Gain error is |Iout/Iin - 1| at 1.8 V, and headroom is VDD less v(iin) at 10 nA with a 1.62 V supply. A point whose v(iin) left VSN to VDD is withheld.
 
 .. list-table::
    :header-rows: 1
