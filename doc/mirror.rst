@@ -186,7 +186,7 @@ From 100 pA to 10 nA the gain error stays below 0.08 % at every point, and it is
 Crossings of the ranges
 -----------------------
 
-The specification allows a supply from 1.62 V to 1.98 V and a temperature from -40 to 85 C. We ran mirror_dc on the extracted cell at these crossings: ss at -40 C and 1.62 V, ff at 85 C at both supply ends, and the skewed corners sf and fs at both temperatures and both supply ends. The locked limits define no skewed corners, so ``signoff/crossings.toml`` adds sf and fs (nominal resistors and capacitors) to the sign-off configuration for this study. ``make study-crossings`` on commit CROSSINGS made the table below. It prints the same figures and the range of v(iin) of each run.
+The specification allows a supply from 1.62 V to 1.98 V and a temperature from -40 to 85 C. We ran mirror_dc on the extracted cell at these crossings: ss at -40 C and 1.62 V, ff at 85 C at both supply ends, and the skewed corners sf and fs at both temperatures and both supply ends. The locked limits define no skewed corners, so ``signoff/crossings.toml`` adds sf and fs (nominal resistors and capacitors) to the sign-off configuration for this study. ``make study-crossings`` on commit d4496aa made the table below. It prints the same figures and the range of v(iin) of each run.
 
 .. list-table::
    :header-rows: 1
