@@ -127,3 +127,37 @@ The checks of the sign-off in the first run, from its log:
      - 9
 
 Each fault copies the project, rebuilds it and runs ``make guard-ring``, about 9 s for both side by side. The run stays far inside the 60 minutes.
+
+Mirror repairs
+--------------
+
+The repairs add the benches mirror_ac (18 runs) and mirror_recovery (9 runs), and two rows on 40 mismatch samples at three temperatures (mirror_cell_flatness and mirror_cell_sigma share 120 runs of mirror_dc). On a fresh clone of commit 0fabded, ``.ci/run`` took 122.8 s of wall time on two cores with ``CI=true`` and an empty HOME, and 105.7 s with the plain PATH as well, each run alone on its pair of cores. Both ended with SIGNOFF OPEN and exit 0, with 528 unit tests passing and ``guard ring: PASS mirror_island``.
+
+The checks of the sign-off in the first run, from its log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - status
+     - time (s)
+   * - lock
+     - pass
+     - 0
+   * - drc (7 cells)
+     - pass
+     - 6
+   * - lvs
+     - open (dnw_guard_ring, a 'tool:' row)
+     - 6
+   * - pex
+     - pass
+     - 6
+   * - spec (mirror_dc at 18 points and 120 samples, island_dc at 18 points, mirror_ac at 18, mirror_recovery at 9, splitter_dc at 9)
+     - open (mirror_cell_recovery at 85 C, and the front end's rows)
+     - 43
+   * - faults (ring_segment_deleted, gate_jumper_unlabelled)
+     - pass
+     - 10
+
+The unit tests took 34 s, of which the deck of tests/test_mirror_poles.py adds about 4 s. The mismatch samples are the largest new item. The run stays far inside the 60 minutes.
