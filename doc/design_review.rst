@@ -223,6 +223,11 @@ These cases came up while the four primitives of release 1 were drawn and run al
      - low
      - None now. The generator's ``dummy_width`` draws a narrower ring (4,622 um² with 2 um). The front end's area row decides.
      - Own area figure mim_array.area_um2 in every sign-off run; the area row waits for the front-end layout.
+   * - P10
+     - The pMOS mirror has the same loop as the nMOS mirror, and its input in calibration is the splitter's output, with little capacitance. Its flatness on mismatch samples, its peaking and its recovery have not been run.
+     - medium
+     - None yet. shifted_mirror_p keeps the first sizes (4/8, one tail copy, no compensation capacitor), and the generator draws the nMOS mirror's repairs only where asked for. The pMOS mirror's repairs are chosen with the calibration path.
+     - Not built yet (mirror_ac and mirror_recovery on shifted_mirror_p, fe_calibration). The case stands in the row plan:row:calibration of signoff/pending.
 
 Guard ring
 ----------

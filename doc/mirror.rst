@@ -148,6 +148,8 @@ All figures below come from ``signoff run signoff/smidgen.toml`` on commit 79ace
 
 The limits are 20 % for gain_error_pct (mirror_cell_gain_error), at least 0.3 V for headroom_v (mirror_cell_headroom) and at most 0.5 % for ratio_drift_pct (mirror_cell_flatness_corners on the nominal netlist, mirror_cell_flatness on 40 mismatch samples). All hold at every point. The largest gain error is at ff and 85 C, where Mca leaves saturation below about 30 pA. The same run's mismatch rows, peaking and recovery are in the sections below.
 
+Every figure in this note needs the project's virtual environment, which ``make venv`` builds with python3.11 by name. Debian's python3 is 3.13, where hdl21 7.0.0 does not install, and a fresh machine with a plain PATH stopped in ``make venv`` before the Makefile named the version (design review, M7). ``bash .ci/run`` now stops with a clear message when python3.11 is missing.
+
 Operating points at tt and 27 C from the same run:
 
 .. list-table::

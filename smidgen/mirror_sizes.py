@@ -31,7 +31,7 @@ class MirrorSizes:
 
 # The plain pfet_01v8 leaves G near 0.17 V at 10 nA, ss and -40 C with a 1.62 V supply,
 # so iin would have to sit below VSS. The low-Vt mirror raises G by about 0.45 V.
-# Its loop has not been compensated or studied yet, so it keeps the first sizes of the nMOS mirror.
+# Its flatness and loop have not been run yet, so it keeps 4/8 devices, one tail copy and no MiM.
 P_SIZES = MirrorSizes(polarity="p", w=4.0, cascode_w=4.0, tail_copies=1, mirror_device="pfet_01v8_lvt",
                       follower_device="pfet_01v8_lvt", compensation_w=0.0, compensation_l=0.0)
 
