@@ -242,6 +242,7 @@ def check(sizes):
     if sizes.fingers % 2:
         raise ValueError(f"fingers must be even, so that each output is shared by two stacks, not {sizes.fingers}")
     shortest = minimum_length(sizes.mirror_device)
+    plate = compensation_plate(sizes)
     mirror = (finger_width(sizes.w, sizes.fingers, "w"), size("l", sizes.l, shortest))
     cascode = (finger_width(sizes.cascode_w, sizes.fingers, "cascode_w"), size("cascode_l", sizes.cascode_l, shortest))
     if cascode[0] != mirror[0]:
@@ -255,7 +256,7 @@ def check(sizes):
                      sizes.follower_device.endswith("_lvt")),
         "tail": (size("tail_w", sizes.tail_w, rules.GATE_WIDTH), size("tail_l", sizes.tail_l, rules.GATE_LENGTH)),
         "bias": (size("bias_w", sizes.bias_w, rules.GATE_WIDTH), size("bias_l", sizes.bias_l, shortest)),
-        "compensation": compensation_plate(sizes) and tuple(nm(value) for value in compensation_plate(sizes)),
+        "compensation": plate and tuple(nm(value) for value in plate),
     }
 
 
