@@ -100,16 +100,21 @@ def read_mirror_dc(path):
     return Sweep(**{name: table[name] for name in MIRROR_DC_COLUMNS})
 
 
+def check_supply(supply, vdd, run, prefix=""):
+    """Raise unless the supply is one steady value, and the run's own where vdd is given."""
+    if max(supply) - min(supply) > 1e-6:
+        raise MeasureError(f"{prefix}the supply changes within {run}")
+    if vdd is not None and abs(supply[0] - vdd) > 1e-3:
+        raise MeasureError(f"{prefix}{run} ran at vdd {supply[0]:g} V, not at {vdd:g} V")
+
+
 def check_sweep(sweep, vdd=None):
     """Raise unless every point is a real operating point of one run."""
     if min(sweep.input) <= 0:
         raise MeasureError("an input current is not positive")
     if any(high <= low for low, high in zip(sweep.input, sweep.input[1:])):
         raise MeasureError("the input current does not rise from point to point")
-    if max(sweep.supply) - min(sweep.supply) > 1e-6:
-        raise MeasureError("the supply changes within the sweep")
-    if vdd is not None and abs(sweep.supply[0] - vdd) > 1e-3:
-        raise MeasureError(f"the sweep ran at vdd {sweep.supply[0]:g} V, not at {vdd:g} V")
+    check_supply(sweep.supply, vdd, "the sweep")
 
     # The loop has a second DC solution far outside the rails (tens of kV at 85 C),
     # so every point is checked and one outlier voids the whole run.
@@ -304,10 +309,7 @@ def measure_mirror_recovery(path, vdd=None, report=None):
     if abs(current[0] / HELD - 1) > LEVEL or abs(current[-1] / STEPPED - 1) > LEVEL:
         raise MeasureError(f"{path}: the input runs from {current[0]:g} A to {current[-1]:g} A, "
                            f"not from {HELD:g} A to {STEPPED:g} A")
-    if max(supply) - min(supply) > 1e-6:
-        raise MeasureError(f"{path}: the supply changes within the run")
-    if vdd is not None and abs(supply[0] - vdd) > 1e-3:
-        raise MeasureError(f"{path}: the run was at vdd {supply[0]:g} V, not at {vdd:g} V")
+    check_supply(supply, vdd, "the run", f"{path}: ")
 
     # The held state may sit below VSN (junction leakage at 85 C), so only the rails bound v(iin).
     for moment, voltage, high in zip(time, node, supply):
