@@ -6,7 +6,7 @@ from .measure import MeasureError, check_supply, read_table, run_file
 
 BIAS_DC_FILE = "bias_dc.txt"
 BIAS_DC_LOAD_FILE = "bias_dc_load.txt"
-BIAS_DC_COLUMNS = ("temp-sweep", "v_lo", "v_hi", "vsn", "extractor", "supply_current", "supply", "load")
+BIAS_DC_COLUMNS = ("temperature", "v_lo", "v_hi", "vsn", "extractor", "supply_current", "supply", "load")
 FIRST_TEMP = -40.0              # C
 LAST_TEMP = 85.0                # C
 TEMP_STEP = 5.0                 # C, largest step of the sweep
@@ -19,7 +19,7 @@ BIAS_STARTUP_OP_FILE = "bias_startup_op.txt"
 BIAS_STARTUP_FAST_FILE = "bias_startup_fast.txt"
 BIAS_STARTUP_SLOW_FILE = "bias_startup_slow.txt"
 BIAS_STARTUP_OP_COLUMNS = ("extractor", "v_lo", "v_hi", "startup", "supply")
-BIAS_STARTUP_COLUMNS = ("time", "supply", "extractor", "v_lo", "v_hi", "startup")
+BIAS_STARTUP_COLUMNS = ("time", "supply", "extractor", "v_lo", "v_hi")
 RUN_END = 2.5e-3                # s
 RUN_TOLERANCE = 1e-6            # s
 START_SUPPLY = 10e-3            # V, highest supply at time 0
@@ -43,7 +43,7 @@ def at_temperature(temperatures, values, target=ROOM):
 def read_bias_dc(path, load, vdd=None):
     """One temperature sweep of the bias block, with the load it was run at."""
     table = read_table(path, BIAS_DC_COLUMNS)
-    temperatures = table["temp-sweep"]
+    temperatures = table["temperature"]
 
     # TEMPERATURE
     if abs(temperatures[0] - FIRST_TEMP) > TEMP_TOLERANCE or abs(temperatures[-1] - LAST_TEMP) > TEMP_TOLERANCE:
@@ -81,7 +81,7 @@ def read_bias_dc(path, load, vdd=None):
 
 def _drift(table, name):
     values = table[name]
-    return 100 * (max(values) - min(values)) / at_temperature(table["temp-sweep"], values)
+    return 100 * (max(values) - min(values)) / at_temperature(table["temperature"], values)
 
 
 def measure_bias_dc(path, vdd=None, load_path=None, report=None):
@@ -90,11 +90,11 @@ def measure_bias_dc(path, vdd=None, load_path=None, report=None):
     load_path = Path(load_path) if load_path is not None else path.with_name(BIAS_DC_LOAD_FILE)
     free = read_bias_dc(path, 0.0, vdd)
     loaded = read_bias_dc(load_path, LOAD, vdd)
-    temperatures = free["temp-sweep"]
+    temperatures = free["temperature"]
 
     # BOTH SWEEPS
-    if len(loaded["temp-sweep"]) != len(temperatures) or any(
-            abs(first - second) > TEMP_TOLERANCE for first, second in zip(temperatures, loaded["temp-sweep"])):
+    if len(loaded["temperature"]) != len(temperatures) or any(
+            abs(first - second) > TEMP_TOLERANCE for first, second in zip(temperatures, loaded["temperature"])):
         raise MeasureError(f"{load_path}: the temperatures differ from those of {path}")
     if abs(loaded["supply"][0] - free["supply"][0]) > SUPPLY_TOLERANCE:
         raise MeasureError(f"{load_path}: the supply is {loaded['supply'][0]:g} V against "

@@ -1,6 +1,7 @@
 import argparse
 from pathlib import Path
 
+from .bias import bias
 from .island import dnw_guard_ring, mirror_island
 from .mim import mim_array
 from .mirror import shifted_mirror, shifted_mirror_p
@@ -15,7 +16,9 @@ GENERATORS = {
     "splitter_ladder": splitter_ladder,
     "dnw_guard_ring": dnw_guard_ring,
     "mirror_island": mirror_island,
+    "bias": bias,
 }
+SCHEMATIC_ONLY = {"bias"}      # blocks whose layout comes with the front end
 
 
 def build(out_dir, names=None):

@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -18,6 +19,9 @@ class Cell:
     island: bool = False
 
     def write(self, gds_path, netlist_path):
-        self.layout.write(str(gds_path))
+        if self.layout is None:
+            Path(gds_path).unlink(missing_ok=True)
+        else:
+            self.layout.write(str(gds_path))
         with open(netlist_path, "w") as out:
             out.write(self.netlist)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from .build import GENERATORS
+from .build import GENERATORS, SCHEMATIC_ONLY
 
 WIDTH = 1400                    # pixels
 MARGIN = 1.04                   # zoom margin around the cell
@@ -62,7 +62,7 @@ def main():
     parser.add_argument("--out", default="doc/images", help="folder for the pictures")
     args = parser.parse_args()
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    for name in args.cells or GENERATORS:
+    for name in args.cells or [name for name in GENERATORS if name not in SCHEMATIC_ONLY]:
         print(f"wrote {picture(Path(args.gds) / f'{name}.gds', Path(args.out) / f'{name}.png')}")
 
 

@@ -114,3 +114,6 @@ M4_SPACE = 0.3                  # met4.2
 M4_VIA3_ENCLOSURE = 0.065       # met4.3
 M4_AREA = 0.24                  # met4.4a
 M4_WIDE_SPACE = 0.4             # met4.5a and met4.5b, beside met4 wider than 3 um
+
+# HIGH-SHEET POLY RESISTOR (RES_XHIGH_PO)
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # the widths the kit's model is fitted at

@@ -40,3 +40,17 @@ def to_spice(module):
     text = io.StringIO()
     h.netlist(module, text, fmt="spice")
     return text.getvalue()
+
+
+@h.paramclass
+class ResistorParams:
+    w = h.Param(dtype=float, desc="body width in um")
+    l = h.Param(dtype=float, desc="body length in um")
+
+
+RES_XHIGH = h.ExternalModule(name="sky130_fd_pr__res_xhigh_po",
+                             port_list=[h.Inout(name=name) for name in ("r0", "r1", "sub")], paramtype=ResistorParams)
+
+# The kit's pnp is a fixed device: its emitter is 0.68 um square.
+PNP = h.ExternalModule(name="sky130_fd_pr__pnp_05v5_W0p68L0p68",
+                       port_list=[h.Inout(name=name) for name in ("c", "b", "e")])

@@ -2,7 +2,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 NOTE = "# Written by generate.py in this folder."
-COLUMNS = ("temp-sweep", "v_lo", "v_hi", "vsn", "extractor", "supply_current", "supply", "load")
+COLUMNS = ("temperature", "v_lo", "v_hi", "vsn", "extractor", "supply_current", "supply", "load")
 
 TEMPS = [-40 + 5 * step for step in range(26)]     # .dc temp -40 85 5
 ROOM = 27
