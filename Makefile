@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-follower \
-	study-pmirror study-pair-leakage study-crossings study-poles
+	study-pmirror study-pair-leakage study-crossings study-poles study-vsn
 
 all: signoff
 
@@ -110,3 +110,26 @@ study-poles: build
 	cd build/studies && ngspice -b mirror_poles.sp > mirror_poles.log 2>&1
 	! grep -iE '^\s*(error|fatal)' build/studies/mirror_poles.log
 	$(VPY) -m smidgen.mirror_poles build/studies
+
+# Each sweep runs past the edges of the window, where rows miss by design, so a miss does not stop the study.
+VSN_SWEEP := 0.0,0.025,0.05,0.075,0.1,0.125,0.15,0.175,0.2,0.225,0.25,0.275,0.3,0.325,0.35,0.375,0.4,0.425,0.45,0.475,0.5
+VSN_ENDS := 0.1,0.33
+
+study-vsn: build
+	mkdir -p build/studies/vsn
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/studies/vsn/.spiceinit
+	for corner in tt ss ff; do \
+	  { head -n 1 benches/studies/vsn_devices.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$corner"; \
+	    tail -n +2 benches/studies/vsn_devices.sp; } > build/studies/vsn/vsn_devices_$$corner.sp; \
+	  echo "corner $$corner"; (cd build/studies/vsn && SPICE_USERINIT_DIR=. ngspice -b vsn_devices_$$corner.sp 2>&1 | grep '^temp'); done
+	-signoff sim signoff/smidgen.toml mirror_dc --corner tt,ss,ff --at temp=-40,27,85 --at vsn=$(VSN_SWEEP) --samples 0 -j 3 \
+	  --out build/studies/vsn/dc > build/studies/vsn/dc.log 2>&1
+	-signoff sim signoff/smidgen.toml mirror_dc --corner tt --at temp=-40,27,85 --at vsn=$(VSN_SWEEP) --samples 40 -j 3 \
+	  --out build/studies/vsn/samples > build/studies/vsn/samples.log 2>&1
+	-signoff sim signoff/crossings.toml mirror_dc --corner sf,fs --at temp=-40,27,85 --at vsn=0.1,0.3,0.33,0.34 --samples 0 -j 3 \
+	  --out build/studies/vsn/skewed > build/studies/vsn/skewed.log 2>&1
+	-signoff sim signoff/smidgen.toml mirror_ac --corner tt,ss,ff --at temp=-40,27,85 --at vsn=$(VSN_ENDS) --samples 0 -j 3 \
+	  --out build/studies/vsn/ac > build/studies/vsn/ac.log 2>&1
+	-signoff sim signoff/smidgen.toml mirror_recovery --corner tt,ss,ff --at temp=-40,27,85 --at vsn=$(VSN_ENDS) --samples 0 -j 3 \
+	  --out build/studies/vsn/recovery > build/studies/vsn/recovery.log 2>&1
+	@for sweep in dc samples skewed ac recovery; do echo "$$sweep:"; grep '^row ' build/studies/vsn/$$sweep.log; done

@@ -3,11 +3,12 @@ mirror_ac: shifted-source mirror alone, small-signal Iout/Iin at 0, 50 fF and 2 
 .param vdd=1.8
 .param vout=0.8                 $ output held at V_lo
 .param icascode=20n             $ into the cascode bias diode
+.param vsn=0.3                  $ shift of the mirror's sources
 
 * SUPPLIES
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vsn VSN 0 0.3
+Vsn VSN 0 {vsn}
 
 * BIAS
 Ibias 0 ibias 50n

@@ -3,11 +3,12 @@ mirror_dc: shifted-source mirror alone, DC sweep of the input from 1 pA to 10 nA
 .param vdd=1.8
 .param vout=0.8                 $ output held at V_lo
 .param icascode=20n             $ into the cascode bias diode
+.param vsn=0.3                  $ shift of the mirror's sources
 
 * SUPPLIES
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vsn VSN 0 0.3
+Vsn VSN 0 {vsn}
 
 * BIAS
 Ibias 0 ibias 50n
