@@ -27,7 +27,9 @@ Vload load VSN 0
 * second weak one. A .dc sweep of temperature stalled at single points on some corners and
 * mismatch samples, and its gmin stepping then found solutions of the resistor models at kV.
 * Each temperature therefore gets an operating point of its own, from a nodeset that follows
-* the temperature as the tt corner does.
+* the temperature as the tt corner does. A shunt of 1e-15 S on every node, a femtoampere per
+* volt against the block's tens of nA, removed the singular matrices we saw at the resistors'
+* inner nodes.
 .param point=27
 .nodeset v(xdut.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ng)={0.5-0.0008*(point-27)} v(xdut.sg)=0.795
 + v(xdut.x)={0.068+0.0002*(point-27)} v(xdut.y)={0.262+0.0008*(point-27)} v(xdut.start)={vdd}
@@ -36,7 +38,7 @@ Vload load VSN 0
 + v(xdut.b)={0.694-0.0018*(point-27)} v(xdut.e2)={0.631-0.00205*(point-27)} v(xdut.tap)=0.8
 + v(V_lo)=0.8 v(V_hi)=1.25 v(VSN)=0.3 v(xdut.shift_gate)={0.888-0.00095*(point-27)}
 + v(xdut.shift_r)=0.3 v(xdut.shift_drain)={0.624-0.00055*(point-27)}
-.option itl1=300 reltol=1e-5
+.option itl1=300 reltol=1e-5 rshunt=1e15
 
 .control
 set wr_singlescale

@@ -21,46 +21,76 @@ Vdelay idelay VSS 0.6
 Vbuffer ibuf VSS 0.6
 
 * The extractor and the reference each have a state with no current, and the extractor a
-* second weak one, so the operating point starts from the running state. The transients
-* start from 0 V and find their own way.
-.nodeset v(xdut.pg)={vdd-0.56} v(xdut.ng)=0.5 v(xdut.sg)=0.8 v(xdut.start)={vdd}
-+ v(xdut.pr)={vdd-0.6} v(xdut.a)=0.68 v(xdut.b)=0.68 v(xdut.ref_start)=0 v(V_hi)=1.25 v(VSN)=0.45
+* second weak one, so the operating point starts from the running state, from a nodeset that
+* follows the temperature as the tt corner does (as in bias_dc). The transients start from 0 V
+* and find their own way.
+.param point=27
+.nodeset v(xdut.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ng)={0.5-0.0008*(point-27)} v(xdut.sg)=0.795
++ v(xdut.x)={0.068+0.0002*(point-27)} v(xdut.y)={0.262+0.0008*(point-27)} v(xdut.start)={vdd}
++ v(xdut.ref_start)=0 v(xdut.tail)={0.293-0.0008*(point-27)} v(xdut.load)={vdd-0.47+0.0016*(point-27)}
++ v(xdut.pr)={vdd-0.57+0.0017*(point-27)} v(xdut.a)={0.687-0.00186*(point-27)}
++ v(xdut.b)={0.694-0.0018*(point-27)} v(xdut.e2)={0.631-0.00205*(point-27)} v(xdut.tap)=0.8
++ v(V_lo)=0.8 v(V_hi)=1.25 v(VSN)=0.3 v(xdut.shift_gate)={0.888-0.00095*(point-27)}
++ v(xdut.shift_r)=0.3 v(xdut.shift_drain)={0.624-0.00055*(point-27)}
+.option itl1=300
 
-* With the trapezoidal method, and with Gear at the default reltol, some 1 us ramps dipped
-* V_hi below VSS and then jumped to kV, where the resistor model's voltage coefficient makes
-* its resistance negative. Gear integration at a tighter reltol keeps to the real solution.
-.option method=gear
+* With the trapezoidal method, or with Gear at steps of up to 5 us, some ramps took one step
+* to a solution of the resistor models at kV and stayed there. Gear integration with steps of
+* at most 1 us kept to the real solution at every corner, and on all but one of 200 mismatch
+* samples, so a ramp whose V_lo or V_hi goes beyond 5 V either way is run again with first-order
+* Gear at 0.5 us and says so. First-order Gear at 1 us everywhere hung on some samples at 85 C.
+* The kick pulls V_hi down to about -2.5 V for a moment on the 1 us ramp, through the gate
+* capacitance of its branch device, which is real and stays inside that bound. One sample's
+* ramp stopped on a timestep too small at Q1 until every node got a shunt of 1e-15 S, a
+* femtoampere per volt against the block's tens of nA, as in bias_dc.
+.option method=gear rshunt=1e15
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* The start-up branch is the two pull-ups of the start nodes and the two devices they drive.
+* The start-up branch is the two pull-ups of the start nodes and the three devices they drive.
+alterparam point = $temp
+reset
 op
 let extractor = i(vextractor)
 let startup = @m.xdut.xms.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmrs.msky130_fd_pr__pfet_01v8_lvt[id]
-+ + @m.xdut.xmi.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id]
++ + @m.xdut.xmi.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmj.msky130_fd_pr__pfet_01v8[id]
++ + @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id]
 let v_lo = v(V_lo)
 let v_hi = v(V_hi)
 let supply = v(VDD)
 wrdata bias_startup_op.txt extractor v_lo v_hi startup supply
 
 save v(VDD) v(V_lo) v(V_hi) i(vextractor)
-tran 1u 2.5m 0 1u
-let extractor = i(vextractor)
-let v_lo = v(V_lo)
-let v_hi = v(V_hi)
-let supply = v(VDD)
-wrdata bias_startup_fast.txt supply extractor v_lo v_hi
-
-alterparam ramp=1m
-reset
-tran 1u 2.5m 0 1u
-let extractor = i(vextractor)
-let v_lo = v(V_lo)
-let v_hi = v(V_hi)
-let supply = v(VDD)
-wrdata bias_startup_slow.txt supply extractor v_lo v_hi
+foreach file bias_startup_fast.txt bias_startup_slow.txt
+  set ramp = fast
+  strcmp other $file bias_startup_fast.txt
+  if $other ne 0
+    set ramp = slow
+    alterparam ramp=1m
+    reset
+  end
+  tran 1u 2.5m 0 1u
+  let top = vecmax(v(V_lo))
+  let bottom = vecmin(v(V_lo))
+  let top_hi = vecmax(v(V_hi))
+  let bottom_hi = vecmin(v(V_hi))
+  if top > 5 | bottom < -5 | top_hi > 5 | bottom_hi < -5
+    echo "note: the $ramp ramp went beyond 5 V, so it is run again with first-order Gear at 0.5 us"
+    echo "retried_$ramp = 1"
+    option maxord=1
+    tran 1u 2.5m 0 0.5u
+    option maxord=2
+  else
+    echo "retried_$ramp = 0"
+  end
+  let extractor = i(vextractor)
+  let v_lo = v(V_lo)
+  let v_hi = v(V_hi)
+  let supply = v(VDD)
+  wrdata $file supply extractor v_lo v_hi
+end
 .endc
 
 .end

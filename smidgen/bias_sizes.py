@@ -11,7 +11,7 @@ class BiasSizes:
     # SPECIFIC-CURRENT EXTRACTOR
     unit_w: float = 4.0             # pfet_01v8_lvt unit of the extractor's mirror and of every output
     unit_l: float = 16.0
-    pair_w: float = 4.0             # M2, and each copy of M1
+    pair_w: float = 4.0             # M2, each copy of M1, and the amplifier's tail
     pair_l: float = 4.0
     pair_ratio: int = 8             # M1 as copies of M2
     cascode_n_w: float = 4.0        # cascode of M1, its gate on MD
@@ -29,7 +29,7 @@ class BiasSizes:
     injector_w: float = 0.5         # pfet from VDD into the gate of M2
     injector_l: float = 1.0
     sense_w: float = 1.0            # nfet on the reference's node a, pulls its start node low once it runs
-    sense_l: float = 1.0
+    sense_l: float = 4.0
     kick_w: float = 0.5             # nfet from the branch gates to VSS
     kick_l: float = 1.0
     start_copy_w: float = 0.5       # pfet_01v8_lvt copy of the extractor that pulls the reference's start node up
@@ -38,7 +38,7 @@ class BiasSizes:
     branch_w: float = 16.0          # pfet_01v8_lvt of both pnp branches and of the string
     branch_l: float = 16.0
     input_w: float = 16.0           # amplifier input on b, nfet_01v8_lvt
-    input_a_w: float = 20.0         # amplifier input on a, wider for an offset of about 6 mV
+    input_a_w: float = 32.0         # amplifier input on a, twice as wide for an offset of about 20 mV
     input_l: float = 4.0
     load_w: float = 4.0             # amplifier load, pfet_01v8_lvt
     load_l: float = 16.0
@@ -46,9 +46,9 @@ class BiasSizes:
     resistor_w: float = 0.35        # res_xhigh_po, every resistor
     segment_l: float = 60.0         # longest series segment
     r1_l: float = 540.0             # from each pnp branch to VSS
-    r2_l: float = 62.0              # in series with Q2
-    high_l: float = 197.5           # string from V_hi to the V_lo tap
-    low_l: float = 351.0            # string from the V_lo tap to VSS
+    r2_l: float = 79.0              # in series with Q2
+    high_l: float = 195.5           # string from V_hi to the V_lo tap
+    low_l: float = 347.5            # string from the V_lo tap to VSS
     filter_l: float = 120.0         # from the V_lo tap to the V_lo port
     filter_cap_w: float = 50.0      # cap_mim_m3_1 from V_lo to VSS
     filter_cap_l: float = 50.0
@@ -73,7 +73,7 @@ MINIMUM = {
     "pfet_01v8": (rules.GATE_WIDTH, rules.GATE_LENGTH),
     "pfet_01v8_lvt": (rules.GATE_WIDTH, rules.PFET_LVT_GATE_LENGTH),
 }
-LOGIC_MIN_L = 0.5               # every device of the block leaks into the static budget at ff and 85 C
+LEAKAGE_MIN_L = 0.5             # every device of the block leaks into the static budget at ff and 85 C
 
 # Each size and the device it belongs to
 DEVICE_OF = {
@@ -82,6 +82,8 @@ DEVICE_OF = {
     "branch": "pfet_01v8_lvt", "input": "nfet_01v8_lvt", "load": "pfet_01v8_lvt", "follower": "nfet_01v8",
     "shunt": "nfet_01v8",
 }
+WIDTHS = {"input_a_w": "nfet_01v8_lvt", "start_copy_w": "pfet_01v8_lvt", "shift_copy_w": "pfet_01v8_lvt",
+          "output_w": "pfet_01v8_lvt", "cascode_w": "pfet_01v8_lvt"}   # widths with no length of their own
 COUNTS = ("pair_ratio", "triode_stack", "diode_stack", "pnp_ratio")
 LENGTHS = ("segment_l", "r1_l", "r2_l", "high_l", "low_l", "filter_l", "shift_r_l")
 
@@ -101,17 +103,23 @@ def check_sizes(sizes: BiasSizes):
                 raise ValueError(f"{field.name} must be a whole number of at least 1, got {value!r}")
         else:
             _number(field.name, value)
+            if abs(value / rules.GRID - round(value / rules.GRID)) > 1e-6:
+                raise ValueError(f"{field.name} = {value:g} um is off the {rules.GRID:g} um grid")
 
     for prefix, device in DEVICE_OF.items():
         min_w, min_l = MINIMUM[device]
         w, l = getattr(sizes, f"{prefix}_w"), getattr(sizes, f"{prefix}_l")
         if w < min_w:
             raise ValueError(f"{prefix}_w = {w:g} um is below the {min_w:g} um minimum of {device}")
-        if l < max(min_l, LOGIC_MIN_L):
-            raise ValueError(f"{prefix}_l = {l:g} um is below {max(min_l, LOGIC_MIN_L):g} um for {device} in the bias block")
-    for name, device in (("input_a_w", "nfet_01v8_lvt"), ("start_copy_w", "pfet_01v8_lvt"), ("shift_copy_w", "pfet_01v8_lvt"), ("output_w", "pfet_01v8_lvt"), ("cascode_w", "pfet_01v8_lvt")):
+        if l < max(min_l, LEAKAGE_MIN_L):
+            raise ValueError(f"{prefix}_l = {l:g} um is below {max(min_l, LEAKAGE_MIN_L):g} um for {device} in the bias block")
+    for name, device in WIDTHS.items():
         if getattr(sizes, name) < MINIMUM[device][0]:
             raise ValueError(f"{name} = {getattr(sizes, name):g} um is below the {MINIMUM[device][0]:g} um minimum of {device}")
+
+    # The amplifier must settle with b above a, or the reference can rest with both pnps off.
+    if sizes.input_a_w <= sizes.input_w:
+        raise ValueError(f"input_a_w = {sizes.input_a_w:g} um must be wider than input_w = {sizes.input_w:g} um")
 
     if sizes.resistor_w not in rules.XHIGH_PO_WIDTHS:
         raise ValueError(f"resistor_w = {sizes.resistor_w:g} um is not one of the res_xhigh_po widths "
@@ -119,6 +127,11 @@ def check_sizes(sizes: BiasSizes):
     for name in LENGTHS:
         if getattr(sizes, name) < sizes.resistor_w:
             raise ValueError(f"{name} = {getattr(sizes, name):g} um is shorter than the resistor's width")
+        if name != "segment_l":
+            try:
+                segments(getattr(sizes, name), sizes.segment_l)
+            except ValueError as error:
+                raise ValueError(f"{name} = {error}") from None
     for name in ("filter_cap_w", "filter_cap_l"):
         if getattr(sizes, name) < rules.CAPM_WIDTH:
             raise ValueError(f"{name} = {getattr(sizes, name):g} um is below the {rules.CAPM_WIDTH:g} um capm width")
@@ -126,6 +139,12 @@ def check_sizes(sizes: BiasSizes):
 
 
 def segments(length, longest):
-    """Equal series segments of a resistor, none longer than longest, as (count, segment length)."""
-    count = max(1, math.ceil(round(length / longest, 9)))
-    return count, round(length / count, 3)
+    """Equal series segments of a resistor on the grid, none longer than longest, as (count, segment length)."""
+    steps = round(length / rules.GRID)
+    fewest = max(1, math.ceil(round(length / longest, 9)))
+    count = fewest
+    while steps % count:
+        count += 1
+    if count > 2 * fewest:
+        raise ValueError(f"{length:g} um splits into equal segments on the grid only as {count} of them")
+    return count, round(steps // count * rules.GRID, 3)

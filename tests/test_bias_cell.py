@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import fields
+from dataclasses import fields, replace
 from functools import cache
 
 import pytest
@@ -198,7 +198,10 @@ def test_resistor_sizes_as_asked(sizes, resistor):
     assert {parameters["w"] for _, _, parameters in pieces} == {sizes.resistor_w}
     assert round(sum(lengths), 3) == length
     assert len(set(lengths)) == 1 and lengths[0] <= sizes.segment_l
-    assert (len(lengths) - 1) * sizes.segment_l < length
+    assert round(lengths[0] / 0.005, 6) == round(lengths[0] / 0.005)
+    fewest = math.ceil(round(length / sizes.segment_l, 9))
+    assert fewest <= len(lengths) <= 2 * fewest
+    assert all(round(length / 0.005) % count for count in range(fewest, len(lengths)))
 
 
 @SIZES
@@ -279,17 +282,25 @@ def test_sizes_reach_spice_as_bare_micrometres(sizes):
 # SEGMENTS
 @pytest.mark.parametrize("length, longest, expected", [
     (120.0, 60.0, (2, 60.0)),
-    (120.003, 60.0, (3, 40.001)),
+    (120.03, 60.0, (3, 40.01)),     # a hair over two segments
     (540.0, 60.0, (9, 60.0)),
-    (540.01, 60.0, (10, 54.001)),
-    (4.2, 1.4, (3, 1.4)),       # 4.2 / 1.4 is just above 3 in floating point
-    (4.204, 1.4, (4, 1.051)),
-    (59.999, 60.0, (1, 59.999)),
+    (540.05, 60.0, (10, 54.005)),
+    (4.2, 1.4, (3, 1.4)),           # 4.2 / 1.4 is just above 3 in floating point
+    (4.25, 1.4, (5, 0.85)),         # four segments would be off the grid
+    (59.995, 60.0, (1, 59.995)),
     (10.0, 60.0, (1, 10.0)),
     (0.35, 60.0, (1, 0.35)),
 ])
 def test_segments(length, longest, expected):
     assert segments(length, longest) == expected
+
+
+# 24001 grid steps, a prime, split equally only into single steps
+def test_length_with_no_equal_split_raises():
+    with pytest.raises(ValueError, match="24001"):
+        segments(120.005, 60.0)
+    with pytest.raises(ValueError, match="^r1_l = "):
+        bias_schematic(replace(DEFAULT, r1_l=120.005))
 
 
 # CELL AND BUILD
@@ -309,3 +320,20 @@ def test_build_writes_netlist_and_no_gds(tmp_path):
     assert (tmp_path / "netlist" / "bias.spice").read_text() == spice(DEFAULT)
     assert not (tmp_path / "gds" / "bias.gds").exists()
     assert not (tmp_path / "netlist" / "bias.picoampere").exists()
+
+
+# The input on a must stay the wider one, or the reference can rest with both pnps off.
+@pytest.mark.parametrize("input_a_w", [16.0, 15.995])
+def test_input_on_a_not_wider_raises(input_a_w):
+    with pytest.raises(ValueError, match="^input_a_w = "):
+        bias_schematic(replace(DEFAULT, input_w=16.0, input_a_w=input_a_w))
+
+
+def test_input_on_a_just_wider_passes():
+    bias_schematic(replace(DEFAULT, input_w=16.0, input_a_w=16.005))
+
+
+@pytest.mark.parametrize("name, value", [("pair_w", 4.001), ("r1_l", 540.002), ("filter_cap_w", 50.0025)])
+def test_off_grid_size_raises(name, value):
+    with pytest.raises(ValueError, match=rf"^{name} = .* off the 0.005 um grid"):
+        bias_schematic(replace(DEFAULT, **{name: value}))

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from spice_run import run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "mim_array.spice"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 FREQUENCY = 1e6
 AGREEMENT = 0.10
 
@@ -61,8 +62,6 @@ def test_hand_values_use_the_kit_parameters(library):
 
 def simulate(folder, library, netlist):
     """Each group driven alone with 1 V at 1 MHz, every other port at ground, in one ngspice run."""
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = "\n".join([
         "* mim_array port capacitances at tt, 27 C",
         f".lib {library} tt",
@@ -83,16 +82,9 @@ def simulate(folder, library, netlist):
         ".endc",
         ".end",
     ])
-    (folder / "run.sp").write_text(deck + "\n")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    assert done.returncode == 0 and not errors, f"ngspice failed: {errors[:3] or done.returncode}"
-    return read_capacitances(log)
+    return read_capacitances(run_deck(folder, deck + "\n"))
 
 
 def read_capacitances(log):

@@ -1,12 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from smidgen.measure import check_sweep, read_mirror_dc
+from spice_run import kit_library, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "shifted_mirror.spice"
@@ -16,16 +14,11 @@ OPERATING_POINT = Path(__file__).resolve().parent / "cases" / "mirror_op" / "mir
 VDD = 1.8
 TOP = 10e-9
 AGREEMENT = 0.5                 # percentage points
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
 
 @pytest.fixture(scope="module")
 def models():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not os.environ.get("PDK_ROOT") or not library.is_file():
-        pytest.fail(f"the kit's model library is missing ({library})")
+    library = kit_library()
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing; run python3 -m smidgen.build")
     return library
@@ -39,8 +32,6 @@ def bench_parameter(name):
 
 def simulate(deck, folder, library, vout):
     """Run a bench deck at tt and 27 C as signoff would, and return its folder."""
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(SPICEINIT)
     body = [line for line in deck.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
     text = "\n".join([
         f"* {deck.stem} at tt, 27 C",
@@ -52,15 +43,7 @@ def simulate(deck, folder, library, vout):
         f".param vdd={VDD} vout={vout} icascode={bench_parameter('icascode')}",
         ".end",
     ])
-    (folder / "run.sp").write_text(text + "\n")
-
-    # A hung solver must fail the test, so the run has a limit.
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I)]
-    assert done.returncode == 0 and not errors, f"ngspice failed on {deck.name}: {errors[:3] or done.returncode}"
+    run_deck(folder, text + "\n")
     return folder
 
 
