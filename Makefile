@@ -5,7 +5,7 @@ VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-follower \
-	study-pmirror study-pair-leakage study-crossings study-poles study-vsn
+	study-pmirror study-pair-leakage study-crossings study-poles study-vsn bias-table
 
 all: signoff
 
@@ -46,6 +46,13 @@ pictures: build
 mirror-plot: build
 	$(VPY) -m smidgen.mirror_plot mirror_dc --table doc/mirror_dc_table.rst --plot doc/images/mirror_dc_gain.png
 	$(VPY) -m smidgen.mirror_plot island_dc --files mirror_dc --table doc/island_dc_table.rst --plot doc/images/island_dc_gain.png
+
+# Result tables of doc/bias.rst, committed
+bias-table: build
+	signoff sim signoff/smidgen.toml bias_dc --corner tt,ss,ff --schematic --samples 0 -j 3 --out build/studies/bias/dc
+	signoff sim signoff/smidgen.toml bias_startup --corner tt,ss,ff --schematic --samples 0 -j 3 --out build/studies/bias/startup
+	$(VPY) -m smidgen.bias_table build/studies/bias/dc/spec build/studies/bias/startup/spec --out doc/bias_table.rst \
+	  --source "make bias-table on commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

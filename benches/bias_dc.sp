@@ -18,9 +18,11 @@ Vcomparator icomp VSS 0.6
 Vdelay idelay VSS 0.6
 Vbuffer ibuf VSS 0.6
 
-* The mirror's and the splitter's currents, sourced into VSN.
+* The mirror's and the splitter's currents, sourced into VSN, and a step of them for the
+* transients. The step is 0 in DC.
 .param load=0
 Iload VSS load {load}
+Istep VSS load pulse(0 20n 10u 10n 10n 1 2)
 Vload load VSN 0
 
 * The extractor and the reference each have a state with no current, and the extractor a
@@ -65,6 +67,21 @@ foreach file bias_dc.txt bias_dc_load.txt
     let next = next + 5
   end
   alterparam load = 20n
+end
+
+* The shift generator's loop, 20 nA switched onto VSN at 10 us, judged by the swing of VSN
+* from 40 us to 60 us. The trapezoidal method keeps a ringing loop ringing, where Gear would
+* damp it. VSN runs through its mirror load above, so the step runs from no load.
+alterparam load = 0
+foreach next -40 27 85
+  alterparam point = $next
+  reset
+  set temp = $next
+  tran 10n 60u 0 20n
+  meas tran step_top max v(VSN) from=40u to=60u
+  meas tran step_bottom min v(VSN) from=40u to=60u
+  let vsn_step_mv = 1000 * (step_top - step_bottom)
+  print vsn_step_mv
 end
 .endc
 

@@ -36,10 +36,11 @@ Vbuffer ibuf VSS 0.6
 
 * With the trapezoidal method, or with Gear at steps of up to 5 us, some ramps took one step
 * to a solution of the resistor models at kV and stayed there. Gear integration with steps of
-* at most 1 us kept to the real solution at every corner, and on all but one of 200 mismatch
-* samples, so a ramp whose V_lo or V_hi goes beyond 5 V either way is run again with first-order
-* Gear at 0.5 us and says so. First-order Gear at 1 us everywhere hung on some samples at 85 C.
-* The kick pulls V_hi down to about -2.5 V for a moment on the 1 us ramp, through the gate
+* at most 1 us kept to the real solution at most points, so a ramp is run again with first-order
+* Gear at 0.5 us, and says so, when V_lo, V_hi, VSN or node a goes beyond 5 V either way or V_hi
+* ends outside 1.0 V to 1.5 V. The second run is judged as it comes, so a block that does not
+* start fails in both. First-order Gear at 1 us everywhere hung on some samples at 85 C. The
+* kick pulls V_hi down to about -2.5 V for a moment on the 1 us ramp, through the gate
 * capacitance of its branch device, which is real and stays inside that bound. One sample's
 * ramp stopped on a timestep too small at Q1 until every node got a shunt of 1e-15 S, a
 * femtoampere per volt against the block's tens of nA, as in bias_dc.
@@ -59,10 +60,11 @@ let startup = @m.xdut.xms.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmrs.msky13
 + + @m.xdut.xmk.msky130_fd_pr__nfet_01v8[id]
 let v_lo = v(V_lo)
 let v_hi = v(V_hi)
+let vsn = v(VSN)
 let supply = v(VDD)
-wrdata bias_startup_op.txt extractor v_lo v_hi startup supply
+wrdata bias_startup_op.txt extractor v_lo v_hi vsn startup supply
 
-save v(VDD) v(V_lo) v(V_hi) i(vextractor)
+save v(VDD) v(V_lo) v(V_hi) v(VSN) v(xdut.a) i(vextractor)
 foreach file bias_startup_fast.txt bias_startup_slow.txt
   set ramp = fast
   strcmp other $file bias_startup_fast.txt
@@ -76,8 +78,13 @@ foreach file bias_startup_fast.txt bias_startup_slow.txt
   let bottom = vecmin(v(V_lo))
   let top_hi = vecmax(v(V_hi))
   let bottom_hi = vecmin(v(V_hi))
-  if top > 5 | bottom < -5 | top_hi > 5 | bottom_hi < -5
-    echo "note: the $ramp ramp went beyond 5 V, so it is run again with first-order Gear at 0.5 us"
+  let top_shift = vecmax(v(VSN))
+  let bottom_shift = vecmin(v(VSN))
+  let top_a = vecmax(v(xdut.a))
+  let bottom_a = vecmin(v(xdut.a))
+  let end_hi = v(V_hi)[length(v(V_hi)) - 1]
+  if top > 5 | bottom < -5 | top_hi > 5 | bottom_hi < -5 | top_shift > 5 | bottom_shift < -5 | top_a > 5 | bottom_a < -5 | end_hi < 1.0 | end_hi > 1.5
+    echo "note: the $ramp ramp went beyond 5 V or V_hi ended away from 1.25 V, so it is run again with first-order Gear at 0.5 us"
     echo "retried_$ramp = 1"
     option maxord=1
     tran 1u 2.5m 0 0.5u
@@ -88,8 +95,9 @@ foreach file bias_startup_fast.txt bias_startup_slow.txt
   let extractor = i(vextractor)
   let v_lo = v(V_lo)
   let v_hi = v(V_hi)
+  let vsn = v(VSN)
   let supply = v(VDD)
-  wrdata $file supply extractor v_lo v_hi
+  wrdata $file supply extractor v_lo v_hi vsn
 end
 .endc
 

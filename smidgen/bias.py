@@ -114,6 +114,12 @@ def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
     fet("msf", "nfet_01v8", sizes.follower_w, sizes.follower_l, "shift_drain", "shift_gate", "VSN", "VSS")
     fet("msh", "nfet_01v8", sizes.shunt_w, sizes.shunt_l, "VSN", "shift_drain", "VSS", "VSS")
 
+    # Without a capacitor the loop oscillated between 0.10 V and 0.38 V. Its damping grows with the
+    # capacitance on the follower's drain over that on VSN, so the capacitor sits on the drain, and
+    # it holds with 3 pF more on VSN, where the front end adds the mirror's sources.
+    module.add(MIM(MimParams(w=sizes.shift_cap_w, l=sizes.shift_cap_l))(c0=net("shift_drain"), c1=net("VSS")),
+               name="cs")
+
     # OUTPUTS
     for port in UNIT_OUTPUTS:
         unit_source(f"mp_{port}", port, sizes.output_w)

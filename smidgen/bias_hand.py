@@ -27,7 +27,7 @@ class Reference:
     """Hand figures of the reference at one temperature, volts and amperes."""
 
     vbe: float                  # Q1, node a
-    delta_vbe: float            # Q1 over Q2, equal emitter currents
+    delta_vbe: float            # Q1 over Q2
     offset: float               # b above a, set by the wider input on a
     branch: float               # each branch and the string
     v_hi: float
@@ -58,18 +58,22 @@ def saturation_current(celsius):
 def reference(sizes: BiasSizes = BiasSizes(), celsius=27.0):
     """V_hi and V_lo from VBE, the pnp ratio and the resistor ratios.
 
-    Each branch carries VBE/R1 plus the PTAT current of Q2 through R2, (U_T ln N + offset)/R2,
-    and Q1 carries that PTAT current too, from which its VBE follows. The string's device is
-    the size of a branch device, so it carries the branch current.
+    The amplifier holds b at a + V_os, and both branches carry the same current. Branch b carries
+    (VBE1 + V_os)/R1 and Q2's current (ΔVBE + V_os)/R2, and Q1 carries V_os/R1 more than Q2,
+    which sets ΔVBE = n U_T ln(N I_Q1 / I_Q2). The few rounds below settle that to well under a
+    microvolt. The string's device is the size of a branch device, so it carries the branch current.
     """
     check_sizes(sizes)
     thermal = thermal_voltage(celsius)
     r1, r2 = resistor(sizes, sizes.r1_l), resistor(sizes, sizes.r2_l)
     high, low = resistor(sizes, sizes.high_l), resistor(sizes, sizes.low_l)
+    offset = SUBTHRESHOLD_SLOPE * thermal * math.log(sizes.input_a_w / sizes.input_w)
 
     delta_vbe = EMISSION * thermal * math.log(sizes.pnp_ratio)
-    offset = SUBTHRESHOLD_SLOPE * thermal * math.log(sizes.input_a_w / sizes.input_w)
-    ptat = (delta_vbe + offset) / r2
-    vbe = EMISSION * thermal * math.log(ptat / saturation_current(celsius))
-    branch = vbe / r1 + ptat
+    for _ in range(20):
+        q2 = (delta_vbe + offset) / r2
+        q1 = q2 + offset / r1
+        delta_vbe = EMISSION * thermal * math.log(sizes.pnp_ratio * q1 / q2)
+    vbe = EMISSION * thermal * math.log(q1 / saturation_current(celsius))
+    branch = (vbe + offset) / r1 + q2
     return Reference(vbe, delta_vbe, offset, branch, branch * (high + low), branch * low)

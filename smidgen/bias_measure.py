@@ -18,8 +18,8 @@ LOAD_TOLERANCE = 1e-3           # relative, on LOAD
 BIAS_STARTUP_OP_FILE = "bias_startup_op.txt"
 BIAS_STARTUP_FAST_FILE = "bias_startup_fast.txt"
 BIAS_STARTUP_SLOW_FILE = "bias_startup_slow.txt"
-BIAS_STARTUP_OP_COLUMNS = ("extractor", "v_lo", "v_hi", "startup", "supply")
-BIAS_STARTUP_COLUMNS = ("time", "supply", "extractor", "v_lo", "v_hi")
+BIAS_STARTUP_OP_COLUMNS = ("extractor", "v_lo", "v_hi", "vsn", "startup", "supply")
+BIAS_STARTUP_COLUMNS = ("time", "supply", "extractor", "v_lo", "v_hi", "vsn")
 RUN_END = 2.5e-3                # s
 RUN_TOLERANCE = 1e-6            # s
 START_SUPPLY = 10e-3            # V, highest supply at time 0
@@ -27,7 +27,7 @@ SUPPLY_TOLERANCE = 1e-3         # V, from the operating point's supply
 FAST_REACH = 2e-6               # s, latest arrival of the fast ramp at vdd
 SLOW_REACH = 0.9e-3             # s, earliest arrival of the slow ramp at vdd
 STARTED = 2e-3                  # s, latest settling time that counts as started
-BANDS = {"extractor": 0.10, "v_lo": 0.01, "v_hi": 0.01}    # relative, around the operating point
+BANDS = {"extractor": 0.10, "v_lo": 0.01, "v_hi": 0.01, "vsn": 0.01}    # relative, around the operating point
 
 
 # DC SWEEP
@@ -151,6 +151,8 @@ def read_operating_point(path, vdd=None):
     if not 0 < point["v_lo"] < point["v_hi"] < point["supply"]:
         raise MeasureError(f"{path}: v_lo is {point['v_lo']:.6g} V and v_hi {point['v_hi']:.6g} V, not in order "
                            f"inside 0 to VDD ({point['supply']:g} V), so the op found a dead state")
+    if not 0 < point["vsn"] < point["v_lo"]:
+        raise MeasureError(f"{path}: vsn is {point['vsn']:.6g} V, not between 0 and v_lo, so the op found a dead state")
     return point
 
 

@@ -60,6 +60,8 @@ class BiasSizes:
     follower_l: float = 4.0
     shunt_w: float = 1.0            # shunt from VSN to VSS, nfet_01v8
     shunt_l: float = 4.0
+    shift_cap_w: float = 31.0       # cap_mim_m3_1 from the follower's drain to VSS, about 2 pF
+    shift_cap_l: float = 31.0
 
     # OUTPUTS
     output_w: float = 2.5           # pfet_01v8_lvt of each 50 nA output, at unit_l
@@ -132,7 +134,7 @@ def check_sizes(sizes: BiasSizes):
                 segments(getattr(sizes, name), sizes.segment_l)
             except ValueError as error:
                 raise ValueError(f"{name} = {error}") from None
-    for name in ("filter_cap_w", "filter_cap_l"):
+    for name in ("filter_cap_w", "filter_cap_l", "shift_cap_w", "shift_cap_l"):
         if getattr(sizes, name) < rules.CAPM_WIDTH:
             raise ValueError(f"{name} = {getattr(sizes, name):g} um is below the {rules.CAPM_WIDTH:g} um capm width")
     return sizes

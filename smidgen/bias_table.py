@@ -106,7 +106,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = "\n\n".join([
-            f".. Written by python -m smidgen.bias_table from {args.source}.",
+            f"Made by ``python -m smidgen.bias_table`` from {args.source}, on the schematic. The first table is "
+            "bias_dc at each corner and supply end, the second bias_startup at each corner, temperature and supply end.",
             dc_table(args.dc),
             startup_table(args.startup),
         ])

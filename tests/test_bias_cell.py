@@ -25,6 +25,7 @@ OTHER = BiasSizes(
     pnp_ratio=4, resistor_w=0.69, segment_l=50.0, r1_l=400.0, r2_l=75.0, high_l=150.0, low_l=210.0,
     filter_l=45.0, filter_cap_w=40.0, filter_cap_l=30.0,
     shift_copy_w=7.0, shift_r_l=180.0, follower_w=8.5, follower_l=3.8, shunt_w=1.4, shunt_l=4.2,
+    shift_cap_w=24.0, shift_cap_l=36.0,
     output_w=2.0, cascode_w=1.25)
 SIZES = pytest.mark.parametrize("sizes", [DEFAULT, OTHER], ids=["default", "other"])
 
@@ -131,7 +132,7 @@ def too_small(name):
         return 0
     if name == "resistor_w":
         return 1.0              # between the kit's 0.69 and 1.41 um widths
-    if name.startswith("filter_cap"):
+    if name.startswith(("filter_cap", "shift_cap")):
         return 0.99
     if name in RESISTOR_LENGTHS:
         return 0.3              # shorter than the default 0.35 um width
@@ -205,9 +206,10 @@ def test_resistor_sizes_as_asked(sizes, resistor):
 
 
 @SIZES
-def test_filter_cap_from_v_lo_to_vss(sizes):
+def test_capacitors_on_v_lo_and_the_follower_drain(sizes):
     caps = {name: entry for name, entry in netlist(sizes).items() if entry[1] == "cap_mim_m3_1"}
-    assert caps == {"cf": (["V_lo", "VSS"], "cap_mim_m3_1", {"w": sizes.filter_cap_w, "l": sizes.filter_cap_l})}
+    assert caps == {"cf": (["V_lo", "VSS"], "cap_mim_m3_1", {"w": sizes.filter_cap_w, "l": sizes.filter_cap_l}),
+                    "cs": (["shift_drain", "VSS"], "cap_mim_m3_1", {"w": sizes.shift_cap_w, "l": sizes.shift_cap_l})}
 
 
 @SIZES

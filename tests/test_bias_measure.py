@@ -174,6 +174,8 @@ def test_late_fast_ramp_is_not_started():
 @pytest.mark.parametrize("name, note", [
     ("extractor_just_outside.txt", "extractor +10.1 % (band +/-10 %)"),
     ("v_lo_just_outside.txt", "v_lo -1.1 % (band +/-1 %)"),
+    ("vsn_just_outside.txt", "vsn +1.1 % (band +/-1 %)"),
+    ("vsn_ringing.txt", "vsn -4 % (band +/-1 %)"),
 ])
 def test_ramp_ending_outside_its_band_has_not_settled(name, note):
     notes = []
@@ -183,7 +185,7 @@ def test_ramp_ending_outside_its_band_has_not_settled(name, note):
     assert len(notes) == 1 and notes[0].startswith("the slow ramp has not settled") and notes[0].endswith(note)
 
 
-@pytest.mark.parametrize("name", ["extractor_just_inside.txt", "v_lo_just_inside.txt"])
+@pytest.mark.parametrize("name", ["extractor_just_inside.txt", "v_lo_just_inside.txt", "vsn_just_inside.txt"])
 def test_ramp_ending_just_inside_its_band_settles(name):
     found = startup(slow=name)
     assert found["settle_slow_ms"] == pytest.approx(1.2)
@@ -211,6 +213,7 @@ def test_startup_current_is_its_magnitude():
     ({"slow": "fast.txt"}, "fast.txt: the supply reaches vdd at 0.0009994 ms, earlier than 0.9 ms"),
     ({"op": "op_dead.txt"}, "extractor carries -2.1e-17 A, so the op found a dead state"),
     ({"op": "op_dead_references.txt"}, "not in order inside 0 to VDD"),
+    ({"op": "op_vsn_dead.txt"}, "vsn is 0 V, not between 0 and v_lo"),
     ({"op": "op_two_rows.txt"}, "2 rows of values"),
     ({"op": "no_such_file.txt"}, "no such file"),
     ({"slow": "not_from_zero.txt"}, "the supply starts at 1.8 V"),

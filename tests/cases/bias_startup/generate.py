@@ -2,11 +2,11 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 NOTE = "# Written by generate.py in this folder."
-OP_COLUMNS = ("extractor", "v_lo", "v_hi", "startup", "supply")
-COLUMNS = ("time", "supply", "extractor", "v_lo", "v_hi", "startup")
+OP_COLUMNS = ("extractor", "v_lo", "v_hi", "vsn", "startup", "supply")
+COLUMNS = ("time", "supply", "extractor", "v_lo", "v_hi", "vsn")
 
 VDD = 1.8
-OP = {"extractor": 12e-9, "v_lo": 0.80, "v_hi": 1.25, "startup": -1.5e-10, "supply": VDD}
+OP = {"extractor": 12e-9, "v_lo": 0.80, "v_hi": 1.25, "vsn": 0.25, "startup": -1.5e-10, "supply": VDD}
 FAST = 1e-6                     # s, ramp of the fast run
 SLOW = 1e-3                     # s, ramp of the slow run
 
@@ -30,7 +30,7 @@ def ramp(rise, settled, final=None, leave=None, end_ns=2_500_000, supply=VDD):
 
     leave, a tuple of time in ns, signal and factor, moves one sample after settling out of the band.
     """
-    final = {"extractor": 1.0, "v_lo": 1.0, "v_hi": 1.0} | (final or {})
+    final = {"extractor": 1.0, "v_lo": 1.0, "v_hi": 1.0, "vsn": 1.0} | (final or {})
     times = sorted({step for step in STEPS_NS if step <= end_ns} | {round(settled * 1e9)})
     rows = []
     for step in times:
@@ -38,13 +38,13 @@ def ramp(rise, settled, final=None, leave=None, end_ns=2_500_000, supply=VDD):
         if time < settled:
             fraction = time / settled
             values = {"extractor": 0.5 * fraction * OP["extractor"], "v_lo": 0.8 * fraction * OP["v_lo"],
-                      "v_hi": 0.8 * fraction * OP["v_hi"], "startup": 5e-9 * (1 - fraction)}
+                      "v_hi": 0.8 * fraction * OP["v_hi"], "vsn": 0.8 * fraction * OP["vsn"]}
         else:
-            values = {name: factor * OP[name] for name, factor in final.items()} | {"startup": abs(OP["startup"])}
+            values = {name: factor * OP[name] for name, factor in final.items()}
         if leave is not None and step == leave[0]:
             values[leave[1]] *= leave[2]
         rows.append([time, supply * min(time / rise, 1), values["extractor"], values["v_lo"], values["v_hi"],
-                     values["startup"]])
+                     values["vsn"]])
     return rows
 
 
@@ -66,6 +66,15 @@ def main():
     write("v_lo_just_outside.txt", COLUMNS, ramp(SLOW, 1.2e-3, {"v_lo": 0.989}))
     write("v_lo_just_inside.txt", COLUMNS, ramp(SLOW, 1.2e-3, {"v_lo": 0.991}))
     write("left_and_returned.txt", COLUMNS, ramp(SLOW, 1.2e-3, leave=(1_800_000, "v_hi", 0.985)))
+    write("vsn_just_outside.txt", COLUMNS, ramp(SLOW, 1.2e-3, {"vsn": 1.011}))
+    write("vsn_just_inside.txt", COLUMNS, ramp(SLOW, 1.2e-3, {"vsn": 1.009}))
+
+    # VSN rings 4 % either way from 1.2 ms to the end, as a shift generator without its capacitor did.
+    ringing = ramp(SLOW, 1.2e-3)
+    for number, row in enumerate(row for row in ringing if row[0] >= 1.2e-3):
+        row[5] = OP["vsn"] * (1.04 if number % 2 else 0.96)
+    write("vsn_ringing.txt", COLUMNS, ringing)
+    write_op("op_vsn_dead.txt", vsn=0.0)
 
     # FILES THAT MUST FAIL
     write("empty.txt", COLUMNS, [])

@@ -1,0 +1,266 @@
+Bias block
+==========
+
+The bias block gives the front end every voltage and current that the mirror and the converter need, so that no ideal source stays in the front end. It holds three circuits: a specific-current extractor with its start-up, a current-mode reference whose resistor string gives V_lo and V_hi, and a shift generator that holds VSN. The block is on schematic only (cell ``bias`` with no layout). Its layout comes with the front end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+   * - VSN
+     - out
+     - shifted source of the mirror, about 0.25 V, sinks the mirror's and the splitter's currents
+   * - V_lo, V_hi
+     - out
+     - comparator threshold 0.80 V (low-pass filtered) and reset level 1.25 V
+   * - ibias
+     - out
+     - 50 nA sourced into the mirror's tail diode
+   * - icas
+     - out
+     - 25 nA sourced into the mirror's cascode bias diode
+   * - icomp, idelay, ibuf
+     - out
+     - 50 nA each, sourced into the comparator, the delay chain and the V_hi buffer of the converter
+
+Every output current is a copy of the extractor's unit, so it follows the extractor over corners and temperature. Every device is drawn at L of 0.5 um or more, because the block leaks into the static budget at ff and 85 C.
+
+Specific-current extractor
+--------------------------
+
+The extractor follows the paper's section III (Fig. 3). M2 and eight copies of it (M1) run in weak inversion at equal currents, so the source of M1 sits U_T ln 8 above VSS. MR carries that voltage in its triode region, with its gate on the diode MD in strong inversion. The loop settles where I = 2 n μCox (S_R² / S_D) V_x², a multiple of the specific current, so the current follows μCox U_T² and not the threshold. MD is two devices of 0.5/20 in series, because the kit's models stop at L = 20 um and a single 0.5/20 left MD in moderate inversion, where the current spread 2.3 times over corners and temperature. A cascode Mc holds M1's drain, which cut the current's change from 1.62 V to 1.98 V from 11 % to about 4 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - connection (d, g, s, b)
+     - W/L (um)
+     - reason
+   * - Mpa, Mpb, Mpc
+     - pg, ng or sg, pg, VDD, VDD
+     - pfet_01v8_lvt 4/16
+     - 1:1:1 mirror, Mpa diode-connected
+   * - M2
+     - ng, ng, VSS, VSS
+     - 4/4
+     - weak inversion diode
+   * - M1
+     - y, ng, x, VSS
+     - eight copies of 4/4
+     - weak inversion, eight times M2
+   * - Mc
+     - pg, sg, y, VSS
+     - 4/1
+     - cascode of M1
+   * - MR
+     - x, sg, VSS, VSS
+     - 0.5/20
+     - triode, sets the current with MD
+   * - MD
+     - sg, sg, VSS, VSS
+     - two of 0.5/20 in series
+     - strong inversion diode
+   * - Mt
+     - tail, ng, VSS, VSS
+     - 4/4
+     - the reference amplifier's tail, one unit
+
+At tt and 27 C each branch carries 79 nA, and the 2.5/16 output copies carry 54 nA. The extractor's current (read at ibias) runs from 39.6 nA at ss and -40 C to 68.3 nA at ff and 85 C, a maximum over minimum of 1.72 across tt, ss and ff by -40 to 85 C at both supply ends (bias_table.rst below). The paper reports its maximum over minimum close to 2 and below it. The mirror's tail of three ibias copies therefore runs from 119 nA to 205 nA, and every bias of the front end must take this spread.
+
+Start-up
+~~~~~~~~
+
+The extractor has a state with no current and a second, far weaker operating point. A start node charges from VSS on an nfet gate capacitor (8/16) through a copy of the extractor's unit. While it is low, two pfets of 0.5/1 inject current into ng and sg. Injecting into ng alone did not start the loop, because MR stays off until MD conducts. Once the extractor runs, its copy pulls the start node to VDD and both injectors carry only leakage. A copy that carries only the weak point's current charges the capacitor too slowly to end the injection.
+
+The reference has its own start node, pulled up by a 0.5/16 copy of the extractor (about 13 nA) and pulled down by a sense nfet of 1/4 whose gate is on node a. While node a is low, the kick (nfet 0.5/1) pulls the branch gates pr down, so both branches start together. A kick into node a left the reference in a state with a near -0.9 V and both pnps off at ss, -40 C and 1.62 V.
+
+The start-up branch carries 7.8 nA to 19.1 nA once the block runs (bias_startup's startup_na, every corner, temperature and supply end), almost all of it the reference's pull-up through the sense device.
+
+Note that the extractor's start node is a power-on start-up. With the supply held, a dip that stops the extractor while the start node stays high would not be restarted, because nothing discharges that node but leakage. This is not simulated. In DC the block's states with no current remain solutions, so both benches start their operating points from a nodeset.
+
+Reference
+---------
+
+An amplifier holds nodes a and b equal. Each branch carries VBE/R1 through R1 and the current of its pnp. Q2 is eight copies of Q1 (pnp_05v5_W0p68L0p68) with R2 in series, so both pnps carry (U_T ln 8 + V_os)/R2, and each branch carries VBE/R1 plus that PTAT current. A third copy of the branch device drives the string, so V_hi = I (R_hi + R_lo) and V_lo = I R_lo. Every resistor is res_xhigh_po of 0.35 um, so the sheet resistance and its temperature coefficient cancel in V_hi and V_lo, and R1/R2 sets the balance of VBE and U_T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - connection
+     - size
+     - reason
+   * - Mpra, Mprb, Mpro
+     - a, b or V_hi, pr, VDD, VDD
+     - pfet_01v8_lvt 16/16
+     - branch and string currents, matched for the drift on mismatch samples
+   * - Mia, Mib
+     - load or pr, b or a, tail, VSS
+     - nfet_01v8_lvt 16/4 and 32/4
+     - amplifier inputs, b on the diode side of the load
+   * - Mla, Mlb
+     - load or pr, load, VDD, VDD
+     - pfet_01v8_lvt 4/16
+     - amplifier load
+   * - Q1, Q2
+     - c and b on VSS, e on a or e2
+     - one and eight pnp_05v5_W0p68L0p68
+     - VBE and ΔVBE
+   * - R1a, R1b
+     - a or b to VSS
+     - 540 um in nine segments
+     - VBE/R1, 3.98 MΩ
+   * - R2
+     - b to e2
+     - 79 um in two segments
+     - PTAT current, 0.46 MΩ
+   * - R_hi, R_lo
+     - V_hi to tap, tap to VSS
+     - 195.5 um and 347.5 um
+     - the string, V_lo/V_hi = 0.64
+   * - R_f, C_f
+     - tap to V_lo, V_lo to VSS
+     - 120 um, cap_mim_m3_1 50 by 50 um
+     - V_lo filter
+
+Node b is the more sensitive one, because it sees R1 in parallel with R2 and Q2, so it goes to the diode side of the amplifier's load to keep the loop's feedback negative. While neither pnp conducts, any a = b balances the loop, and on mismatch samples at -40 C and 1.62 V the block stayed there with V_hi near 0.55 V. The input on a is therefore twice as wide as the one on b, so the amplifier settles with b about 20 mV above a. On that plateau it then pulls pr down until the pnps conduct. The offset is PTAT in weak inversion and adds to ΔVBE, which R2 takes into account. The generator refuses an input on a that is not the wider one.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+smidgen/bias_hand.py works out the reference from the kit's model cards: the resistors from the xhigh_po sheet, width and head resistance (one 60 um segment is 442.34 kΩ, which a DC sweep of that segment alone reproduces within 0.01 %), ΔVBE = n_f U_T ln 8, the offset n U_T ln 2 with n = 1.3 assumed, and VBE of Q1 from its saturation current at the PTAT current. At tt and 27 C it gives VBE = 0.685 V, a PTAT current of 136 nA, a branch current of 309.5 nA, V_hi = 1.2516 V and V_lo = 0.8010 V. The simulated operating point of the same netlist gives v(a) = 0.6896 V, b - a = 23.0 mV, V_hi = 1.2518 V and V_lo = 0.8011 V. tests/test_bias_hand.py runs that operating point and holds VBE within 10 mV, the offset within 3 mV, V_hi within 2 % and V_lo/V_hi within 0.2 % of the hand values, so a factor of 2 in a resistor or a swapped tap (0.36 for 0.64) fails.
+
+V_lo filter
+~~~~~~~~~~~
+
+V_lo drives only the comparator's gate, so R_f (120 um, 0.89 MΩ) carries no DC. With the string's Thevenin resistance at the tap (R_hi in parallel with R_lo, 0.92 MΩ), C_f of 5.0 pF sees 1.81 MΩ. The corner is 1/(2π · 1.81 MΩ · 5.0 pF) = 17.6 kHz, and at 100 kHz the filter attenuates by a factor of 5.8 (15.2 dB) with one pole. Nothing has simulated the ripple at V_lo yet.
+
+Shift generator
+---------------
+
+A diode-connected nfet biased from the extractor, as the plan first drew it, gives VSN = Vgs, which falls by about 0.9 mV/K. With 345 nA into a 20/1 diode, VSN ran from 0.42 V at 85 C to 0.54 V at -40 C at tt, ss and ff, 115 mV wide, and highest at -40 C where the mirror's headroom binds. The mirror's window is 0.10 V to 0.33 V (shifted-source mirror note, Window of VSN), so we use a flipped follower from the reference instead.
+
+A copy of the reference's branch current (pfet_01v8_lvt 8/16, 157 nA) runs through a replica diode Msd (8/4) into R0 (220 um, 1.62 MΩ to VSS). An equal copy biases the follower Msf (8/4), whose source is VSN and whose drain drives the gate of the shunt Msh (1/4, VSN to VSS). The replica and the follower carry equal currents at equal source voltages, so their Vgs cancel and VSN = I R0. Like V_lo and V_hi, VSN is a resistor ratio times the reference's voltage, so it keeps the reference's flatness over corners and temperature. The shunt sinks the mirror's cascode bias and the mirror's and splitter's currents. The follower's loop has one high-impedance node (its drain), and a 20 nA step into VSN settled without ringing at tt, 27 C, ff, 85 C and ss, -40 C.
+
+VSN is 0.248 V to 0.255 V at tt, ss and ff by -40 to 85 C, and 20 nA of load moves it by 0.03 mV to 0.04 mV (bias_table.rst below). On 40 mismatch samples at tt it runs from 0.240 V to 0.264 V. The own rows shift_voltage and shift_voltage_samples hold it inside the window, and the mirror's own rows run at both ends of the window.
+
+Benches and rows
+----------------
+
+**bias_dc.** One ngspice process per corner and supply steps the temperature from -40 C to 85 C in 5 C steps, once with no load on VSN and once with 20 nA sourced into it. The mirror's two bias diodes load ibias and icas (so icas returns its current into VSN, as in the front end), and icomp, idelay and ibuf are held at 0.6 V. smidgen/bias_measure.py prints V_lo and V_hi at 27 C, their drifts over temperature as (max - min) over the 27 C value, the worse of the two as drift_pct, the lowest and highest VSN over both sweeps (each printed as vsn_v), the extractor current at 27 C and its range, and the block's supply current, including its output currents.
+
+**bias_startup.** One process per corner, temperature and supply. It takes the operating point at vdd, then ramps the supply from 0 V to vdd in 1 us and in 1 ms with no initial condition, each run to 2.5 ms. A ramp has started when, from some time on, the extractor stays within 10 % of its DC current and V_lo and V_hi within 1 % of theirs. started is 1 when both ramps settle by 2 ms. The bench also prints each ramp's settling time and the start-up branch's current in the running state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - where
+   * - reference_drift
+     - bias_dc.drift_pct
+     - at most 2 %
+     - tt, ss, ff at 1.62 V and 1.98 V
+   * - reference_drift_samples
+     - bias_dc.drift_pct
+     - at most 2 %
+     - 40 mismatch samples at tt, 1.62 V and 1.98 V
+   * - shift_voltage
+     - bias_dc.vsn_v
+     - 0.10 V to 0.33 V
+     - tt, ss, ff at 1.62 V and 1.98 V
+   * - shift_voltage_samples
+     - bias_dc.vsn_v
+     - 0.10 V to 0.33 V
+     - 40 mismatch samples at tt, 1.62 V and 1.98 V
+   * - bias_startup
+     - bias_startup.started
+     - 1
+     - tt, ss, ff by -40, 27 and 85 C at 1.62 V and 1.98 V
+
+Every row runs on the schematic (its ROW/schematic item) until the front end is laid out.
+
+Results
+-------
+
+.. include:: bias_table.rst
+
+Every row holds at every point. The drift stays below 0.30 % at the corners, and the curve is bowed, with V_hi highest near 30 C. V_lo and V_hi move by 0.2 % from 1.62 V to 1.98 V. The converter's swing scales with V_hi - V_lo, so this is a part of row 3 (line regulation), which the front end measures later.
+
+On 40 mismatch samples at tt (``signoff sim signoff/smidgen.toml bias_dc --corner tt --schematic --samples 40`` on commit 675c39b), V_hi runs from 1.197 V to 1.277 V (sigma 1.5 %), the drift from 0.08 % to 1.11 %, and VSN from 0.240 V to 0.264 V. The drift spreads because the branch devices' and the amplifier's mismatch adds a PTAT error to ΔVBE. With the first sizes (branch devices 8/8, inputs 4/2) the worst drift of 40 samples was 2.25 %, so those devices were enlarged.
+
+bias_startup ran on 40 mismatch samples at tt at each temperature and supply end on commit 675c39b (``signoff sim ... bias_startup --corner tt --schematic --samples 40 --at temp=T --at vdd=V``). The results are in the design review (case B3).
+
+Operating point at tt and 27 C
+------------------------------
+
+From an ``op`` of the schematic with bias_dc's loads at 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - voltage (V)
+   * - pg, ng, sg
+     - 1.240, 0.500, 0.793
+   * - x, y
+     - 0.068, 0.262
+   * - start, ref_start
+     - 1.800, 0.002
+   * - pr, a, b, e2
+     - 1.231, 0.690, 0.713, 0.632
+   * - tail, load
+     - 0.344, 1.292
+   * - V_hi, V_lo, VSN
+     - 1.252, 0.801, 0.253
+   * - shift_gate, shift_r, shift_drain
+     - 0.810, 0.254, 0.620
+
+Static current
+--------------
+
+The block draws 1.83 uA at tt and 27 C and 1.98 uA at ff, 85 C and 1.98 V, including the output currents it sources. At ff and 85 C this is split as follows (device currents of the same ``op``), against the lines of the plan's static budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - ff, 85 C, 1.98 V (uA)
+     - budget at ff, 85 C (uA)
+   * - extractor (three branches) and start-up branch
+     - 0.32
+     - 0.5
+   * - reference (two pnp branches, string, amplifier tail)
+     - 1.04
+     - 1.15
+   * - shift generator (replica and follower)
+     - 0.32
+     - 0.25
+   * - ibias and icas, into the mirror
+     - 0.10
+     - within the mirror's 0.28
+   * - icomp, idelay, ibuf, into the converter
+     - 0.20
+     - within those blocks' lines
+   * - total of the block
+     - 1.98
+     -
+
+The shift generator is 0.07 uA over its line, the price of a VSN that does not move with temperature. The extractor's and the reference's lines have more than that to spare. Note that the mirror's tail is three copies of ibias, so at ff and 85 C the mirror takes 0.20 uA of tail from VDD on top of the 0.10 uA above, against its line of 0.28 uA for tail and biases.
+
+Simulation
+----------
+
+Both benches have settings of their own, each found on a failing run and given in the deck with its reason:
+
+- bias_dc solves each temperature as its own operating point, from a nodeset that follows temperature as the tt corner does. A ``.dc temp`` sweep stalled at single points on some corners and mismatch samples, and gmin stepping then found solutions at kV, where the res_xhigh_po model's voltage coefficient makes its resistance negative.
+- Both decks give every node a shunt of 1e-15 S (``rshunt``), a femtoampere per volt beside the block's tens of nA. It removed singular matrices at the resistors' inner nodes in DC and a timestep too small at Q1 in one transient.
+- bias_startup integrates with Gear at steps of at most 1 us. A ramp whose V_lo or V_hi goes beyond 5 V either way is run again with first-order Gear at 0.5 us, and the bench prints retried_fast or retried_slow. The fast ramp at tt and ff, -40 C and 1.98 V is run again in the sign-off run.
+- Under ngspice's HSPICE compatibility (which signoff sets for sky130), reltol 1e-5 or 1e-4 made the transients run for minutes, so neither is used.

@@ -43,8 +43,9 @@ Short studies run outside CI, each by one make target:
 | `make study-pmirror` | the extracted pMOS mirror at tt, 27 C and at ss, -40 C, 1.62 V | doc/primitives.rst |
 | `make study-pair-leakage` | drain leakage of the extracted matched pair | doc/primitives.rst |
 | `make study-crossings` | the extracted nMOS mirror (mirror_dc, and mirror_ac and mirror_recovery at sf and fs) at the crossings of the supply and temperature ranges, with the skewed corners of signoff/crossings.toml | doc/mirror.rst |
+| `make study-vsn` | the extracted nMOS mirror across the window of VSN, and Ma's Vgs and the tail's knee by device | doc/mirror.rst |
 
-`make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make mirror-plot` writes the gain error plots and nine-point tables of the nMOS mirror and of the mirror in its island for doc/mirror.rst.
+`make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make bias-table` runs the bias block's two benches on its schematic at tt, ss and ff and writes the result tables of doc/bias.rst. `make mirror-plot` writes the gain error plots and nine-point tables of the nMOS mirror and of the mirror in its island for doc/mirror.rst.
 
 ## Layout of the repository
 
