@@ -278,3 +278,67 @@ These cases came up while the deep n-well guard ring, the mirror in its island a
      - low
      - Left as drawn. The wire that ends on the edge passes and the one 5 nm past it fails.
      - tests/test_guard_ring.py (edge_on, edge_outside).
+
+Bias block
+----------
+
+These cases came up while the bias block was designed on schematic and run at every corner, temperature, supply end and on mismatch samples. Each changed the circuit or a bench, or is left open with its reason. The figures and the runs that made them are in the bias block note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - B1
+     - The plan's shift generator, a diode-connected nfet biased from the extractor, ran VSN from 0.42 V at 85 C to 0.54 V at -40 C (345 nA into 20/1, tt, ss and ff), 115 mV wide and highest where the mirror's headroom binds. The mirror's window is 0.10 V to 0.33 V.
+     - high
+     - A flipped follower from a copy of the reference's current through R0 gives VSN = I R0, a resistor ratio times the reference's voltage. VSN is 0.251 V to 0.255 V at the corners and 0.241 V to 0.272 V on 40 samples, and 20 nA of load moves it by 0.04 mV. It takes 0.07 uA more than the plan's line at ff and 85 C.
+     - Own rows shift_voltage and shift_voltage_samples; the mirror's own rows at both ends of the window.
+   * - B2
+     - The follower of B1 oscillated between 0.10 V and 0.38 V with no capacitor, and still rang with 1 pF on VSN, once the transient ran with the trapezoidal method at 20 ns steps. Gear integration at 1 us steps had damped the ringing and hidden it.
+     - high
+     - 2 pF (cap_mim_m3_1, 31 by 31 um) on the follower's drain. By hand the damping grows with the drain's capacitance over VSN's, so the mirror's capacitance on VSN in the front end takes margin away. The loop held with 3 pF more on VSN at tt, 27 C, ff, -40 C and ss, 85 C.
+     - Own row shift_voltage_step (swing of VSN after a 20 nA step, trapezoidal, at -40, 27 and 85 C); fault shift_cap_removed. The front end must rerun it with the mirror and splitter on VSN.
+   * - B3
+     - The reference rested with both pnps off (a = b near 0.5 V, V_hi near 0.55 V) on 5 of 40 samples at tt, -40 C and 1.62 V, where any a = b balances the amplifier. The designed offset of 7 mV was about twice the spread of the mismatch.
+     - high
+     - The amplifier's input on a is twice as wide, for about 20 mV with b above a, and the sense of the reference's start node is 1/4, so the kick lasts until node a is higher. The generator refuses an input on a that is not the wider one. On commit ea4ddb3 every one of 40 samples started at tt at -40, 27 and 85 C by 1.62 V and 1.98 V (240 runs).
+     - Own row bias_startup; ``signoff sim ... bias_startup --samples 40`` at each temperature and supply end.
+   * - B4
+     - The extractor did not start from the injection into M2 alone, because MR stays off until MD conducts, and a start node with no capacitor ended the injection on the extractor's weak second operating point.
+     - high
+     - Injectors into ng and sg, and an nfet gate capacitor of 8/16 on the start node, which the extractor's own copy charges.
+     - Own row bias_startup.
+   * - B5
+     - With the first reference sizes (branch devices 8/8, amplifier inputs 4/2) the drift reached 2.25 % on 40 samples at tt, against 0.3 % on the nominal netlist.
+     - high
+     - Branch devices of 16/16, inputs of 16/4 and 32/4, loads of 4/16. The worst of 40 samples is 1.16 %.
+     - Own row reference_drift_samples.
+   * - B6
+     - The kit's res_xhigh_po model has a voltage coefficient that turns its resistance negative at hundreds of volts. Under the HSPICE compatibility that signoff sets, a .dc sweep of temperature stalled at single points and gmin stepping found kV solutions on some corners and samples, and some transients took one step into such a solution. Tighter reltol made the transients run for minutes.
+     - medium
+     - bias_dc solves each temperature as its own operating point from a nodeset that follows temperature. Both decks give every node a shunt of 1e-15 S. bias_startup integrates with Gear at 1 us steps and runs a ramp again with first-order Gear at 0.5 us when V_lo, V_hi, VSN or node a leaves plus or minus 5 V, or V_hi ends outside 1.0 V to 1.5 V. The second run is judged as it comes, and the bench prints retried_fast and retried_slow. A real failure to start fails both runs. Three of the 18 sign-off points and 5 of 240 samples are run again.
+     - bias_dc and bias_startup in every sign-off run; the retry flags in doc/bias_table.rst.
+   * - B7
+     - The extractor's current spread 2.3 times over corners and temperature with one MD of 0.5/20, which sat in moderate inversion, and changed by 11 % from 1.62 V to 1.98 V.
+     - medium
+     - MD as two devices of 0.5/20 in series, which the kit's length limit of 20 um needs, and a cascode on M1. The spread is 1.72 and the supply moves the current by about 4 %. The mirror's tail runs from 110 nA to 190 nA over that spread.
+     - bias_dc's extractor figures in every sign-off run.
+   * - B8
+     - The extractor's start node is a power-on start-up. A supply dip that stops the extractor while the node stays high is not restarted, because only leakage discharges it, and in DC the block's states with no current are still solutions.
+     - medium
+     - None now. The benches start their operating points from a nodeset, and the supply ramps start from 0 V. A brown-out case belongs with fe_startup.
+     - Not covered. Written in the bias block note.
+   * - B9
+     - V_lo and V_hi move by 0.2 % from 1.62 V to 1.98 V, mostly through the branch devices' output conductance and the extractor's supply dependence in the amplifier's tail. The converter's swing scales with V_hi - V_lo.
+     - low
+     - None now, because row 3 allows 1 % of frequency over the supply range. The front end measures it in fe_line.
+     - bias_table.rst (V_lo and V_hi at both supply ends); fe_line later.
+   * - B10
+     - The V_lo filter (R_f of 0.89 MΩ and 5 pF) has its corner at 17.5 kHz and attenuates 100 kHz by 15.3 dB with one pole, and the ripple that reaches the tap from VDD has not been simulated.
+     - low
+     - None now. The ripple reaches V_lo only through the string's current source, and row 4 measures the converter as a whole.
+     - fe_ripple later.

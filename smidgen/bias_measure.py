@@ -1,8 +1,7 @@
-import os
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, check_supply, read_table, run_file
+from .measure import MeasureError, check_supply, post, read_table
 
 BIAS_DC_FILE = "bias_dc.txt"
 BIAS_DC_LOAD_FILE = "bias_dc_load.txt"
@@ -259,35 +258,7 @@ USAGE = """usage: python3 -m smidgen.bias_measure bias_dc [FILE [LOAD_FILE]]
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in BENCHES or len(argv) > 1 + len(BENCHES[argv[0]][0]):
-        print(USAGE, file=sys.stderr)
-        return 2
-    name, *given = argv
-    files, measure = BENCHES[name]
-
-    # Under signoff the supply is the run's.
-    path = run_file(given[0] if given else None, files[0])
-    if path is None:
-        print("error: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
-    except ValueError:
-        print(f"error: {name}: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(path, vdd, *map(Path, given[1:]),
-                          report=lambda text: print(f"note: {text}", file=sys.stderr))
-    except MeasureError as error:
-        print(f"error: {name}: {error}", file=sys.stderr)
-        return 1
-
-    # A figure with two values, such as vsn_v, is printed once for each.
-    for key, value in figures.items():
-        for each in value if isinstance(value, tuple) else (value,):
-            print(f"{key} = {each:.6g}")
-    return 0
+    return post(BENCHES, USAGE, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -64,8 +64,8 @@ class BiasSizes:
     shift_cap_l: float = 31.0
 
     # OUTPUTS
-    output_w: float = 2.5           # pfet_01v8_lvt of each 50 nA output, at unit_l
-    cascode_w: float = 1.0          # pfet_01v8_lvt of icas, at unit_l
+    output_w: float = 2.3           # pfet_01v8_lvt of each 50 nA output, at unit_l
+    cascode_w: float = 0.8          # pfet_01v8_lvt of icas, at unit_l
 
 
 # Minimum W and L of each kind of device, from the kit's rules.

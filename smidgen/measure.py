@@ -354,13 +354,17 @@ def run_file(given, default):
     return None
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in BENCHES or len(argv) > 1 + len(BENCHES[argv[0]][0]):
-        print(USAGE, file=sys.stderr)
+def post(benches, usage, argv):
+    """The post script of signoff for a table of benches: reads a run's files, prints its figures.
+
+    benches maps a bench's name to its files and its measure(path, vdd, *more_paths, report).
+    A figure with two values, such as vsn_v, is printed once for each.
+    """
+    if not argv or argv[0] not in benches or len(argv) > 1 + len(benches[argv[0]][0]):
+        print(usage, file=sys.stderr)
         return 2
     name, *given = argv
-    files, measure = BENCHES[name]
+    files, measure = benches[name]
 
     # Under signoff the supply is the run's.
     path = run_file(given[0] if given else None, files[0])
@@ -370,7 +374,7 @@ def main(argv=None):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else None
     except ValueError:
-        print(f"error: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
+        print(f"error: {name}: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
         return 1
     try:
         figures = measure(path, vdd, *map(Path, given[1:]),
@@ -380,8 +384,13 @@ def main(argv=None):
         return 1
 
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        for each in value if isinstance(value, tuple) else (value,):
+            print(f"{key} = {each:.6g}")
     return 0
+
+
+def main(argv=None):
+    return post(BENCHES, USAGE, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":
