@@ -23,7 +23,7 @@ The bias block gives the front end every voltage and current that the mirror and
      - 50 nA sourced into the mirror's tail diode
    * - icas
      - out
-     - 25 nA sourced into the mirror's cascode bias diode
+     - 20 nA sourced into the mirror's cascode bias diode
    * - icomp, idelay, ibuf
      - out
      - 50 nA each, sourced into the comparator, the delay chain and the V_hi buffer of the converter
@@ -71,7 +71,7 @@ The extractor follows the paper's section III (Fig. 3). M2 and eight copies of i
      - 4/4
      - the reference amplifier's tail, one unit
 
-At tt and 27 C each branch carries 79 nA, and the 2.5/16 output copies carry 54 nA. The extractor's current (read at ibias) runs from 39.6 nA at ss and -40 C to 68.3 nA at ff and 85 C, a maximum over minimum of 1.72 across tt, ss and ff by -40 to 85 C at both supply ends (bias_table.rst below). The paper reports its maximum over minimum close to 2 and below it. The mirror's tail of three ibias copies therefore runs from 119 nA to 205 nA, and every bias of the front end must take this spread.
+At tt and 27 C each branch carries 79 nA, and the 2.3/16 output copies carry 50 nA. The extractor's current (read at ibias) runs from 36.7 nA at ss, -40 C and 1.62 V to 63.6 nA at ff, 85 C and 1.98 V, a maximum over minimum of 1.73 across tt, ss and ff by -40 to 85 C at both supply ends (Results). The paper reports its maximum over minimum below 2 and close to it. The mirror's tail of three ibias copies therefore runs from 110 nA to 191 nA, and every bias of the front end must take this spread.
 
 Start-up
 ~~~~~~~~
@@ -119,7 +119,7 @@ An amplifier holds nodes a and b equal. Each branch carries VBE/R1 through R1 an
    * - R2
      - b to e2
      - 79 um in two segments
-     - PTAT current, 0.46 MΩ
+     - PTAT current, 0.58 MΩ
    * - R_hi, R_lo
      - V_hi to tap, tap to VSS
      - 195.5 um and 347.5 um
@@ -134,7 +134,7 @@ Node b is the more sensitive one, because it sees R1 in parallel with R2 and Q2,
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-smidgen/bias_hand.py works out the reference from the kit's model cards: the resistors from the xhigh_po sheet, width and head resistance (one 60 um segment is 442.34 kΩ, which a DC sweep of that segment alone reproduces within 0.01 %), ΔVBE = n_f U_T ln 8, the offset n U_T ln 2 with n = 1.3 assumed, and VBE of Q1 from its saturation current at the PTAT current. At tt and 27 C it gives VBE = 0.685 V, a PTAT current of 136 nA, a branch current of 309.5 nA, V_hi = 1.2516 V and V_lo = 0.8010 V. The simulated operating point of the same netlist gives v(a) = 0.6896 V, b - a = 23.0 mV, V_hi = 1.2518 V and V_lo = 0.8011 V. tests/test_bias_hand.py runs that operating point and holds VBE within 10 mV, the offset within 3 mV, V_hi within 2 % and V_lo/V_hi within 0.2 % of the hand values, so a factor of 2 in a resistor or a swapped tap (0.36 for 0.64) fails.
+smidgen/bias_hand.py works out the reference from the kit's model cards: the resistors from the xhigh_po sheet, width and head resistance (one 60 um segment is 442.34 kΩ, which a DC sweep of that segment alone reproduces within 0.01 %), the offset n U_T ln 2 with n = 1.3 assumed, Q2's current (ΔVBE + V_os)/R2, Q1's current V_os/R1 higher, ΔVBE = n_f U_T ln(8 I_Q1/I_Q2), and VBE of Q1 from its saturation current. At tt and 27 C it gives VBE = 0.686 V, an offset of 23.3 mV, a Q2 current of 137 nA, a branch current of 315.1 nA, V_hi = 1.2611 V and V_lo = 0.8070 V. The simulated operating point of the same netlist gives v(a) = 0.6896 V, b - a = 23.0 mV, a branch current of 316.8 nA, a string current of 312.9 nA, V_hi = 1.2518 V and V_lo = 0.8011 V. The string's device sits 0.55 V nearer VDD than the branch devices, which accounts for most of the 0.7 % between the hand and simulated V_hi. tests/test_bias_hand.py runs that operating point and holds VBE within 10 mV, the offset within 3 mV, V_hi within 2 % and V_lo/V_hi within 0.2 % of the hand values, so a factor of 2 in a resistor or a swapped tap (0.36 for 0.64) fails.
 
 V_lo filter
 ~~~~~~~~~~~
@@ -146,14 +146,16 @@ Shift generator
 
 A diode-connected nfet biased from the extractor, as the plan first drew it, gives VSN = Vgs, which falls by about 0.9 mV/K. With 345 nA into a 20/1 diode, VSN ran from 0.42 V at 85 C to 0.54 V at -40 C at tt, ss and ff, 115 mV wide, and highest at -40 C where the mirror's headroom binds. The mirror's window is 0.10 V to 0.33 V (shifted-source mirror note, Window of VSN), so we use a flipped follower from the reference instead.
 
-A copy of the reference's branch current (pfet_01v8_lvt 8/16, 157 nA) runs through a replica diode Msd (8/4) into R0 (220 um, 1.62 MΩ to VSS). An equal copy biases the follower Msf (8/4), whose source is VSN and whose drain drives the gate of the shunt Msh (1/4, VSN to VSS). The replica and the follower carry equal currents at equal source voltages, so their Vgs cancel and VSN = I R0. Like V_lo and V_hi, VSN is a resistor ratio times the reference's voltage, so it keeps the reference's flatness over corners and temperature. The shunt sinks the mirror's cascode bias and the mirror's and splitter's currents. The follower's loop has one high-impedance node (its drain), and a 20 nA step into VSN settled without ringing at tt, 27 C, ff, 85 C and ss, -40 C.
+A copy of the reference's branch current (pfet_01v8_lvt 8/16, 157 nA) runs through a replica diode Msd (8/4) into R0 (220 um, 1.62 MΩ to VSS). An equal copy biases the follower Msf (8/4), whose source is VSN and whose drain drives the gate of the shunt Msh (1/4, VSN to VSS). The replica and the follower carry equal currents at equal source voltages, so their Vgs cancel and VSN = I R0. Like V_lo and V_hi, VSN is a resistor ratio times the reference's voltage, so it keeps the reference's flatness over corners and temperature. The shunt sinks the mirror's cascode bias and the mirror's and splitter's currents.
 
-VSN is 0.248 V to 0.255 V at tt, ss and ff by -40 to 85 C, and 20 nA of load moves it by 0.03 mV to 0.04 mV (bias_table.rst below). On 40 mismatch samples at tt it runs from 0.240 V to 0.264 V. The own rows shift_voltage and shift_voltage_samples hold it inside the window, and the mirror's own rows run at both ends of the window.
+The loop has two poles, at the follower's drain X and at VSN. With gm_f of the follower, gm_sh of the shunt and C_X, C_S on the two nodes, its characteristic polynomial is s² C_S C_X + s gm_f C_X + gm_f gm_sh, so the damping is ζ = 0.5 sqrt(gm_f C_X / (gm_sh C_S)). Without a capacitor the loop oscillated between 0.10 V and 0.38 V. The capacitor therefore sits on X (Cs, cap_mim_m3_1 31 by 31 um, about 2 pF), and capacitance on VSN takes margin away. The mirror's sources will add such capacitance in the front end. With 2 pF on X the loop settled without ringing from a 20 nA step at tt, 27 C, ff, -40 C and ss, 85 C, and it still settled with 3 pF more on VSN. A first try with 1 pF on VSN had passed a transient with Gear at 1 us steps, which damps the ringing. With the trapezoidal method at 20 ns steps it still rang by 50 mV. The own row shift_voltage_step therefore runs that step with the trapezoidal method.
+
+VSN is 0.251 V to 0.255 V at tt, ss and ff by -40 to 85 C, and 20 nA of load moves it by 0.03 mV to 0.04 mV (Results). On 40 mismatch samples at tt it runs from 0.242 V to 0.270 V. The own rows shift_voltage and shift_voltage_samples hold it inside the window, and the mirror's own rows run at both ends of the window.
 
 Benches and rows
 ----------------
 
-**bias_dc.** One ngspice process per corner and supply steps the temperature from -40 C to 85 C in 5 C steps, once with no load on VSN and once with 20 nA sourced into it. The mirror's two bias diodes load ibias and icas (so icas returns its current into VSN, as in the front end), and icomp, idelay and ibuf are held at 0.6 V. smidgen/bias_measure.py prints V_lo and V_hi at 27 C, their drifts over temperature as (max - min) over the 27 C value, the worse of the two as drift_pct, the lowest and highest VSN over both sweeps (each printed as vsn_v), the extractor current at 27 C and its range, and the block's supply current, including its output currents.
+**bias_dc.** One ngspice process per corner and supply steps the temperature from -40 C to 85 C in 5 C steps, once with no load on VSN and once with 20 nA sourced into it. It then switches 20 nA onto VSN at 10 us in a transient at -40, 27 and 85 C and prints the swing of VSN from 40 us to 60 us (vsn_step_mv). The mirror's two bias diodes load ibias and icas (so icas returns its current into VSN, as in the front end), and icomp, idelay and ibuf are held at 0.6 V. smidgen/bias_measure.py prints V_lo and V_hi at 27 C, their drifts over temperature as (max - min) over the 27 C value, the worse of the two as drift_pct, the lowest and highest VSN over both sweeps (each printed as vsn_v), the extractor current at 27 C and its range, and the block's supply current, including its output currents.
 
 **bias_startup.** One process per corner, temperature and supply. It takes the operating point at vdd, then ramps the supply from 0 V to vdd in 1 us and in 1 ms with no initial condition, each run to 2.5 ms. A ramp has started when, from some time on, the extractor stays within 10 % of its DC current and V_lo and V_hi within 1 % of theirs. started is 1 when both ramps settle by 2 ms. The bench also prints each ramp's settling time and the start-up branch's current in the running state.
 
@@ -180,23 +182,27 @@ Benches and rows
      - bias_dc.vsn_v
      - 0.10 V to 0.33 V
      - 40 mismatch samples at tt, 1.62 V and 1.98 V
+   * - shift_voltage_step
+     - bias_dc.vsn_step_mv
+     - at most 1 mV
+     - tt, ss, ff at 1.62 V and 1.98 V, each at -40, 27 and 85 C
    * - bias_startup
      - bias_startup.started
      - 1
      - tt, ss, ff by -40, 27 and 85 C at 1.62 V and 1.98 V
 
-Every row runs on the schematic (its ROW/schematic item) until the front end is laid out.
+Every row runs on the schematic (its ROW/schematic item) until the front end is laid out. The fault shift_cap_removed leaves Cs out of the generator, and shift_voltage_step must then fail (vsn_step_mv near 275 mV).
 
 Results
 -------
 
 .. include:: bias_table.rst
 
-Every row holds at every point. The drift stays below 0.30 % at the corners, and the curve is bowed, with V_hi highest near 30 C. V_lo and V_hi move by 0.2 % from 1.62 V to 1.98 V. The converter's swing scales with V_hi - V_lo, so this is a part of row 3 (line regulation), which the front end measures later.
+Every row holds at every point. The drift stays below 0.28 % at the corners, and the curve is bowed, with V_hi highest near 30 C. V_lo and V_hi move by 0.2 % from 1.62 V to 1.98 V. vsn_step_mv is 0.000 mV at every point, against 275 mV with Cs left out, and no ramp of this run was run again. The converter's swing scales with V_hi - V_lo, so this is a part of row 3 (line regulation), which the front end measures later.
 
-On 40 mismatch samples at tt (``signoff sim signoff/smidgen.toml bias_dc --corner tt --schematic --samples 40`` on commit 675c39b), V_hi runs from 1.197 V to 1.277 V (sigma 1.5 %), the drift from 0.08 % to 1.11 %, and VSN from 0.240 V to 0.264 V. The drift spreads because the branch devices' and the amplifier's mismatch adds a PTAT error to ΔVBE. With the first sizes (branch devices 8/8, inputs 4/2) the worst drift of 40 samples was 2.25 %, so those devices were enlarged.
+On 40 mismatch samples at tt (``signoff sim signoff/smidgen.toml bias_dc --corner tt --schematic --samples 40`` on commit ea4ddb3), V_hi runs from 1.211 V to 1.282 V (sigma 1.5 %), the drift from 0.10 % to 1.08 %, VSN from 0.242 V to 0.270 V, and vsn_step_mv is 0 on every sample. The drift spreads because the branch devices' and the amplifier's mismatch adds a PTAT error to ΔVBE. With the first sizes (branch devices 8/8, inputs 4/2) the worst drift of 40 samples was 2.25 %, so those devices were enlarged.
 
-bias_startup ran on 40 mismatch samples at tt at each temperature and supply end on commit 675c39b (``signoff sim ... bias_startup --corner tt --schematic --samples 40 --at temp=T --at vdd=V``). The results are in the design review (case B3).
+bias_startup ran on 40 mismatch samples at tt at each temperature and supply end on commit ea4ddb3 (``signoff sim signoff/smidgen.toml bias_startup --corner tt --schematic --samples 40 --at temp=T --at vdd=V``). All 240 runs started, the slowest 1 ms ramp settling at 0.93 ms. Four of them were run again by the bench (design review, B6). Commit 5f79cda, which these tables come from, changed only the output copies of ibias and icas, from 2.5/16 and 1.0/16 to 2.3/16 and 0.8/16, and the samples were not run again after it.
 
 Operating point at tt and 27 C
 ------------------------------
@@ -221,12 +227,12 @@ From an ``op`` of the schematic with bias_dc's loads at 1.8 V:
    * - V_hi, V_lo, VSN
      - 1.252, 0.801, 0.253
    * - shift_gate, shift_r, shift_drain
-     - 0.810, 0.254, 0.620
+     - 0.810, 0.254, 0.618
 
 Static current
 --------------
 
-The block draws 1.83 uA at tt and 27 C and 1.98 uA at ff, 85 C and 1.98 V, including the output currents it sources. At ff and 85 C this is split as follows (device currents of the same ``op``), against the lines of the plan's static budget:
+The block draws 1.81 uA at tt and 27 C and 1.96 uA at ff, 85 C and 1.98 V, including the output currents it sources. At ff and 85 C this is split as follows (device currents of the same ``op``), against the lines of the plan's static budget:
 
 .. list-table::
    :header-rows: 1
@@ -244,16 +250,16 @@ The block draws 1.83 uA at tt and 27 C and 1.98 uA at ff, 85 C and 1.98 V, inclu
      - 0.32
      - 0.25
    * - ibias and icas, into the mirror
-     - 0.10
+     - 0.09
      - within the mirror's 0.28
    * - icomp, idelay, ibuf, into the converter
-     - 0.20
+     - 0.19
      - within those blocks' lines
    * - total of the block
-     - 1.98
+     - 1.96
      -
 
-The shift generator is 0.07 uA over its line, the price of a VSN that does not move with temperature. The extractor's and the reference's lines have more than that to spare. Note that the mirror's tail is three copies of ibias, so at ff and 85 C the mirror takes 0.20 uA of tail from VDD on top of the 0.10 uA above, against its line of 0.28 uA for tail and biases.
+The shift generator is 0.07 uA over its line, the price of a VSN that does not move with temperature. The extractor's and the reference's lines have more than that to spare. Note that the mirror's tail is three copies of ibias, so at ff and 85 C the mirror takes 0.19 uA of tail from VDD on top of the 0.09 uA above, 0.28 uA against its line of 0.28 uA for tail and biases.
 
 Simulation
 ----------
@@ -262,5 +268,6 @@ Both benches have settings of their own, each found on a failing run and given i
 
 - bias_dc solves each temperature as its own operating point, from a nodeset that follows temperature as the tt corner does. A ``.dc temp`` sweep stalled at single points on some corners and mismatch samples, and gmin stepping then found solutions at kV, where the res_xhigh_po model's voltage coefficient makes its resistance negative.
 - Both decks give every node a shunt of 1e-15 S (``rshunt``), a femtoampere per volt beside the block's tens of nA. It removed singular matrices at the resistors' inner nodes in DC and a timestep too small at Q1 in one transient.
-- bias_startup integrates with Gear at steps of at most 1 us. A ramp whose V_lo or V_hi goes beyond 5 V either way is run again with first-order Gear at 0.5 us, and the bench prints retried_fast or retried_slow. The fast ramp at tt and ff, -40 C and 1.98 V is run again in the sign-off run.
+- bias_startup integrates with Gear at steps of at most 1 us. A ramp whose V_lo, V_hi, VSN or node a goes beyond 5 V either way, or whose V_hi ends outside 1.0 V to 1.5 V, is run again with first-order Gear at 0.5 us, and the bench prints retried_fast or retried_slow. The second run is judged as it comes, so a block that does not start fails in both.
 - Under ngspice's HSPICE compatibility (which signoff sets for sky130), reltol 1e-5 or 1e-4 made the transients run for minutes, so neither is used.
+- Gear integration damps ringing, so the step of shift_voltage_step uses the trapezoidal method at 20 ns steps.

@@ -295,7 +295,7 @@ These cases came up while the bias block was designed on schematic and run at ev
    * - B1
      - The plan's shift generator, a diode-connected nfet biased from the extractor, ran VSN from 0.42 V at 85 C to 0.54 V at -40 C (345 nA into 20/1, tt, ss and ff), 115 mV wide and highest where the mirror's headroom binds. The mirror's window is 0.10 V to 0.33 V.
      - high
-     - A flipped follower from a copy of the reference's current through R0 gives VSN = I R0, a resistor ratio times the reference's voltage. VSN is 0.251 V to 0.255 V at the corners and 0.241 V to 0.272 V on 40 samples, and 20 nA of load moves it by 0.04 mV. It takes 0.07 uA more than the plan's line at ff and 85 C.
+     - A flipped follower from a copy of the reference's current through R0 gives VSN = I R0, a resistor ratio times the reference's voltage. VSN is 0.251 V to 0.255 V at the corners and 0.242 V to 0.270 V on 40 samples, and 20 nA of load moves it by 0.04 mV. It takes 0.07 uA more than the plan's line at ff and 85 C.
      - Own rows shift_voltage and shift_voltage_samples; the mirror's own rows at both ends of the window.
    * - B2
      - The follower of B1 oscillated between 0.10 V and 0.38 V with no capacitor, and still rang with 1 pF on VSN, once the transient ran with the trapezoidal method at 20 ns steps. Gear integration at 1 us steps had damped the ringing and hidden it.
@@ -315,17 +315,17 @@ These cases came up while the bias block was designed on schematic and run at ev
    * - B5
      - With the first reference sizes (branch devices 8/8, amplifier inputs 4/2) the drift reached 2.25 % on 40 samples at tt, against 0.3 % on the nominal netlist.
      - high
-     - Branch devices of 16/16, inputs of 16/4 and 32/4, loads of 4/16. The worst of 40 samples is 1.16 %.
+     - Branch devices of 16/16, inputs of 16/4 and 32/4, loads of 4/16. The worst of 40 samples is 1.08 %.
      - Own row reference_drift_samples.
    * - B6
      - The kit's res_xhigh_po model has a voltage coefficient that turns its resistance negative at hundreds of volts. Under the HSPICE compatibility that signoff sets, a .dc sweep of temperature stalled at single points and gmin stepping found kV solutions on some corners and samples, and some transients took one step into such a solution. Tighter reltol made the transients run for minutes.
      - medium
-     - bias_dc solves each temperature as its own operating point from a nodeset that follows temperature. Both decks give every node a shunt of 1e-15 S. bias_startup integrates with Gear at 1 us steps and runs a ramp again with first-order Gear at 0.5 us when V_lo, V_hi, VSN or node a leaves plus or minus 5 V, or V_hi ends outside 1.0 V to 1.5 V. The second run is judged as it comes, and the bench prints retried_fast and retried_slow. A real failure to start fails both runs. Three of the 18 sign-off points and 5 of 240 samples are run again.
+     - bias_dc solves each temperature as its own operating point from a nodeset that follows temperature. Both decks give every node a shunt of 1e-15 S. bias_startup integrates with Gear at 1 us steps and runs a ramp again with first-order Gear at 0.5 us when V_lo, V_hi, VSN or node a leaves plus or minus 5 V, or V_hi ends outside 1.0 V to 1.5 V. The second run is judged as it comes, and the bench prints retried_fast and retried_slow. A real failure to start fails both runs. On commit ea4ddb3, 3 of the 18 sign-off points and 4 of 240 samples were run again, and on commit 5f79cda none of the 18.
      - bias_dc and bias_startup in every sign-off run; the retry flags in doc/bias_table.rst.
    * - B7
      - The extractor's current spread 2.3 times over corners and temperature with one MD of 0.5/20, which sat in moderate inversion, and changed by 11 % from 1.62 V to 1.98 V.
      - medium
-     - MD as two devices of 0.5/20 in series, which the kit's length limit of 20 um needs, and a cascode on M1. The spread is 1.72 and the supply moves the current by about 4 %. The mirror's tail runs from 110 nA to 190 nA over that spread.
+     - MD as two devices of 0.5/20 in series, which the kit's length limit of 20 um needs, and a cascode on M1. The spread is 1.73 and the supply moves the current by about 4 %. The mirror's tail runs from 110 nA to 191 nA over that spread.
      - bias_dc's extractor figures in every sign-off run.
    * - B8
      - The extractor's start node is a power-on start-up. A supply dip that stops the extractor while the node stays high is not restarted, because only leakage discharges it, and in DC the block's states with no current are still solutions.
