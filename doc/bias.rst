@@ -173,7 +173,7 @@ Benches and rows
    * - reference_drift_samples
      - bias_dc.drift_pct
      - at most 2 %
-     - 40 mismatch samples at tt, 1.62 V and 1.98 V
+     - 40 mismatch samples at tt, 1.62 V
    * - shift_voltage
      - bias_dc.vsn_v
      - 0.10 V to 0.33 V
@@ -181,7 +181,7 @@ Benches and rows
    * - shift_voltage_samples
      - bias_dc.vsn_v
      - 0.10 V to 0.33 V
-     - 40 mismatch samples at tt, 1.62 V and 1.98 V
+     - 40 mismatch samples at tt, 1.62 V
    * - shift_voltage_step
      - bias_dc.vsn_step_mv
      - at most 1 mV

@@ -6,7 +6,7 @@ from .mim import MIM, MimParams
 from .schematic import DEVICES, PNP, RES_XHIGH, ResistorParams, mos, to_spice
 
 PORTS = ("VDD", "VSS", "VSN", "V_lo", "V_hi", "ibias", "icas", "icomp", "idelay", "ibuf")
-UNIT_OUTPUTS = ("ibias", "icomp", "idelay", "ibuf")     # one extractor unit each
+UNIT_OUTPUTS = ("ibias", "icomp", "idelay", "ibuf")     # 50 nA copies of the extractor each
 INNER = ("pg", "ng", "sg", "x", "y", "start", "ref_start", "tail", "load", "pr", "a", "b", "e2", "tap",
          "shift_gate", "shift_r", "shift_drain")
 
@@ -59,8 +59,9 @@ def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
         fet(f"md{index}", "nfet_01v8", sizes.diode_w, sizes.diode_l, stack[index], "sg", stack[index + 1], "VSS")
 
     # START-UP
-    # The start node powers up at VSS on its capacitor, so the injector feeds M2 until the
-    # extractor's own copy has charged it. The extractor has a second, far weaker operating
+    # The start node powers up at VSS on its capacitor, so the injectors feed M2 and MD until
+    # the extractor's own copy has charged it. Fed into M2 alone, the loop stayed off, because
+    # MR conducts only once MD does. The extractor has a second, far weaker operating
     # point, and a copy that carries only that current charges the capacitor too slowly to
     # end the injection.
     unit_source("ms", "start")

@@ -9,8 +9,8 @@ class BiasSizes:
     """Drawn sizes of the bias block, in micrometres, and its device counts."""
 
     # SPECIFIC-CURRENT EXTRACTOR
-    unit_w: float = 4.0             # pfet_01v8_lvt unit of the extractor's mirror and of every output
-    unit_l: float = 16.0
+    unit_w: float = 4.0             # pfet_01v8_lvt of the extractor's mirror
+    unit_l: float = 16.0            # also the length of every copy of it
     pair_w: float = 4.0             # M2, each copy of M1, and the amplifier's tail
     pair_l: float = 4.0
     pair_ratio: int = 8             # M1 as copies of M2
@@ -26,7 +26,7 @@ class BiasSizes:
     # START-UP
     start_cap_w: float = 8.0        # nfet gate capacitor from the start node to VSS
     start_cap_l: float = 16.0
-    injector_w: float = 0.5         # pfet from VDD into the gate of M2
+    injector_w: float = 0.5         # pfets from VDD into the gates of M2 and MD
     injector_l: float = 1.0
     sense_w: float = 1.0            # nfet on the reference's node a, pulls its start node low once it runs
     sense_l: float = 4.0
