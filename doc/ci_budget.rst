@@ -161,3 +161,37 @@ The checks of the sign-off in the first run, from its log:
      - 10
 
 The unit tests took 34 s, of which the deck of tests/test_mirror_poles.py adds about 4 s. The mismatch samples are the largest new item. The run stays far inside the 60 minutes.
+
+Bias block
+----------
+
+The bias block adds the benches bias_dc and bias_startup on its schematic, six rows and the fault shift_cap_removed, and the mirror's own rows that take mirror_dc now run at VSN of 0.10, 0.30 and 0.33 V (mirror_dc from 138 to 423 runs, island_dc from 18 to 54). On fresh clones of commit d6a98b6, ``bash .ci/run`` took 25.2 min of wall time on two cores with ``CI=true`` and an empty HOME, and 25.1 min with the plain PATH as well, the two runs side by side on different pairs of cores. Both ended with SIGNOFF OPEN and exit 0, with 757 unit tests passing and ``guard ring: PASS mirror_island``.
+
+The checks of the sign-off in the first run, from its report.json:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - status
+     - time (s)
+   * - lock
+     - pass
+     - 0
+   * - drc (7 cells, bias has no layout)
+     - pass
+     - 6
+   * - lvs
+     - open (dnw_guard_ring, a 'tool:' row)
+     - 5
+   * - pex
+     - pass
+     - 5
+   * - spec (mirror_dc 423 runs with 360 samples, island_dc 54, mirror_ac 18, mirror_recovery 9, splitter_dc 9, bias_dc 46 with 40 samples, bias_startup 18)
+     - open (mirror_cell_recovery at 85 C, the bias block's rows for want of a layout, and the front end's rows)
+     - 610
+   * - faults (ring_segment_deleted, gate_jumper_unlabelled, shift_cap_removed)
+     - pass
+     - 830
+
+A bias_dc run takes about 20 s inside the loaded run: 52 operating points and three transients of 60 us at steps of at most 20 ns. A bias_startup run takes about 7 s. bias_dc's ``minutes = 8`` is set by the fault shift_cap_removed, whose oscillating follower takes 110 s for one run alone on an idle core and ran past the first ceiling of 2 minutes in CI. That fault is now the largest item of the run, and it stays far inside the 60 minutes. In an earlier run on commit 5f79cda, with both mismatch rows of the bias block at 1.62 V and 1.98 V, spec took 977 s, so the samples now run at 1.62 V only, where the drift is worst.

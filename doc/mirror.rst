@@ -313,96 +313,7 @@ The same target runs mirror_ac and mirror_recovery at sf and fs. The peak is 0 d
 Window of VSN
 -------------
 
-The bias block's shift generator supplies VSN, and its voltage moves a little with corner, temperature, load and mismatch (bias block note, Shift generator). The mirror works from 0.10 V to 0.33 V of VSN, and the own rows of the mirror and of its island that take mirror_dc run at both ends and at 0.30 V. The generator holds VSN at 0.25 V, with the own rows shift_voltage and shift_voltage_samples keeping it inside the window.
-
-The top is set by the headroom at ss, -40 C and 1.62 V. Ma's body is on VSS, so v(iin) = VSN + Vgs(Ma) + Vgs(Mf) rises faster than VSN. Vgs(Ma) at 10 nA grows by 21 mV from 0.3 V to 0.4 V of VSN, which gives a slope of 1.21 by hand, and the extracted cell gives 1.23. From 0.366 V at 0.30 V the headroom reaches its limit of 0.3 V at 0.354 V, by hand and in simulation. We keep 24 mV from that edge, because at the skewed corner fs the headroom is 20 mV lower (0.308 V at 0.33 V). Above about 0.40 V the output cascode Mcb leaves saturation with iout at V_lo, but the drift reaches 0.5 % only near 0.49 V at 85 C.
-
-The bottom is set by the gate. G sits at VSN + Vgs(Ma), and the follower's tail keeps its 150 nA only while G is above its knee, which we take as 95 % of the tail's saturated current. By hand, VSN_min = G_min - Vgs(Ma, 10 pA). With the knee at 90 mV and Vgs at 21 mV (ff, 85 C) this is 76 mV once Ma's body effect is followed. The input side leaks about 4 pA at 85 C, so Ma carries only about 6 pA, and the estimate becomes 93 mV. In the extracted cell G at 10 pA crosses the knee at 91 mV. Below the knee the follower runs on less current and the mirror still works. The drift on the nominal netlist at ff and 85 C reaches 0.5 % near 0.037 V, where Mca leaves saturation at the low currents. The gain error collapses below 0.025 V as G reaches VSS. We put the bottom at 0.10 V, where G stays above the knee at every corner. The 1 pA point at 85 C is lost to leakage at every VSN (see The 1 pA floor at 85 C). At 27 C it holds down to 0 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner and temperature
-     - Vgs of Ma at 1 pA, VSN 0.1 V and 0.3 V (V)
-     - Vgs of Ma at 10 pA, VSN 0.1 V and 0.3 V (V)
-     - knee of the tail (V)
-   * - tt, -40 C
-     - 0.224 and 0.277
-     - 0.290 and 0.342
-     - 0.073
-   * - tt, 85 C
-     - -0.065 and -0.005
-     - 0.037 and 0.095
-     - 0.090
-   * - ss, -40 C
-     - 0.239 and 0.292
-     - 0.306 and 0.357
-     - 0.074
-   * - ss, 85 C
-     - -0.050 and 0.011
-     - 0.052 and 0.110
-     - 0.091
-   * - ff, -40 C
-     - 0.208 and 0.261
-     - 0.275 and 0.326
-     - 0.073
-   * - ff, 85 C
-     - -0.081 and -0.020
-     - 0.021 and 0.079
-     - 0.090
-
-.. list-table::
-   :header-rows: 1
-
-   * - VSN (V)
-     - headroom_v, ss, -40 C, 1.62 V
-     - ratio_drift_pct, ff, 85 C
-     - worst ratio_drift_pct of 40 samples, tt, -40 C and 85 C
-     - gain_error_pct, ff, 85 C
-   * - 0.000
-     - 0.743
-     - 0.621
-     - 0.386 and 0.472
-     - 66.2
-   * - 0.025
-     - 0.711
-     - 0.534
-     - 0.392 and 0.405
-     - 5.06
-   * - 0.050
-     - 0.680
-     - 0.462
-     - 0.399 and 0.348
-     - 2.05
-   * - 0.100
-     - 0.616
-     - 0.337
-     - 0.413 and 0.256
-     - 1.61
-   * - 0.300
-     - 0.366
-     - 0.070
-     - 0.462 and 0.151
-     - 1.05
-   * - 0.330
-     - 0.329
-     - 0.053
-     - 0.469 and 0.152
-     - 0.96
-   * - 0.350
-     - 0.304
-     - 0.046
-     - 0.473 and 0.152
-     - 0.89
-   * - 0.375
-     - 0.274
-     - 0.034
-     - 0.479 and 0.151
-     - 0.78
-
-At the two ends the peak of mirror_ac stays at 0 dB except at ff and -40 C (0.170 dB at 0.10 V and 0.149 dB at 0.33 V, 1.62 V). mirror_recovery takes 34.5 ms to 48.2 ms at -40 C and 27 C, the largest at ss, 27 C and 0.10 V. At 85 C it takes 147 ms to 191 ms at 0.10 V and 263 ms to 316 ms at 0.33 V, so the known miss at 85 C is smaller at the bottom of the window. The generator's 0.25 V lies in the lower half.
-
-The Vgs table comes from benches/studies/vsn_devices.sp and the sweeps from ``make study-vsn``, both on commit 4f5ceda. The rows at both ends come from ``signoff run signoff/smidgen.toml --only spec`` on commit 06d7899. mirror_ac and mirror_recovery were run at the two ends for this study only, and the island's rows at the ends only through island_dc.
+The mirror works from 0.10 V to 0.33 V of VSN, set by the headroom at the top and by the follower's tail at the bottom. The derivation and its figures are in the bias block note (Window of VSN), beside the shift generator that must stay inside it. The own rows of the mirror and of its island that take mirror_dc run at both ends and at 0.30 V.
 
 Mirror in its island
 --------------------
