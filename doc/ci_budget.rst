@@ -194,4 +194,4 @@ The checks of the sign-off in the first run, from its report.json:
      - pass
      - 830
 
-A bias_dc run takes about 20 s inside the loaded run: 52 operating points and three transients of 60 us at steps of at most 20 ns. A bias_startup run takes about 7 s. bias_dc's ``minutes = 8`` is set by the fault shift_cap_removed, whose oscillating follower takes 110 s for one run alone on an idle core and ran past the first ceiling of 2 minutes in CI. That fault is now the largest item of the run, and it stays far inside the 60 minutes. In an earlier run on commit 5f79cda, with both mismatch rows of the bias block at 1.62 V and 1.98 V, spec took 977 s, so the samples now run at 1.62 V only, where the drift is worst.
+A bias_dc run takes about 20 s inside the loaded run: 52 operating points and three transients of 60 us at steps of at most 20 ns. A bias_startup run takes about 7 s. bias_dc's ``minutes = 8`` is set by the fault shift_cap_removed, whose oscillating follower takes 110 s for one run alone on an idle core and ran past the first ceiling of 2 minutes in CI. That fault is now the largest item of the run, and it stays far inside the 60 minutes. In an earlier run on commit c90dc7a, with both mismatch rows of the bias block at 1.62 V and 1.98 V, spec took 977 s and the fault ran past its ceiling, so the samples now run at 1.62 V only, where the drift is worst.
