@@ -2,6 +2,7 @@ import argparse
 from pathlib import Path
 
 from .bias import bias
+from .frontend import frontend
 from .island import dnw_guard_ring, mirror_island
 from .mim import mim_array
 from .mirror import shifted_mirror, shifted_mirror_p
@@ -17,8 +18,9 @@ GENERATORS = {
     "dnw_guard_ring": dnw_guard_ring,
     "mirror_island": mirror_island,
     "bias": bias,
+    "frontend": frontend,
 }
-SCHEMATIC_ONLY = {"bias"}      # blocks whose layout comes with the front end
+SCHEMATIC_ONLY = {"bias", "frontend"}      # blocks whose layout comes with the front end
 
 
 def build(out_dir, names=None):

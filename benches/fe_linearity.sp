@@ -1,0 +1,90 @@
+fe_linearity: front end on schematic, frequency against the sensor current, 100 pA to 10 nA, log-spaced
+
+.param vdd=1.8
+.param iin=1n
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* NORMAL OPERATION
+* cal = 0 and test = 0 with code 0. The tester holds itest at the ramp's mid level. Nothing is
+* on iref until the calibration path is built, so a source holds it near VDD with no current.
+Vcal cal 0 0
+Vtest test 0 0
+Vw2 w2 0 0
+Vw1 w1 0 0
+Vw0 w0 0 0
+Vitest itest 0 1.0
+Viref iref 0 {vdd-0.2}
+
+* SENSOR
+Isensor 0 sensor {iin}
+Vsensor sensor iin 0
+
+Xdut VDD VSS iin iref w2 w1 w0 cal test itest fout frontend
+Cout fout 0 50f
+
+* OPERATING POINT
+* The bias block has states with no current, so its operating point starts from the running
+* state, from a nodeset that follows temperature as in bias_dc, and the mirror's loop starts
+* from the hand values of iin and G. The comparator starts released, and the ramp 10 mV above
+* V_lo, so the first pulse comes soon and begins with a full reservoir.
+.param point=27
+.nodeset v(xdut.xbias.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
++ v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
++ v(xdut.xbias.start)={vdd} v(xdut.xbias.ref_start)=0 v(xdut.xbias.tail)={0.293-0.0008*(point-27)}
++ v(xdut.xbias.load)={vdd-0.47+0.0016*(point-27)} v(xdut.xbias.pr)={vdd-0.57+0.0017*(point-27)}
++ v(xdut.xbias.a)={0.687-0.00186*(point-27)} v(xdut.xbias.b)={0.694-0.0018*(point-27)}
++ v(xdut.xbias.e2)={0.631-0.00205*(point-27)} v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
++ v(xdut.VSN)=0.25 v(xdut.xbias.shift_gate)={0.888-0.00095*(point-27)} v(xdut.xbias.shift_r)=0.25
++ v(xdut.xbias.shift_drain)={0.624-0.00055*(point-27)}
++ v(iin)=1.1 v(xdut.xmirror.G)=0.5
++ v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={vdd} v(xdut.xconverter.delayed)=0
++ v(xdut.xconverter.rst)={vdd} v(xdut.xconverter.res)=1.25
+.ic v(xdut.ramp)=0.81
+
+* The kit's res_xhigh_po needs a shunt of 1e-15 S on every node under signoff's HSPICE
+* compatibility (as in bias_dc). The held reset is set by nodes that move on tens of nA, and
+* with the default reltol the same reset came out up to a third longer or shorter from one
+* pulse to the next, so the tolerance is tighter.
+.option itl1=300 reltol=1e-5 rshunt=1e15
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Five currents from 100 pA to 10 nA; make linearity-full sets 17. The first pulse starts the
+* count, one period is counted at the lowest current and two at every other.
+let points = 5
+alterparam point = $temp
+save v(xdut.ramp) v(fout) v(xdut.V_lo) v(xdut.VSN) v(iin) v(VDD) i(vsensor)
++ @m.xdut.xmirror.xmcb0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmcb1.msky130_fd_pr__nfet_01v8[id]
+let index = 0
+while index < points
+  let current = 1e-10 * 100 ^ (index / (points - 1))
+  let count = 2
+  if index = 0
+    let count = 1
+  end
+  let stop = 1.25e-12 * (0.01 + 0.4 * count) / current + 3e-6
+  let step = stop / 2e3
+  alterparam iin = $&current
+  reset
+  tran $&step $&stop 0 $&step
+  let time_s = time
+  let ramp = v(xdut.ramp)
+  let fout = v(fout)
+  let v_lo = v(xdut.V_lo)
+  let vsn = v(xdut.VSN)
+  let input_node = v(iin)
+  let supply = v(VDD)
+  let input = i(vsensor)
+  let output = @m.xdut.xmirror.xmcb0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmirror.xmcb1.msky130_fd_pr__nfet_01v8[id]
+  set file = fe_linearity_{$&index}.txt
+  wrdata $file ramp fout v_lo vsn input_node supply input output
+  let index = index + 1
+end
+.endc
+
+.end

@@ -1,0 +1,76 @@
+fe_reset: front end on schematic, the swing that the reset leaves at supplies of 1.62 V, 1.8 V and 1.98 V
+
+.param vdd=1.8
+.param supply=1.8
+.param iin=1n
+
+* SUPPLIES
+* The bench sets its own three supplies, so the corner's vdd is not used.
+Vdd VDD 0 {supply}
+Vss VSS 0 0
+
+* NORMAL OPERATION
+* cal = 0 and test = 0 with code 0. The tester holds itest at the ramp's mid level. Nothing is
+* on iref until the calibration path is built, so a source holds it near VDD with no current.
+Vcal cal 0 0
+Vtest test 0 0
+Vw2 w2 0 0
+Vw1 w1 0 0
+Vw0 w0 0 0
+Vitest itest 0 1.0
+Viref iref 0 {supply-0.2}
+
+* SENSOR
+Isensor 0 sensor {iin}
+Vsensor sensor iin 0
+
+Xdut VDD VSS iin iref w2 w1 w0 cal test itest fout frontend
+Cout fout 0 50f
+
+* OPERATING POINT
+* The bias block has states with no current, so its operating point starts from the running
+* state, from a nodeset that follows temperature as in bias_dc, and the mirror's loop starts
+* from the hand values of iin and G. The comparator starts released, and the ramp 10 mV above
+* V_lo, so the first pulse comes soon and begins with a full reservoir.
+.param point=27
+.nodeset v(xdut.xbias.pg)={supply-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
++ v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
++ v(xdut.xbias.start)={supply} v(xdut.xbias.ref_start)=0 v(xdut.xbias.tail)={0.293-0.0008*(point-27)}
++ v(xdut.xbias.load)={supply-0.47+0.0016*(point-27)} v(xdut.xbias.pr)={supply-0.57+0.0017*(point-27)}
++ v(xdut.xbias.a)={0.687-0.00186*(point-27)} v(xdut.xbias.b)={0.694-0.0018*(point-27)}
++ v(xdut.xbias.e2)={0.631-0.00205*(point-27)} v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
++ v(xdut.VSN)=0.25 v(xdut.xbias.shift_gate)={0.888-0.00095*(point-27)} v(xdut.xbias.shift_r)=0.25
++ v(xdut.xbias.shift_drain)={0.624-0.00055*(point-27)}
++ v(iin)=1.1 v(xdut.xmirror.G)=0.5
++ v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={supply} v(xdut.xconverter.delayed)=0
++ v(xdut.xconverter.rst)={supply} v(xdut.xconverter.res)=1.25
+.ic v(xdut.ramp)=0.81
+
+* The kit's res_xhigh_po needs a shunt of 1e-15 S on every node under signoff's HSPICE
+* compatibility (as in bias_dc). The held reset is set by nodes that move on tens of nA, and
+* with the default reltol the same reset came out up to a third longer or shorter from one
+* pulse to the next, so the tolerance is tighter.
+.option itl1=300 reltol=1e-5 rshunt=1e15
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* At 1 nA the second reset comes about 400 us after the first, which has restored the reservoir.
+alterparam point = $temp
+save v(xdut.ramp) v(fout) v(VDD)
+let index = 0
+foreach level 1.62 1.8 1.98
+  alterparam supply = $level
+  reset
+  tran 0.5u 520u 0 0.5u
+  let ramp = v(xdut.ramp)
+  let fout = v(fout)
+  let supply = v(VDD)
+  set file = fe_reset_{$&index}.txt
+  wrdata $file ramp fout supply
+  let index = index + 1
+end
+.endc
+
+.end
