@@ -5,7 +5,8 @@ VPY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-follower \
-	study-pmirror study-pair-leakage study-crossings study-poles study-vsn bias-table
+	study-pmirror study-pair-leakage study-crossings study-poles study-vsn bias-table \
+	study-ramp linearity-full
 
 all: signoff
 
@@ -140,3 +141,22 @@ study-vsn: build
 	-signoff sim signoff/smidgen.toml mirror_recovery --corner tt,ss,ff --at temp=-40,27,85 --at vsn=$(VSN_ENDS) --samples 0 -j 3 \
 	  --out build/studies/vsn/recovery > build/studies/vsn/recovery.log 2>&1
 	@for sweep in dc samples skewed ac recovery; do echo "$$sweep:"; grep '^row ' build/studies/vsn/$$sweep.log; done
+
+# The ramp's capacitance at tt and 27 C from a small-signal run, against fe_linearity's c_ramp_pf
+study-ramp: build
+	mkdir -p build/studies/ramp
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/studies/ramp/.spiceinit
+	{ head -n 1 benches/studies/ramp_ac.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".temp 27"; echo ".include ../../netlist/frontend.spice"; tail -n +2 benches/studies/ramp_ac.sp; } > build/studies/ramp/ramp_ac.sp
+	cd build/studies/ramp && SPICE_USERINIT_DIR=. ngspice -b ramp_ac.sp > ramp_ac.log 2>&1
+	! grep -iE '^\s*(error|fatal)' build/studies/ramp/ramp_ac.log
+	grep -E '^ramp_ac|^[0-9]+\s' build/studies/ramp/ramp_ac.log
+
+# fe_linearity at 17 currents from 100 pA to 10 nA, at tt, ss and ff by -40, 27 and 85 C
+linearity-full: build
+	mkdir -p build/benches
+	sed -e '1s/^fe_linearity: /fe_linearity_full: /' -e 's/^let points = 5$$/let points = 17/' benches/fe_linearity.sp \
+	  > build/benches/fe_linearity_full.sp
+	grep -q '^let points = 17$$' build/benches/fe_linearity_full.sp
+	signoff sim signoff/linearity_full.toml fe_linearity_full --corner tt,ss,ff --at temp=-40,27,85 --schematic \
+	  --samples 0 -j 3 --out build/studies/linearity_full

@@ -342,3 +342,57 @@ These cases came up while the bias block was designed on schematic and run at ev
      - low
      - None now. The ripple reaches V_lo only through the string's current source, and row 4 measures the converter as a whole.
      - fe_ripple later.
+
+Converter
+---------
+
+These cases came up while the sawtooth converter was designed on schematic and run in the front end's schematic at every corner and temperature. Each changed the circuit or a bench, or is left open with its reason. The figures and the runs that made them are in the converter note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - C1
+     - A chain of two current-starved inverters behind the comparator never passed the comparator's short trip (3 ns to 25 ns), so the reset was held for about 30 ns. At ss, -40 C and 1.62 V the ramp opened 34 mV below the reservoir, and periods came out about 7 % short.
+     - high
+     - The chain is a stretcher: the first stage falls at once and rises on a starved pfet, the second rises at once and falls on starved nfets, and a NOR of the trip and the stretched copy drives the reset. The reset is held for 0.14 us to 0.19 us (fe_linearity at 10 nA), and no path from VDD to VSS misses a starved device.
+     - Row converter_linearity and own row reset_residual at every corner and temperature.
+   * - C2
+     - A reset pfet_01v8_lvt of 4/0.5, whose gate sits only 0.37 V above its source at 1.62 V, leaked 18 pA into the ramp at ff and 85 C, so the ramp capacitance read 1.21 pF at 100 pA.
+     - high
+     - A pfet_01v8 of 8/0.5, which leaks about 10 fA there and settles the charge sharing within the shortest held reset.
+     - Own row ramp_capacitance at every current, corner and temperature.
+   * - C3
+     - With pfet_01v8 loads, the V_hi buffer held the reservoir at 1.09 V at ff, -40 C and 1.62 V, where the pfet's threshold is about 1.0 V.
+     - high
+     - pfet_01v8_lvt loads in the buffer and the comparator.
+     - fe_linearity at -40 C and 1.8 V; the crossing of ff, -40 C and 1.62 V in the converter note.
+   * - C4
+     - With the default reltol, the held reset came out up to a third longer or shorter from one pulse to the next, and the periods scattered by about 0.5 %, more than the dead time's share at 1 nA.
+     - medium
+     - fe_linearity and fe_reset run with reltol 1e-5. A step ten times finer gave the same frequencies within 0.001 % at tt and 27 C.
+     - Every sign-off run of fe_linearity and fe_reset.
+   * - C5
+     - The ramp's start 10 mV above V_lo lies inside the comparator's hysteresis, and an operating point with the comparator tripped joined the ramp's initial condition to the reservoir. The first periods at 10 nA then came out up to 38 % short while the buffer restored the reservoir.
+     - medium
+     - The benches start the comparator released by a nodeset, and fe_linearity fails a run whose ramp starts outside 0 mV to 30 mV above V_lo.
+     - fe_linearity's check of the start; the unit cases of the start window.
+   * - C6
+     - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD.
+     - medium
+     - A pair of 8/8, which leaves 2.4 mV. The swing then changes by at most 0.33 % over the supply range (fe_reset), against the own row's 0.5 %.
+     - Own row reset_residual; fe_line later.
+   * - C7
+     - The least-squares fit on relative error lets the offset b follow the 100 pA point, so a 1 % error at 100 pA shows as 0.23 % at 316 pA and not at its own point.
+     - low
+     - None. The fit is the plan's definition of row 2, and the row reads the largest error over the points.
+     - The unit case of the moved first point.
+   * - C8
+     - The ramp's capacitance is computed with the current read at the mirror's output devices by name, which the extracted netlist renumbers, and the schematic writes no junction areas, so no leakage onto the ramp or the reservoir shows at 85 C.
+     - medium
+     - None yet. The current comes from itest once test mode exists, and junction areas on schematic come with the leakage step.
+     - Not covered. Written in the converter note.

@@ -35,7 +35,7 @@ class ConverterSizes:
     switch_p_w: float = 0.5
     switch_p_l: float = 0.5
     stretch_cap_w: float = 0.5      # nfet_01v8 gate capacitor on the first stage's output
-    stretch_cap_l: float = 1.0
+    stretch_cap_l: float = 0.5
     release_copies: int = 2         # the second stage's starved nfet as copies of the idelay diode
 
     # RESET AND OUTPUT

@@ -1,0 +1,303 @@
+Sawtooth converter
+==================
+
+The converter turns the mirror's copy of the sensor current into a pulse frequency, after the paper's section V (Fig. 5). The current discharges the ramp node, which carries C_int. When the ramp falls to V_lo the comparator trips and the reset joins the ramp to the reservoir C_res, which a buffer holds at V_hi between pulses. The charge is shared, the ramp rises above V_lo, the comparator releases, and a delay later the reset opens. The converter sits in the front end's schematic (cell ``frontend``, no layout yet) between the shifted-source mirror and the bias block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.8 V and ground
+   * - ramp
+     - analog
+     - C_int, discharged by the mirror's output
+   * - V_lo, V_hi
+     - in
+     - comparator threshold (0.80 V) and reservoir level (1.25 V), from the bias block
+   * - icomp, idelay, ibuf
+     - in
+     - 50 nA each from the bias block, sourced into the converter's nMOS diodes
+   * - fout
+     - out
+     - high while the reset is on, 0 to VDD
+
+After a reset the ramp starts from V_lo + Vs, with
+
+    Vs = (V_hi − V_lo) · C_res / (C_res + C_int + C_p)
+
+and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 12 fF, Vs is 0.374 V by hand. The swing measured by fe_reset at tt and 27 C is 380 mV, which holds the buffer's offset of about 5 mV and a kick of about 3 mV that the reset's gate gives the ramp as it opens. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
+
+Circuit
+-------
+
+**Capacitors.** C_int and C_res are the two groups of the MiM unit array of the primitives (16 and 80 units of cap_mim_m3_1, 5.44 um square), so the swing is a ratio of units of one array. Both bottom plates are on VSS.
+
+**Comparator.** An nMOS pair (nfet_01v8_lvt 4/1) compares the ramp with V_lo on a tail of four icomp copies (200 nA). The ramp drives the diode side of the pfet_01v8_lvt load, so the node that swings is on the V_lo side and the ramp sees little kickback. The second stage is a pfet equal to the load on a sink of four icomp copies, so it trips where the pair balances. It draws its sink current only while the comparator is tripped. Once the second stage rises, a feedback switch sinks about 25 nA from the first stage, which speeds the edge and gives a small hysteresis.
+
+**Delay chain.** Two current-starved stages stretch the comparator's output (node trip). The first pulls its node (stretch) low at once and lets it rise on a pfet current source biased from idelay, with an nfet gate capacitor on the node. The second pulls its output (delayed) high at once and low on two idelay copies. Every path from VDD to VSS runs through one starved device, so no input level draws more than the stage's bias.
+
+**Reset.** A NOR gate of trip and delayed drives the gate of the reset pfet (pfet_01v8 8/0.5). The reset is on while either input is high. It turns on with the comparator, is held while the ramp is below V_lo, and opens one stretch after the comparator releases, so no state of the converter can stop it. The reset pfet's source and body are the reservoir, in an n-well of its own, so its drive does not move with VDD. An inverter drives fout from the reset's gate.
+
+**V_hi buffer.** A follower (nfet_01v8_lvt pair 8/8 on two ibuf copies, pfet_01v8_lvt load 2/8) has the reservoir as its load capacitor and restores it between resets. The reset takes about 74 mV from the reservoir. The buffer slews it back at about 20 mV/us and settles within about 20 us, inside the 38 us period at 10 nA.
+
+Every logic and switch device has L of 0.5 um or more, because a minimum-length pfet leaks tens of nA at ff and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - connection (d, g, s, b)
+     - W/L (um)
+     - reason
+   * - C_int
+     - ramp, VSS
+     - 16 units of cap_mim_m3_1 5.44 by 5.44
+     - 1.000 pF at tt
+   * - C_res
+     - res, VSS
+     - 80 units of cap_mim_m3_1 5.44 by 5.44
+     - 5.000 pF at tt
+   * - bias diodes
+     - icomp, idelay or ibuf, itself, VSS, VSS
+     - nfet_01v8 1/4
+     - take the bias block's 50 nA, every copy is the same device
+   * - Mip, Min
+     - comp_diode or comp_out, ramp or V_lo, comp_tail, VSS
+     - nfet_01v8_lvt 4/1
+     - comparator pair
+   * - comparator tail
+     - comp_tail, icomp, VSS, VSS
+     - four copies of 1/4
+     - 200 nA
+   * - Mld, Mlo
+     - comp_diode or comp_out, comp_diode, VDD, VDD
+     - pfet_01v8_lvt 1/1
+     - load mirror
+   * - Msp
+     - trip, comp_out, VDD, VDD
+     - pfet_01v8_lvt 1/1
+     - second stage, equal to the load
+   * - second-stage sink
+     - trip, icomp, VSS, VSS
+     - four copies of 1/4
+     - 200 nA while tripped
+   * - Mfs, Mfl
+     - comp_out, trip, feedback, VSS and feedback, icomp, VSS, VSS
+     - 0.5/0.5 and 0.5/4
+     - positive feedback, limited to about 25 nA
+   * - Mpb, Mpn
+     - vbp, vbp, VDD, VDD and vbp, idelay, VSS, VSS
+     - pfet_01v8 1/4 and nfet_01v8 1/4
+     - pfet bias of the first stage
+   * - first stage
+     - stretch; Mcp 1/4 from VDD, switches 0.5/0.5
+     - pfet_01v8 and nfet_01v8
+     - starved rise, fast fall
+   * - Mcap
+     - VSS, stretch, VSS, VSS
+     - nfet_01v8 0.5/0.5
+     - stretch capacitor
+   * - second stage
+     - delayed; switches 0.5/0.5, two idelay copies to VSS
+     - pfet_01v8 and nfet_01v8
+     - fast rise, starved fall
+   * - NOR
+     - rst from trip and delayed
+     - nfet_01v8 0.5/0.5, two pfet_01v8 1/0.5 in series
+     - drives the reset's gate
+   * - Mreset
+     - ramp, rst, res, res
+     - pfet_01v8 8/0.5
+     - reset switch in its own n-well
+   * - fout inverter
+     - fout, rst
+     - nfet_01v8 2/0.5, pfet_01v8 4/0.5
+     - output
+   * - Mbp, Mbn
+     - buffer_diode or res, V_hi or res, buffer_tail, VSS
+     - nfet_01v8_lvt 8/8
+     - follower pair, res fed back
+   * - buffer tail
+     - buffer_tail, ibuf, VSS, VSS
+     - two copies of 1/4
+     - 100 nA
+   * - Mbd, Mbo
+     - buffer_diode or res, buffer_diode, VDD, VDD
+     - pfet_01v8_lvt 2/8
+     - follower load
+
+The converter's own branches take 0.5 uA at the bias block's typical 50 nA: 250 nA in the comparator's diode and tail, 100 nA in the chain's two bias diodes and 150 nA in the buffer's diode and tail. The plan's budget gives these parts 1.2 uA at tt and 27 C.
+
+Ramp capacitance
+----------------
+
+The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance: 1.01241 pF at 1 kHz and 10 kHz, so C_p is 12.4 fF on the schematic, which writes no junction areas. The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF, and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
+
+fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0122 pF to 1.0124 pF against the small-signal 1.0124 pF. The kit's MiM corners move C_int by about 15 % (1.166 pF at ss and 0.872 pF at ff). With C_int halved, c_ramp_pf falls to about 0.51 pF at tt, 0.59 pF at ss and 0.45 pF at ff, far below the row.
+
+Benches
+-------
+
+Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. The bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. Each transient starts from ``.ic`` on the ramp 10 mV above V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one.
+
+**fe_linearity** runs 5 currents from 100 pA to 10 nA, log-spaced, in one ngspice process per corner and temperature (``make linearity-full`` runs 17). It counts one period at 100 pA and two at the others, fits f = a I + b by least squares on relative error and prints the largest error as line_error_pct (row 2). It also prints c_ramp_pf at every current, the frequencies at 100 pA and 10 nA, and at 10 nA the timing of the first reset: comparator_delay_us (from the moment the ramp, falling at its measured slope from its start, reaches V_lo, to the rise of fout), held_reset_us (the width of fout) and their sum dead_time_us.
+
+**fe_reset** runs 1 nA at supplies of 1.62 V, 1.8 V and 1.98 V in one process and takes the ramp's rise across the second reset, from its lowest level to its top within 1 us of the reset opening. It prints residual_pct, the largest change of that swing at 1.62 V and 1.98 V against 1.8 V, for the own row reset_residual. Its limit of 0.5 % is half of row 3, because the swing sets the frequency directly and the rest of row 3 is left to the reference and the dead time.
+
+The measurements are ``smidgen.converter_measure`` with its unit cases in ``tests/test_converter_measure.py``. Each transient's step is a two-thousandth of the run, and reltol is 1e-5. With the default reltol the same held reset came out up to a third longer or shorter from one pulse to the next. A step of a twenty-thousandth of the run gave the same frequencies within 0.001 % at tt and 27 C, in seven times the time.
+
+Results
+-------
+
+The tables are the figures of ``signoff sim signoff/smidgen.toml fe_linearity`` and ``fe_reset`` on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, SOURCE. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - line error (%)
+     - c_ramp_pf (pF)
+     - f at 100 pA (Hz)
+     - f at 10 nA (kHz)
+     - swing at 1.8 V (mV)
+     - reset residual (%)
+   * - tt, -40 C
+     - 0.344
+     - 1.0123 to 1.0124
+     - 263.0
+     - 26.12
+     - 377.6
+     - 0.303
+   * - tt, 27 C
+     - 0.363
+     - 1.0122 to 1.0124
+     - 261.4
+     - 25.96
+     - 380.0
+     - 0.322
+   * - tt, 85 C
+     - 0.371
+     - 1.0122 to 1.0124
+     - 260.9
+     - 25.89
+     - 381.0
+     - 0.334
+   * - ss, -40 C
+     - 0.329
+     - 1.1657 to 1.1661
+     - 229.0
+     - 22.75
+     - 376.3
+     - 0.326
+   * - ss, 27 C
+     - 0.350
+     - 1.1657 to 1.1660
+     - 227.6
+     - 22.60
+     - 378.8
+     - 0.330
+   * - ss, 85 C
+     - 0.358
+     - 1.1657 to 1.1660
+     - 227.1
+     - 22.55
+     - 379.6
+     - 0.338
+   * - ff, -40 C
+     - 0.364
+     - 0.8720 to 0.8723
+     - 304.5
+     - 30.24
+     - 378.9
+     - 0.297
+   * - ff, 27 C
+     - 0.380
+     - 0.8717 to 0.8722
+     - 302.7
+     - 30.05
+     - 381.3
+     - 0.317
+   * - ff, 85 C
+     - 0.388
+     - 0.8720 to 0.8723
+     - 302.1
+     - 29.95
+     - 382.5
+     - 0.324
+
+The frequencies spread with the kit's MiM corners, which move C_int by about 15 %. That is a gain, which the calibration at code 7 takes out, and not a linearity error. The line error grows a little with temperature, with the comparator's delay.
+
+The timing of the first reset at 10 nA, where the dead time weighs most, from the same runs. The plan asks for t_dead of at most 0.5 us at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - comparator delay (us)
+     - held reset (us)
+     - t_dead (us)
+   * - tt, -40 C
+     - 0.233
+     - 0.135
+     - 0.368
+   * - tt, 27 C
+     - 0.252
+     - 0.142
+     - 0.395
+   * - tt, 85 C
+     - 0.276
+     - 0.146
+     - 0.421
+   * - ss, -40 C
+     - 0.269
+     - 0.150
+     - 0.420
+   * - ss, 27 C
+     - 0.285
+     - 0.157
+     - 0.443
+   * - ss, 85 C
+     - 0.302
+     - 0.160
+     - 0.462
+   * - ff, -40 C
+     - 0.205
+     - 0.123
+     - 0.329
+   * - ff, 27 C
+     - 0.227
+     - 0.129
+     - 0.356
+   * - ff, 85 C
+     - 0.272
+     - 0.134
+     - 0.407
+
+
+The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the bias block's current. At the crossings of ss and ff with -40 and 85 C and 1.62 and 1.98 V (``signoff sim ... fe_linearity --at vdd=1.62,1.98``, same sizes) the held reset ran from 0.093 us at ff, -40 C and 1.62 V to 0.187 us at ss, 85 C and 1.98 V, t_dead from 0.307 us to 0.478 us, and the line error from 0.29 % to 0.42 %.
+
+``make linearity-full`` runs the same bench at 17 currents. LINEARITY_FULL
+
+Design steps
+------------
+
+Each of these changed the circuit or a bench. The design review's section Converter holds them as findings.
+
+- A pfet_01v8 load in the buffer left the reservoir at 1.09 V at ff, -40 C and 1.62 V, because the pfet's threshold is about 1.0 V there and the load's diode then sat below the pair's tail. The loads of the buffer and the comparator are pfet_01v8_lvt.
+- A reset of pfet_01v8_lvt settled the charge sharing in about 3 ns, but with its gate at 1.62 V and its source at 1.25 V it leaked 18 pA into the ramp at ff and 85 C, so c_ramp_pf read 1.21 pF at 100 pA. The pfet_01v8 of 8/0.5 leaks about 10 fA there and settles within the shortest held reset (about 0.14 us at ff and -40 C).
+- A chain of two starved inverters behind the comparator never passed the comparator's short trip (3 ns to 25 ns), so the reset was held for about 30 ns. The charge sharing did not finish, the ramp opened up to 34 mV below the reservoir at ss, -40 C and 1.62 V, and periods came out up to 8 % short. The chain became the stretcher with one starved edge per stage and the NOR gate.
+- The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD. A pair of 8/8 gives 2.4 mV (a DC sweep of the converter alone at tt and 27 C). A self-cascoded load made no difference and was dropped.
+- With the ramp 10 mV above V_lo the comparator's operating point can sit on either side of its hysteresis. Started tripped, the reset joined the ramp's ``.ic`` to the reservoir in the operating point, and the first periods at 10 nA were 15 % short while the buffer slewed the reservoir back. The benches start the comparator released by a nodeset.
+
+Open points
+-----------
+
+- The schematic writes no junction areas, so the leakage of the reset's drain, the mirror's output and the comparator's input onto the ramp at 85 C does not show here (plan, junctions on schematic).
+- c_ramp_pf reads the current at the mirror's output devices by name. The extracted netlist renumbers them, so the bench takes the current from itest once test mode is built.
+- The fault cap_halved is not caught, as the design review's finding 12 expects: halving C_int doubles the dead time's share of the period at 10 nA, which leaves row 2 inside 2 %. cap_halved_slope catches the same patch through ramp_capacitance.
+- The least-squares fit on relative error lets the offset b follow the 100 pA point, so an error there shows mostly at the next current (a 1 % error at 100 pA gives 0.23 % at 316 pA in the unit cases).
+- fe_startup, fe_static and the crossings of the ranges come next. The converter's behaviour after a slow supply ramp and its current at ff and 85 C have not been run.

@@ -44,6 +44,8 @@ Short studies run outside CI, each by one make target:
 | `make study-pair-leakage` | drain leakage of the extracted matched pair | doc/primitives.rst |
 | `make study-crossings` | the extracted nMOS mirror (mirror_dc, and mirror_ac and mirror_recovery at sf and fs) at the crossings of the supply and temperature ranges, with the skewed corners of signoff/crossings.toml | doc/mirror.rst |
 | `make study-vsn` | the extracted nMOS mirror across the window of VSN, and Ma's Vgs and the tail's knee by device | doc/mirror.rst |
+| `make study-ramp` | small-signal capacitance of the front end's ramp at tt and 27 C, against fe_linearity's c_ramp_pf | doc/converter.rst |
+| `make linearity-full` | fe_linearity at 17 currents from 100 pA to 10 nA, at tt, ss and ff by -40, 27 and 85 C, with signoff/linearity_full.toml | doc/converter.rst |
 
 `make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make bias-table` runs the bias block's two benches on its schematic at tt, ss and ff and writes the result tables of doc/bias.rst. `make mirror-plot` writes the gain error plots and nine-point tables of the nMOS mirror and of the mirror in its island for doc/mirror.rst.
 
@@ -53,7 +55,7 @@ Short studies run outside CI, each by one make target:
 | --- | --- |
 | smidgen/ | device drawing, rules, generators, schematics and our own measurements |
 | benches/ | ngspice decks, one per bench of the specification |
-| signoff/ | smidgen.toml, the locked smidgen.limits.toml, pending, and the study configuration crossings.toml |
+| signoff/ | smidgen.toml, the locked smidgen.limits.toml, pending, and the study configurations crossings.toml and linearity_full.toml |
 | tests/ | pytest tests, with cases/, fixtures/ and faults/ |
 | doc/ | design notes, the review table and reports |
 | build/ | everything built, never committed |
