@@ -195,3 +195,37 @@ The checks of the sign-off in the first run, from its report.json:
      - 830
 
 A bias_dc run takes about 20 s inside the loaded run: 52 operating points and three transients of 60 us at steps of at most 20 ns. A bias_startup run takes about 7 s. bias_dc's ``minutes = 8`` is set by the fault shift_cap_removed, whose oscillating follower takes 110 s for one run alone on an idle core and ran past the first ceiling of 2 minutes in CI. That fault is now the largest item of the run, and it stays far inside the 60 minutes. In an earlier run on commit c90dc7a, with both mismatch rows of the bias block at 1.62 V and 1.98 V, spec took 977 s and the fault ran past its ceiling, so the samples now run at 1.62 V only, where the drift is worst.
+
+Converter
+---------
+
+The converter adds the front end's schematic with the benches fe_linearity and fe_reset, their three rows at nine points each, and the faults cap_halved and cap_halved_slope. On fresh clones of commit 3fb59e5, ``bash .ci/run`` took 29.7 min of wall time on two cores with ``CI=true`` and an empty HOME (1780.8 s, 3336 s user), and 29.7 min with the plain PATH as well (1779.7 s), the two runs side by side on different pairs of cores. Both ended with SIGNOFF OPEN and exit 0, with 806 unit tests passing and ``guard ring: PASS mirror_island``.
+
+The checks of the sign-off in the first run, from its report.json:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - status
+     - time (s)
+   * - lock
+     - not applicable (no ../shared/lock beside the clone)
+     - 0
+   * - drc (7 cells, bias and frontend have no layout)
+     - pass
+     - 5
+   * - lvs
+     - open (dnw_guard_ring, a 'tool:' row)
+     - 4
+   * - pex
+     - pass
+     - 4
+   * - spec (the runs of the bias block's section, and fe_linearity 9, fe_reset 9)
+     - open (mirror_cell_recovery at 85 C, the bias block's and the converter's rows for want of a layout, and the front end's other rows)
+     - 876
+   * - faults (ring_segment_deleted, gate_jumper_unlabelled, shift_cap_removed, cap_halved, cap_halved_slope)
+     - open (cap_halved, which row 2 is not expected to catch)
+     - 838
+
+Inside the loaded run an fe_linearity run took 29 s to 35 s (five transients, the one at 100 pA over 5.1 ms) and an fe_reset run 12 s to 14 s (three transients of 520 us), by the times of their files. Their ceilings are ``minutes = 3`` and ``minutes = 2``. The two new faults each rerun fe_linearity at nine points. The whole run stays about 30 minutes inside the hour.

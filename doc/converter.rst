@@ -29,7 +29,7 @@ After a reset the ramp starts from V_lo + Vs, with
 
     Vs = (V_hi − V_lo) · C_res / (C_res + C_int + C_p)
 
-and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 12 fF, Vs is 0.374 V by hand. The swing measured by fe_reset at tt and 27 C is 380 mV, which holds the buffer's offset of about 5 mV and a kick of about 3 mV that the reset's gate gives the ramp as it opens. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
+and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 12 fF, Vs is 0.374 V by hand. The swing that fe_reset measures at tt and 27 C, from the ramp's lowest level to its top after the reset, is 380 mV. It is larger than the hand value by the reset's gate kicks (in a run of the converter alone the ramp dipped about 2 mV as the reset turned on and rose about 3 mV as it opened) and by five sixths of the ramp's fall below V_lo before the reset turns on, because the charge sharing lowers the top by only a sixth of that fall. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
 
 Circuit
 -------
@@ -135,9 +135,9 @@ The converter's own branches take 0.5 uA at the bias block's typical 50 nA: 250 
 Ramp capacitance
 ----------------
 
-The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance: 1.01241 pF at 1 kHz and 10 kHz, so C_p is 12.4 fF on the schematic, which writes no junction areas. The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF, and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
+The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. On commit 3fb59e5 it gave 1.01241 pF at 1 kHz and 10 kHz, so C_p is 12.4 fF on the schematic, which writes no junction areas. The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF, and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
 
-fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0122 pF to 1.0124 pF against the small-signal 1.0124 pF. The kit's MiM corners move C_int by about 15 % (1.166 pF at ss and 0.872 pF at ff). With C_int halved, c_ramp_pf falls to about 0.51 pF at tt, 0.59 pF at ss and 0.45 pF at ff, far below the row.
+fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0122 pF to 1.0124 pF against the small-signal 1.0124 pF. The kit's MiM corners move C_int by about 15 % (1.166 pF at ss and 0.872 pF at ff). With C_int halved (the fault cap_halved_slope), c_ramp_pf fell to 0.512 pF at tt, 0.589 pF at ss and 0.442 pF at ff in the CI run on commit 3fb59e5, far below the row.
 
 Benches
 -------
@@ -153,7 +153,7 @@ The measurements are ``smidgen.converter_measure`` with its unit cases in ``test
 Results
 -------
 
-The tables are the figures of ``signoff sim signoff/smidgen.toml fe_linearity`` and ``fe_reset`` on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, SOURCE. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %).
+The tables are the figures of ``signoff sim signoff/smidgen.toml fe_linearity`` and ``fe_reset`` on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, on commit 3fb59e5. The sign-off run of ``bash .ci/run`` on a fresh clone of the same commit gave the same figures (its spec/values.csv). Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %).
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ The timing of the first reset at 10 nA, where the dead time weighs most, from th
 
 The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the bias block's current. At the crossings of ss and ff with -40 and 85 C and 1.62 and 1.98 V (``signoff sim ... fe_linearity --at vdd=1.62,1.98``, same sizes) the held reset ran from 0.093 us at ff, -40 C and 1.62 V to 0.187 us at ss, 85 C and 1.98 V, t_dead from 0.307 us to 0.478 us, and the line error from 0.29 % to 0.42 %.
 
-``make linearity-full`` runs the same bench at 17 currents. LINEARITY_FULL
+``make linearity-full`` runs the same bench at 17 currents. On commit 3fb59e5 it gave line errors from 0.377 % (ss, -40 C) to 0.447 % (ff, 85 C) at the nine points, a little above the five currents' 0.329 % to 0.388 %, because more points meet the curvature of the dead time. c_ramp_pf and the timing were the same as with five currents.
 
 Design steps
 ------------
@@ -298,6 +298,7 @@ Open points
 
 - The schematic writes no junction areas, so the leakage of the reset's drain, the mirror's output and the comparator's input onto the ramp at 85 C does not show here (plan, junctions on schematic).
 - c_ramp_pf reads the current at the mirror's output devices by name. The extracted netlist renumbers them, so the bench takes the current from itest once test mode is built.
-- The fault cap_halved is not caught, as the design review's finding 12 expects: halving C_int doubles the dead time's share of the period at 10 nA, which leaves row 2 inside 2 %. cap_halved_slope catches the same patch through ramp_capacitance.
+- The fault cap_halved is not caught, as the design review's finding 12 expects: halving C_int doubles the dead time's share of the period at 10 nA, and the line error rose only to 0.57 % to 0.67 % against 2 % (CI run on commit 3fb59e5). cap_halved_slope catches the same patch through ramp_capacitance.
 - The least-squares fit on relative error lets the offset b follow the 100 pA point, so an error there shows mostly at the next current (a 1 % error at 100 pA gives 0.23 % at 316 pA in the unit cases).
+- VSN takes a kick of 0.8 mV to 1.1 mV at each reset through the mirror's output and settles within about 3 us (fe_linearity at 10 nA, every corner and temperature). The shift generator's step row with the mirror and the splitter on VSN has not been run on the front end.
 - fe_startup, fe_static and the crossings of the ranges come next. The converter's behaviour after a slow supply ramp and its current at ff and 85 C have not been run.

@@ -1,9 +1,7 @@
-import hdl21 as h
-
 from .bias_sizes import BiasSizes, check_sizes, segments
 from .cell import Cell
 from .mim import MIM, MimParams
-from .schematic import DEVICES, PNP, RES_XHIGH, ResistorParams, mos, to_spice
+from .schematic import PNP, RES_XHIGH, Block, ResistorParams, to_spice
 
 PORTS = ("VDD", "VSS", "VSN", "V_lo", "V_hi", "ibias", "icas", "icomp", "idelay", "ibuf")
 UNIT_OUTPUTS = ("ibias", "icomp", "idelay", "ibuf")     # 50 nA copies of the extractor each
@@ -14,28 +12,15 @@ INNER = ("pg", "ng", "sg", "x", "y", "start", "ref_start", "tail", "load", "pr",
 def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
     """Hdl21 module of the bias block: extractor, start-up, reference and shift generator."""
     check_sizes(sizes)
-    module = h.Module(name=name)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for net in INNER:
-        module.add(h.Signal(name=net))
-    nets = {signal.name: signal for signal in list(module.ports.values()) + list(module.signals.values())}
-
-    def net(name):
-        if name not in nets:
-            nets[name] = module.add(h.Signal(name=name))
-        return nets[name]
-
-    def fet(instance, model, w, l, d, g, s, b):
-        device = mos(DEVICES[model], w, l)
-        module.add(device(d=net(d), g=net(g), s=net(s), b=net(b)), name=instance)
+    block = Block(name, PORTS, INNER)
+    net, fet = block.net, block.fet
 
     def resistor(instance, length, top, bottom):
         count, piece = segments(length, sizes.segment_l)
         ends = [top, *[f"{instance}_{index}" for index in range(1, count)], bottom]
         for index in range(count):
             unit = RES_XHIGH(ResistorParams(w=sizes.resistor_w, l=piece))
-            module.add(unit(r0=net(ends[index]), r1=net(ends[index + 1]), sub=net("VSS")), name=f"{instance}{index}")
+            block.add(unit(r0=net(ends[index]), r1=net(ends[index + 1]), sub=net("VSS")), f"{instance}{index}")
 
     def unit_source(instance, drain, w=None):
         fet(instance, "pfet_01v8_lvt", w or sizes.unit_w, sizes.unit_l, drain, "pg", "VDD", "VDD")
@@ -91,9 +76,9 @@ def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
     fet("mla", "pfet_01v8_lvt", sizes.load_w, sizes.load_l, "load", "load", "VDD", "VDD")
     fet("mlb", "pfet_01v8_lvt", sizes.load_w, sizes.load_l, "pr", "load", "VDD", "VDD")
 
-    module.add(PNP()(c=net("VSS"), b=net("VSS"), e=net("a")), name="q1")
+    block.add(PNP()(c=net("VSS"), b=net("VSS"), e=net("a")), "q1")
     for index in range(sizes.pnp_ratio):
-        module.add(PNP()(c=net("VSS"), b=net("VSS"), e=net("e2")), name=f"q2_{index}")
+        block.add(PNP()(c=net("VSS"), b=net("VSS"), e=net("e2")), f"q2_{index}")
     resistor("r1a", sizes.r1_l, "a", "VSS")
     resistor("r1b", sizes.r1_l, "b", "VSS")
     resistor("r2", sizes.r2_l, "b", "e2")
@@ -102,7 +87,7 @@ def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
     resistor("rhi", sizes.high_l, "V_hi", "tap")
     resistor("rlo", sizes.low_l, "tap", "VSS")
     resistor("rf", sizes.filter_l, "tap", "V_lo")
-    module.add(MIM(MimParams(w=sizes.filter_cap_w, l=sizes.filter_cap_l))(c0=net("V_lo"), c1=net("VSS")), name="cf")
+    block.add(MIM(MimParams(w=sizes.filter_cap_w, l=sizes.filter_cap_l))(c0=net("V_lo"), c1=net("VSS")), "cf")
 
     # SHIFT GENERATOR
     # A flipped follower holds VSN at the drop of a reference copy across R0. The replica diode
@@ -118,14 +103,13 @@ def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
     # Without a capacitor the loop oscillated between 0.10 V and 0.38 V. Its damping grows with the
     # capacitance on the follower's drain over that on VSN, so the capacitor sits on the drain, and
     # it holds with 3 pF more on VSN, where the front end adds the mirror's sources.
-    module.add(MIM(MimParams(w=sizes.shift_cap_w, l=sizes.shift_cap_l))(c0=net("shift_drain"), c1=net("VSS")),
-               name="cs")
+    block.add(MIM(MimParams(w=sizes.shift_cap_w, l=sizes.shift_cap_l))(c0=net("shift_drain"), c1=net("VSS")), "cs")
 
     # OUTPUTS
     for port in UNIT_OUTPUTS:
         unit_source(f"mp_{port}", port, sizes.output_w)
     unit_source("mp_icas", "icas", sizes.cascode_w)
-    return module
+    return block.module
 
 
 def bias(sizes: BiasSizes = BiasSizes()):

@@ -90,6 +90,17 @@ COUNTS = ("pair_ratio", "triode_stack", "diode_stack", "pnp_ratio")
 LENGTHS = ("segment_l", "r1_l", "r2_l", "high_l", "low_l", "filter_l", "shift_r_l")
 
 
+def check_devices(sizes, device_of, shortest, block):
+    """Raise where a device's W or L is below the kit's minimum, or its L below shortest."""
+    for prefix, device in device_of.items():
+        min_w, min_l = MINIMUM[device]
+        w, l = getattr(sizes, f"{prefix}_w"), getattr(sizes, f"{prefix}_l")
+        if w < min_w:
+            raise ValueError(f"{prefix}_w = {w:g} um is below the {min_w:g} um minimum of {device}")
+        if l < max(min_l, shortest):
+            raise ValueError(f"{prefix}_l = {l:g} um is below {max(min_l, shortest):g} um for {device} in {block}")
+
+
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"{name} must be a number of micrometres, got {value!r}")
@@ -108,13 +119,7 @@ def check_sizes(sizes: BiasSizes):
             if abs(value / rules.GRID - round(value / rules.GRID)) > 1e-6:
                 raise ValueError(f"{field.name} = {value:g} um is off the {rules.GRID:g} um grid")
 
-    for prefix, device in DEVICE_OF.items():
-        min_w, min_l = MINIMUM[device]
-        w, l = getattr(sizes, f"{prefix}_w"), getattr(sizes, f"{prefix}_l")
-        if w < min_w:
-            raise ValueError(f"{prefix}_w = {w:g} um is below the {min_w:g} um minimum of {device}")
-        if l < max(min_l, LEAKAGE_MIN_L):
-            raise ValueError(f"{prefix}_l = {l:g} um is below {max(min_l, LEAKAGE_MIN_L):g} um for {device} in the bias block")
+    check_devices(sizes, DEVICE_OF, LEAKAGE_MIN_L, "the bias block")
     for name, device in WIDTHS.items():
         if getattr(sizes, name) < MINIMUM[device][0]:
             raise ValueError(f"{name} = {getattr(sizes, name):g} um is below the {MINIMUM[device][0]:g} um minimum of {device}")

@@ -1,8 +1,6 @@
-import hdl21 as h
-
 from .converter_sizes import ConverterSizes, check_sizes
 from .mim import GROUPS, UNIT, mim_schematic
-from .schematic import DEVICES, mos
+from .schematic import Block
 
 PORTS = ("VDD", "VSS", "ramp", "V_lo", "V_hi", "icomp", "idelay", "ibuf", "fout")
 INNER = ("res", "vbp", "comp_tail", "comp_diode", "comp_out", "trip", "feedback", "stretch_p", "stretch", "delayed", "delayed_n",
@@ -12,21 +10,8 @@ INNER = ("res", "vbp", "comp_tail", "comp_diode", "comp_out", "trip", "feedback"
 def converter_schematic(sizes: ConverterSizes = ConverterSizes(), name="converter"):
     """Hdl21 module of the sawtooth converter: C_int and C_res, comparator, delay chain, reset and V_hi buffer."""
     check_sizes(sizes)
-    module = h.Module(name=name)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for net in INNER:
-        module.add(h.Signal(name=net))
-    nets = {signal.name: signal for signal in list(module.ports.values()) + list(module.signals.values())}
-
-    def net(name):
-        if name not in nets:
-            nets[name] = module.add(h.Signal(name=name))
-        return nets[name]
-
-    def fet(instance, model, w, l, d, g, s, b):
-        device = mos(DEVICES[model], w, l)
-        module.add(device(d=net(d), g=net(g), s=net(s), b=net(b)), name=instance)
+    block = Block(name, PORTS, INNER)
+    net, fet = block.net, block.fet
 
     def bias_copy(instance, drain, gate):
         fet(instance, "nfet_01v8", sizes.bias_w, sizes.bias_l, drain, gate, "VSS", "VSS")
@@ -34,7 +19,7 @@ def converter_schematic(sizes: ConverterSizes = ConverterSizes(), name="converte
     # CAPACITORS
     # C_int and C_res are the two groups of the MiM unit array, so the swing is a ratio of units.
     array = mim_schematic(UNIT, UNIT, GROUPS, "VSS", "converter_caps")
-    module.add(array(c_int=net("ramp"), c_res=net("res"), VSS=net("VSS")), name="caps")
+    block.add(array(c_int=net("ramp"), c_res=net("res"), VSS=net("VSS")), "caps")
 
     # BIAS
     bias_copy("mdiode_comp", "icomp", "icomp")
@@ -99,4 +84,4 @@ def converter_schematic(sizes: ConverterSizes = ConverterSizes(), name="converte
     fet("mbn", "nfet_01v8_lvt", sizes.buffer_input_w, sizes.buffer_input_l, "res", "res", "buffer_tail", "VSS")
     fet("mbd", "pfet_01v8_lvt", sizes.buffer_load_w, sizes.buffer_load_l, "buffer_diode", "buffer_diode", "VDD", "VDD")
     fet("mbo", "pfet_01v8_lvt", sizes.buffer_load_w, sizes.buffer_load_l, "res", "buffer_diode", "VDD", "VDD")
-    return module
+    return block.module

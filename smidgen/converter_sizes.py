@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, fields
 
 from . import rules
-from .bias_sizes import MINIMUM
+from .bias_sizes import check_devices
 
 LOGIC_MIN_L = 0.5               # logic and switch drivers leak into the static budget at ff and 85 C
 
@@ -80,12 +80,5 @@ def check_sizes(sizes: ConverterSizes):
         if abs(value / rules.GRID - round(value / rules.GRID)) > 1e-6:
             raise ValueError(f"{field.name} = {value:g} um is off the {rules.GRID:g} um grid")
 
-    for prefix, device in DEVICE_OF.items():
-        min_w, min_l = MINIMUM[device]
-        w, l = getattr(sizes, f"{prefix}_w"), getattr(sizes, f"{prefix}_l")
-        if w < min_w:
-            raise ValueError(f"{prefix}_w = {w:g} um is below the {min_w:g} um minimum of {device}")
-        if l < max(min_l, LOGIC_MIN_L):
-            raise ValueError(f"{prefix}_l = {l:g} um is below {max(min_l, LOGIC_MIN_L):g} um for {device} in the converter")
-
+    check_devices(sizes, DEVICE_OF, LOGIC_MIN_L, "the converter")
     return sizes

@@ -1,5 +1,3 @@
-import hdl21 as h
-
 from .bias import bias_schematic
 from .bias_sizes import BiasSizes
 from .cell import Cell
@@ -7,7 +5,7 @@ from .converter import converter_schematic
 from .converter_sizes import ConverterSizes
 from .mirror import mirror_schematic
 from .mirror_sizes import MirrorSizes
-from .schematic import to_spice
+from .schematic import Block, to_spice
 
 PORTS = ("VDD", "VSS", "iin", "iref", "w2", "w1", "w0", "cal", "test", "itest", "fout")
 INNER = ("VSN", "V_lo", "V_hi", "ibias", "icas", "icomp", "idelay", "ibuf", "ramp")
@@ -16,31 +14,27 @@ INNER = ("VSN", "V_lo", "V_hi", "ibias", "icas", "icomp", "idelay", "ibuf", "ram
 def frontend_schematic(mirror_sizes=MirrorSizes(), bias_sizes=BiasSizes(), converter_sizes=ConverterSizes(),
                        name="frontend"):
     """Hdl21 module of the front end: the nMOS shifted-source mirror, the bias block and the converter."""
-    module = h.Module(name=name)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    for net in INNER:
-        module.add(h.Signal(name=net))
-    net = {signal.name: signal for signal in list(module.ports.values()) + list(module.signals.values())}
+    block = Block(name, PORTS, INNER)
+    net = block.nets
 
     # The mirror sinks its copy of the sensor current from the ramp. Its cascode bias diode
     # takes icas and returns it into VSN.
     mirror = mirror_schematic(mirror_sizes)
-    module.add(mirror(VDD=net["VDD"], VSS=net["VSS"], VSN=net["VSN"], iin=net["iin"], iout=net["ramp"],
-                      ibias=net["ibias"], vcas=net["icas"]), name="mirror")
+    block.add(mirror(VDD=net["VDD"], VSS=net["VSS"], VSN=net["VSN"], iin=net["iin"], iout=net["ramp"],
+                     ibias=net["ibias"], vcas=net["icas"]), "mirror")
 
     bias = bias_schematic(bias_sizes)
-    module.add(bias(**{port: net[port] for port in ("VDD", "VSS", "VSN", "V_lo", "V_hi", "ibias", "icas", "icomp",
-                                                    "idelay", "ibuf")}), name="bias")
+    block.add(bias(**{port: net[port] for port in ("VDD", "VSS", "VSN", "V_lo", "V_hi", "ibias", "icas", "icomp",
+                                                   "idelay", "ibuf")}), "bias")
 
     converter = converter_schematic(converter_sizes)
-    module.add(converter(**{port: net[port] for port in ("VDD", "VSS", "ramp", "V_lo", "V_hi", "icomp", "idelay",
-                                                         "ibuf", "fout")}), name="converter")
+    block.add(converter(**{port: net[port] for port in ("VDD", "VSS", "ramp", "V_lo", "V_hi", "icomp", "idelay",
+                                                        "ibuf", "fout")}), "converter")
 
     # CALIBRATION AND TEST
     # The splitter, the sensor's replica input stage and the cal and test switches come with the
     # calibration path. Until then iref, w2 to w0, cal, test and itest are ports with nothing on them.
-    return module
+    return block.module
 
 
 def frontend():

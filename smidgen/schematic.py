@@ -35,6 +35,33 @@ def mos(model, w, l):
     return model(MosParams(w=round(float(w), 3), l=round(float(l), 3)))
 
 
+class Block:
+    """An Hdl21 module under construction, whose inner nets are made on first use."""
+
+    def __init__(self, name, ports, inner=()):
+        self.module = h.Module(name=name)
+        for port in ports:
+            self.module.add(h.Port(name=port))
+        for net in inner:
+            self.module.add(h.Signal(name=net))
+        self.nets = {signal.name: signal for signal in list(self.module.ports.values()) + list(self.module.signals.values())}
+
+    def net(self, name):
+        if name not in self.nets:
+            self.nets[name] = self.module.add(h.Signal(name=name))
+        return self.nets[name]
+
+    # Hdl21 keeps only the last of two instances of one name, so a repeated name raises here.
+    def add(self, instance, name):
+        if name in self.module.instances:
+            raise ValueError(f"{self.module.name} has an instance {name} already")
+        self.module.add(instance, name=name)
+
+    def fet(self, instance, model, w, l, d, g, s, b):
+        device = mos(DEVICES[model], w, l)
+        self.add(device(d=self.net(d), g=self.net(g), s=self.net(s), b=self.net(b)), instance)
+
+
 def to_spice(module):
     """Netlist an Hdl21 module as SPICE text."""
     text = io.StringIO()

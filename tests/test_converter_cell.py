@@ -9,7 +9,7 @@ from smidgen.converter_sizes import COUNTS, ConverterSizes
 from smidgen.frontend import PORTS as FRONTEND_PORTS
 from smidgen.frontend import frontend_schematic
 from smidgen.mim import UNIT
-from smidgen.schematic import to_spice
+from smidgen.schematic import Block, to_spice
 
 KIT = "sky130_fd_pr__"
 
@@ -185,3 +185,10 @@ def test_build_writes_the_frontend_netlist_and_no_layout(tmp_path):
     assert (tmp_path / "netlist" / "frontend.spice").is_file()
     assert not (tmp_path / "gds" / "frontend.gds").exists()
     assert not (tmp_path / "netlist" / "frontend.picoampere").exists()
+
+
+def test_a_repeated_instance_name_raises():
+    block = Block("twice", ("a", "b"))
+    block.fet("m1", "nfet_01v8", 1.0, 1.0, "a", "b", "a", "a")
+    with pytest.raises(ValueError, match="twice has an instance m1 already"):
+        block.fet("m1", "nfet_01v8", 2.0, 1.0, "b", "a", "b", "b")
