@@ -158,7 +158,10 @@ def linearity_point(path, count, vdd=None):
     supply = table["supply"][0]
     rises, pairs = pulses(wave, supply, path)
 
-    # The ramp starts just above V_lo, so the first pulse is a real reset.
+    # The ramp starts just above V_lo with the comparator released, so the first pulse is a real
+    # reset. A comparator that started tripped would have joined the ramp's start to the reservoir.
+    if wave.fout[0] > supply / 2:
+        raise MeasureError(f"{path}: fout is high at the start, so the comparator started tripped")
     above = table["ramp"][0] - table["v_lo"][0]
     if not START_ABOVE[0] < above <= START_ABOVE[1]:
         raise MeasureError(f"{path}: the ramp starts {1000 * above:.1f} mV above V_lo, not within "

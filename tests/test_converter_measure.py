@@ -142,6 +142,7 @@ def test_ramp_start_just_inside_the_window():
     ("linearity_ratio_low", "output is 0.499 times the sensor current"),
     ("linearity_ratio_high", "output is 2.001 times the sensor current"),
     ("linearity_iin_below_vsn", r"v\(iin\) = 0.249 V lies outside VSN = 0.25 V"),
+    ("linearity_tripped_at_start", "fout is high at the start"),
     ("linearity_from_316p", "runs from 3.16228e-10 A to 1e-08 A, not from 1e-10 A"),
 ])
 def test_broken_linearity_run_fails(case, message):

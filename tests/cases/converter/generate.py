@@ -148,6 +148,9 @@ def main():
     below = point(CURRENTS[0], 2)
     below[3][5] = VSN - 1e-3
     first_point("linearity_iin_below_vsn", below)
+    tripped = point(CURRENTS[0], 2)
+    tripped[0][2] = VDD
+    first_point("linearity_tripped_at_start", tripped)
 
     # GARBLED FILES
     garbled = [[f"{value:.10e}" for value in row] for row in point(CURRENTS[0], 2)]
