@@ -142,7 +142,7 @@ fe_linearity measures c_ramp_pf at every current as the charge that the mirror's
 Benches
 -------
 
-Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. The bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. Each transient starts from ``.ic`` on the ramp 10 mV above V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one.
+Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. The bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. Each transient starts from ``.ic`` on the ramp 10 mV above V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
 
 **fe_linearity** runs 5 currents from 100 pA to 10 nA, log-spaced, in one ngspice process per corner and temperature (``make linearity-full`` runs 17). It counts one period at 100 pA and two at the others, fits f = a I + b by least squares on relative error and prints the largest error as line_error_pct (row 2). It also prints c_ramp_pf at every current, the frequencies at 100 pA and 10 nA, and at 10 nA the timing of the first reset: comparator_delay_us (from the moment the ramp, falling at its measured slope from its start, reaches V_lo, to the rise of fout), held_reset_us (the width of fout) and their sum dead_time_us.
 

@@ -379,8 +379,8 @@ These cases came up while the sawtooth converter was designed on schematic and r
    * - C5
      - The ramp's start 10 mV above V_lo lies inside the comparator's hysteresis, and an operating point with the comparator tripped joined the ramp's initial condition to the reservoir. The first periods at 10 nA then came out up to 38 % short while the buffer restored the reservoir.
      - medium
-     - The benches start the comparator released by a nodeset, and fe_linearity fails a run whose ramp starts outside 0 mV to 30 mV above V_lo.
-     - fe_linearity's check of the start; the unit cases of the start window.
+     - The benches start the comparator released by a nodeset, and fe_linearity fails a run whose fout is high at the start or whose ramp starts outside 0 mV to 30 mV above V_lo.
+     - fe_linearity's checks of the start; their unit cases.
    * - C6
      - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD.
      - medium
