@@ -28,8 +28,11 @@ Cout fout 0 50f
 * OPERATING POINT
 * The bias block has states with no current, so its operating point starts from the running
 * state, from a nodeset that follows temperature as in bias_dc, and the mirror's loop starts
-* from the hand values of iin and G. The comparator starts released, and the ramp 10 mV above
-* V_lo, so the first pulse comes soon and begins with a full reservoir.
+* from the hand values of iin and G. The comparator starts released, and the ramp 40 mV above
+* this run's V_lo, so the first pulse comes soon and begins with a full reservoir. The comparator's
+* threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and
+* -40 C started tripped from 10 mV. V_lo itself moves by several mV from sample to sample, so
+* the start is set from V_lo at the start of a first, short transient.
 .param point=27
 .nodeset v(xdut.xbias.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
 + v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
@@ -42,10 +45,14 @@ Cout fout 0 50f
 + v(iin)=1.1 v(xdut.xmirror.G)=0.5
 + v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={vdd} v(xdut.xconverter.delayed)=0
 + v(xdut.xconverter.rst)={vdd} v(xdut.xconverter.res)=1.25
-.ic v(xdut.ramp)=0.81
+.param ramp_start=0.84
+.ic v(xdut.ramp)={ramp_start}
 
 * The kit's res_xhigh_po needs a shunt of 1e-15 S on every node under signoff's HSPICE
-* compatibility (as in bias_dc). The held reset is set by nodes that move on tens of nA, and
+* compatibility (as in bias_dc). On one mismatch sample a transient took one step into another
+* solution of the bias block (V_lo from 0.805 V to 1.15 V between two samples, with nothing
+* moving in the converter), which a tenth of the step did not do. A point whose V_lo moves by
+* more than 5 mV is therefore run again at a tenth of the step, and the bench prints how many were. The held reset is set by nodes that move on tens of nA, and
 * with the default reltol the same reset came out up to a third longer or shorter from one
 * pulse to the next, so the tolerance is tighter.
 .option itl1=300 reltol=1e-5 rshunt=1e15
@@ -57,21 +64,38 @@ set wr_vecnames
 * Five currents from 100 pA to 10 nA; make linearity-full sets 17. The first pulse starts the
 * count, one period is counted at the lowest current and two at every other.
 let points = 5
+let index = 0
+let retried = 0
 alterparam point = $temp
+reset
+tran 1n 2n
+let start = v(xdut.V_lo)[0] + 0.04
+alterparam ramp_start = $&start
 save v(xdut.ramp) v(fout) v(xdut.V_lo) v(xdut.VSN) v(iin) v(VDD) i(vsensor)
 + @m.xdut.xmirror.xmcb0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmcb1.msky130_fd_pr__nfet_01v8[id]
-let index = 0
 while index < points
   let current = 1e-10 * 100 ^ (index / (points - 1))
   let count = 2
   if index = 0
     let count = 1
   end
-  let stop = 1.25e-12 * (0.01 + 0.4 * count) / current + 3e-6
+  let stop = 1.25e-12 * (0.04 + 0.4 * count) / current + 3e-6
   let step = stop / 2e3
+  let fine = stop / 2e4
+
+  * Shell variables, because a vector of this plot is not found once the transient has made a new one.
+  set stop_text = "$&stop"
+  set fine_text = "$&fine"
+  set current_text = "$&current"
   alterparam iin = $&current
   reset
   tran $&step $&stop 0 $&step
+  let spread = vecmax(v(xdut.V_lo)) - vecmin(v(xdut.V_lo))
+  if spread > 5e-3
+    echo "note: V_lo moved by $&spread V at $current_text A, so the point is run again at a tenth of the step"
+    let retried = retried + 1
+    tran $fine_text $stop_text 0 $fine_text
+  end
   let time_s = time
   let ramp = v(xdut.ramp)
   let fout = v(fout)
@@ -85,6 +109,7 @@ while index < points
   wrdata $file ramp fout v_lo vsn input_node supply input output
   let index = index + 1
 end
+echo "retried_points = $&retried"
 .endc
 
 .end

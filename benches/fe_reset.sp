@@ -30,8 +30,11 @@ Cout fout 0 50f
 * OPERATING POINT
 * The bias block has states with no current, so its operating point starts from the running
 * state, from a nodeset that follows temperature as in bias_dc, and the mirror's loop starts
-* from the hand values of iin and G. The comparator starts released, and the ramp 10 mV above
-* V_lo, so the first pulse comes soon and begins with a full reservoir.
+* from the hand values of iin and G. The comparator starts released, and the ramp 40 mV above
+* this run's V_lo, so the first pulse comes soon and begins with a full reservoir. The comparator's
+* threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and
+* -40 C started tripped from 10 mV. V_lo itself moves by several mV from sample to sample, so
+* the start is set from V_lo at the start of a first, short transient.
 .param point=27
 .nodeset v(xdut.xbias.pg)={supply-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
 + v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
@@ -44,10 +47,12 @@ Cout fout 0 50f
 + v(iin)=1.1 v(xdut.xmirror.G)=0.5
 + v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={supply} v(xdut.xconverter.delayed)=0
 + v(xdut.xconverter.rst)={supply} v(xdut.xconverter.res)=1.25
-.ic v(xdut.ramp)=0.81
+.param ramp_start=0.84
+.ic v(xdut.ramp)={ramp_start}
 
 * The kit's res_xhigh_po needs a shunt of 1e-15 S on every node under signoff's HSPICE
-* compatibility (as in bias_dc). The held reset is set by nodes that move on tens of nA, and
+* compatibility (as in bias_dc). A supply whose V_lo moves by more than 5 mV is run again at a
+* tenth of the step, as in fe_linearity. The held reset is set by nodes that move on tens of nA, and
 * with the default reltol the same reset came out up to a third longer or shorter from one
 * pulse to the next, so the tolerance is tighter.
 .option itl1=300 reltol=1e-5 rshunt=1e15
@@ -58,19 +63,32 @@ set wr_vecnames
 
 * At 1 nA the second reset comes about 400 us after the first, which has restored the reservoir.
 alterparam point = $temp
-save v(xdut.ramp) v(fout) v(VDD)
+save v(xdut.ramp) v(fout) v(VDD) v(xdut.V_lo)
 let index = 0
+let retried = 0
 foreach level 1.62 1.8 1.98
   alterparam supply = $level
   reset
-  tran 0.5u 520u 0 0.5u
+  tran 1n 2n
+  let start = v(xdut.V_lo)[0] + 0.04
+  alterparam ramp_start = $&start
+  reset
+  tran 0.5u 560u 0 0.5u
+  let spread = vecmax(v(xdut.V_lo)) - vecmin(v(xdut.V_lo))
+  if spread > 5e-3
+    echo "note: V_lo moved by $&spread V at $level V, so the supply is run again at a tenth of the step"
+    let retried = retried + 1
+    tran 50n 560u 0 50n
+  end
   let ramp = v(xdut.ramp)
   let fout = v(fout)
   let supply = v(VDD)
+  let v_lo = v(xdut.V_lo)
   set file = fe_reset_{$&index}.txt
-  wrdata $file ramp fout supply
+  wrdata $file ramp fout supply v_lo
   let index = index + 1
 end
+echo "retried_supplies = $&retried"
 .endc
 
 .end

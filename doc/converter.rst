@@ -36,7 +36,7 @@ Circuit
 
 **Capacitors.** C_int and C_res are the two groups of the MiM unit array of the primitives (16 and 80 units of cap_mim_m3_1, 5.44 um square), so the swing is a ratio of units of one array. Both bottom plates are on VSS.
 
-**Comparator.** An nMOS pair (nfet_01v8_lvt 4/1) compares the ramp with V_lo on a tail of four icomp copies (200 nA). The ramp drives the diode side of the pfet_01v8_lvt load, so the node that swings is on the V_lo side and the ramp sees little kickback. The second stage is a pfet equal to the load on a sink of four icomp copies, so it trips where the pair balances. It draws its sink current only while the comparator is tripped. Once the second stage rises, a feedback switch sinks about 25 nA from the first stage, which speeds the edge and gives a small hysteresis.
+**Comparator.** An nMOS pair (nfet_01v8_lvt 4/1) compares the ramp with V_lo on a tail of four icomp copies (200 nA). The ramp drives the diode side of the pfet_01v8_lvt load, so the node that swings is on the V_lo side and the ramp sees little kickback. The second stage is a pfet equal to the load on a sink of four icomp copies, so it trips close to the pair's balance, about 1 mV to 3 mV below V_lo in runs of the converter alone. It draws its sink current only while the comparator is tripped. Once the second stage rises, a feedback switch sinks about 25 nA from the first stage, which speeds the edge and gives a small hysteresis.
 
 **Delay chain.** Two current-starved stages stretch the comparator's output (node trip). The first pulls its node (stretch) low at once and lets it rise on a pfet current source biased from idelay, with an nfet gate capacitor on the node. The second pulls its output (delayed) high at once and low on two idelay copies. Every path from VDD to VSS runs through one starved device, so no input level draws more than the stage's bias.
 
@@ -142,11 +142,13 @@ fe_linearity measures c_ramp_pf at every current as the charge that the mirror's
 Benches
 -------
 
-Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. The bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. Each transient starts from ``.ic`` on the ramp 10 mV above V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
+Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. The bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. Each transient starts from ``.ic`` on the ramp 40 mV above the run's own V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. V_lo is read at the start of a first, short transient, because it moves by several mV from one mismatch sample to the next. The start was 10 mV at first, but the comparator's threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and -40 C then started tripped. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
 
 **fe_linearity** runs 5 currents from 100 pA to 10 nA, log-spaced, in one ngspice process per corner and temperature (``make linearity-full`` runs 17). It counts one period at 100 pA and two at the others, fits f = a I + b by least squares on relative error and prints the largest error as line_error_pct (row 2). It also prints c_ramp_pf at every current, the frequencies at 100 pA and 10 nA, and at 10 nA the timing of the first reset: comparator_delay_us (from the moment the ramp, falling at its measured slope from its start, reaches V_lo, to the rise of fout), held_reset_us (the width of fout) and their sum dead_time_us.
 
 **fe_reset** runs 1 nA at supplies of 1.62 V, 1.8 V and 1.98 V in one process and takes the ramp's rise across the second reset, from its lowest level to its top within 1 us of the reset opening. It prints residual_pct, the largest change of that swing at 1.62 V and 1.98 V against 1.8 V, for the own row reset_residual. Its limit of 0.5 % is half of row 3, because the swing sets the frequency directly and the rest of row 3 is left to the reference and the dead time.
+
+On one mismatch sample a transient took one step into another solution of the bias block, and V_lo went from 0.805 V to 1.15 V between two time points while nothing moved in the converter. The same run at a tenth of the step kept V_lo within 0.1 mV. Both benches therefore run a transient again at a tenth of the step when V_lo moves by more than 5 mV in it, and print how many they ran again (retried_points, retried_supplies). The measurement fails a run in which V_lo still moves by more than 5 mV.
 
 The measurements are ``smidgen.converter_measure`` with its unit cases in ``tests/test_converter_measure.py``. Each transient's step is a two-thousandth of the run, and reltol is 1e-5. With the default reltol the same held reset came out up to a third longer or shorter from one pulse to the next. A step of a twenty-thousandth of the run gave the same frequencies within 0.001 % at tt and 27 C, in seven times the time.
 
@@ -281,6 +283,37 @@ The timing of the first reset at 10 nA, where the dead time weighs most, from th
 The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the bias block's current. At the crossings of ss and ff with -40 and 85 C and 1.62 and 1.98 V (``signoff sim ... fe_linearity --at vdd=1.62,1.98``, same sizes) the held reset ran from 0.093 us at ff, -40 C and 1.62 V to 0.187 us at ss, 85 C and 1.98 V, t_dead from 0.307 us to 0.478 us, and the line error from 0.29 % to 0.42 %.
 
 ``make linearity-full`` runs the same bench at 17 currents. On commit 3fb59e5 it gave line errors from 0.377 % (ss, -40 C) to 0.447 % (ff, 85 C) at the nine points, a little above the five currents' 0.329 % to 0.388 %, because more points meet the curvature of the dead time. c_ramp_pf and the timing were the same as with five currents.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/smidgen.toml fe_linearity --samples 40 --at temp=-40`` and the same for fe_reset ran on the sizes of this note, at tt and -40 C. fe_linearity held on every sample: the line error ran from 0.055 % to 0.460 %, c_ramp_pf from 1.0118 pF to 1.0129 pF and the held reset from 0.106 us to 0.163 us. The frequency at 100 pA spread from 245.6 Hz to 281.2 Hz with the comparator's threshold and the reference's V_lo and V_hi, a gain that the calibration takes out. One sample's point at 316 pA was run again at a tenth of the step (see Benches) and then gave 0.278 %.
+
+fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5 % (0.60 %, 0.62 %, 0.62 %, 0.88 % and 1.05 %), each at 1.62 V, and one (sample 4) failed at 1.98 V because its comparator started tripped even 40 mV above V_lo. On the worst sample the comparator's threshold moved by 1.9 mV against V_lo and the reservoir by 1.2 mV against V_hi from 1.62 V to 1.8 V, while V_hi - V_lo stayed within 0.1 mV. The row reset_residual_samples holds this case in signoff/pending. Three larger comparators were run on the same 40 samples, with the rest of the converter unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparator (input pair, load and second stage)
+     - worst reset residual on 40 samples
+     - nominal line error and t_dead
+   * - 4/1 and 1/1, this note
+     - 1.05 %, one sample not run
+     - 0.33 % to 0.39 %, 0.33 us to 0.46 us (nine points)
+   * - 4/2 and 1/2
+     - 0.78 %, one sample not run
+     - not run
+   * - 8/2 and 2/2
+     - 0.52 %, every sample run
+     - 0.64 % to 0.68 %, 0.61 us to 0.77 us (nine points)
+   * - 8/2 and 2/4
+     - 0.40 %, every sample run
+     - 1.01 % and 1.17 us at ss, 85 C and 1.98 V
+   * - 8/2 and 2/4 with a tail of 400 nA
+     - not run
+     - 0.74 % to 0.79 %, 0.61 us to 0.78 us (nine points)
+
+The larger pair lowers the threshold's spread, and the longer load raises the first stage's gain, so the supply moves the threshold less. Both slow the comparator, because its first stage then charges more gate capacitance, and a larger tail did not win the speed back. The note keeps the 4/1 pair, which meets the plan's t_dead of 0.5 us at every corner, until a faster first stage (a cascode on the load, or a preamplifier) can take the larger devices.
 
 Design steps
 ------------

@@ -377,10 +377,10 @@ These cases came up while the sawtooth converter was designed on schematic and r
      - fe_linearity and fe_reset run with reltol 1e-5. A step ten times finer gave the same frequencies within 0.001 % at tt and 27 C.
      - Every sign-off run of fe_linearity and fe_reset.
    * - C5
-     - The ramp's start 10 mV above V_lo lies inside the comparator's hysteresis, and an operating point with the comparator tripped joined the ramp's initial condition to the reservoir. The first periods at 10 nA then came out up to 38 % short while the buffer restored the reservoir.
+     - The ramp's start 10 mV above V_lo lies inside the comparator's hysteresis, and an operating point with the comparator tripped joined the ramp's initial condition to the reservoir. The first periods at 10 nA then came out up to 38 % short while the buffer restored the reservoir. On 40 mismatch samples at tt and -40 C the comparator's threshold spread by about 8 mV (sigma), V_lo moved by several mV, and 6 samples still started tripped with the start set 10 mV above each run's V_lo.
      - medium
-     - The benches start the comparator released by a nodeset, and fe_linearity fails a run whose fout is high at the start or whose ramp starts outside 0 mV to 30 mV above V_lo.
-     - fe_linearity's checks of the start; their unit cases.
+     - The benches start the comparator released by a nodeset, with the ramp 40 mV above the run's own V_lo, read from a first, short transient. fe_linearity fails a run whose fout is high at the start or whose ramp starts outside 0 mV to 50 mV above V_lo.
+     - fe_linearity's checks of the start and their unit cases; fe_linearity and fe_reset on 40 mismatch samples (converter note).
    * - C6
      - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD.
      - medium
@@ -396,3 +396,13 @@ These cases came up while the sawtooth converter was designed on schematic and r
      - medium
      - None yet. The current comes from itest once test mode exists, and junction areas on schematic come with the leakage step.
      - Not covered. Written in the converter note.
+   * - C9
+     - On 40 mismatch samples at tt and -40 C the swing moved by more than 0.5 % over the supply range on 5 samples (worst 1.05 %, at 1.62 V), because the comparator's threshold and the V_hi buffer's offset follow the supply there, and one sample's comparator started tripped 40 mV above V_lo at 1.98 V. The nominal netlist leaves 0.30 % to 0.34 % at every corner.
+     - medium
+     - None yet. Larger comparators bring the worst sample to 0.52 % (8/2 and 2/2) or 0.40 % (8/2 and 2/4) but stretch t_dead to 0.6 us to 1.2 us, past the plan's 0.5 us. A faster first stage is needed first.
+     - Own row reset_residual_samples, listed in signoff/pending; row 3 (fe_line) later, on samples too.
+   * - C10
+     - On one mismatch sample a transient took one step into another solution of the bias block (V_lo from 0.805 V to 1.15 V between two time points with nothing moving in the converter), and its point read 4.1 % from the line. A tenth of the step kept V_lo within 0.1 mV.
+     - medium
+     - Both benches run a transient again at a tenth of the step when V_lo moves by more than 5 mV and print how many they ran again. The measurement fails a run whose V_lo still moves by more than 5 mV.
+     - fe_linearity and fe_reset in every sign-off run; the unit cases of a moving V_lo.

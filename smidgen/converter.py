@@ -28,9 +28,9 @@ def converter_schematic(sizes: ConverterSizes = ConverterSizes(), name="converte
 
     # COMPARATOR
     # The ramp drives the diode side of the load, so the node that swings is on the V_lo side and
-    # the ramp sees little kickback. The second stage trips where the pair balances, because its
-    # pfet and sink copy the load and half the tail. Once it trips, the feedback switch sinks part
-    # of the tail from the first stage, which speeds the edge and gives a hysteresis of about 20 mV.
+    # the ramp sees little kickback. The second stage's pfet equals the load, so it trips close to
+    # the pair's balance. Once it trips, the feedback switch sinks part of the tail from the first
+    # stage, which speeds the edge and gives a small hysteresis.
     for index in range(sizes.tail_copies):
         bias_copy(f"mct{index}", "comp_tail", "icomp")
     fet("mip", "nfet_01v8_lvt", sizes.input_w, sizes.input_l, "comp_diode", "ramp", "comp_tail", "VSS")

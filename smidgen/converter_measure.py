@@ -14,11 +14,12 @@ LOW_COUNT = 1                   # periods counted at the lowest current
 COUNT = 2                       # periods counted at every other current
 SLOPE_HIGH = 1.1                # V, upper ramp level of the slope
 SLOPE_LOW = 0.9                 # V, lower ramp level of the slope
-START_ABOVE = (0.0, 0.03)       # V, the ramp's first level above v_lo, at least and at most
+START_ABOVE = (0.0, 0.05)       # V, the ramp's first level above v_lo, at least and at most
 RATIO_BAND = (0.5, 2.0)         # output over input current that a real mirror gives
+V_LO_STEADY = 5e-3              # V, largest move of V_lo within a run
 
 RESET_FILE = "fe_reset_{index}.txt"
-RESET_COLUMNS = ("time", "ramp", "fout", "supply")
+RESET_COLUMNS = ("time", "ramp", "fout", "supply", "v_lo")
 RESET_SUPPLIES = (1.62, 1.8, 1.98)   # V, nominal first
 SUPPLY_TOLERANCE = 1e-3         # V
 SETTLE = 1e-6                   # s, after the reset in which the ramp's top is taken
@@ -50,6 +51,14 @@ def check_time(time, path):
     for earlier, later in zip(time, time[1:]):
         if later <= earlier:
             raise MeasureError(f"{path}: the time does not rise at {later:g} s")
+
+
+def check_v_lo(v_lo, path):
+    """Raise where the bias block's V_lo leaves its first value within the run."""
+    moved = max(abs(value - v_lo[0]) for value in v_lo)
+    if moved > V_LO_STEADY:
+        raise MeasureError(f"{path}: V_lo moves by {1000 * moved:.1f} mV within the run, more than "
+                           f"{1000 * V_LO_STEADY:g} mV, so the bias block left its operating point")
 
 
 def pulses(wave, supply, path):
@@ -144,6 +153,8 @@ def read_point(path, vdd=None):
     if current <= 0 or max(abs(value - current) for value in inputs) > CURRENT_TOLERANCE * current:
         raise MeasureError(f"{path}: the sensor current is not one positive value")
 
+    check_v_lo(table["v_lo"], path)
+
     # The mirror's loop is judged on every sample, as in the mirror's own benches.
     for node, shift, supply in zip(table["input_node"], table["vsn"], table["supply"]):
         if not shift <= node <= supply:
@@ -233,6 +244,7 @@ def reset_swing(path, supply, count=2):
     supplies = table["supply"]
     if max(abs(value - supply) for value in supplies) > SUPPLY_TOLERANCE:
         raise MeasureError(f"{path}: the supply is not {supply:g} V throughout")
+    check_v_lo(table["v_lo"], path)
     wave = Wave(table["time"], table["ramp"], table["fout"])
     _, pairs = pulses(wave, supply, path)
     if len(pairs) < count:

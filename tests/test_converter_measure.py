@@ -125,7 +125,7 @@ def test_sweep():
 
 
 def test_ramp_start_just_inside_the_window():
-    # 29.9 mV above V_lo, inside 0 to 30 mV, and one period of 5 ms + 2 us
+    # 49.9 mV above V_lo, inside 0 to 50 mV, and one period of 5 ms + 2 us
     found = linearity_point(CASES / "linearity_start_just_inside" / "fe_linearity_0.txt", 1)
     assert found["frequency"] == pytest.approx(199.920, abs=1e-3)
     assert found["comparator_delay"] == pytest.approx(0.5e-6, abs=1e-12)
@@ -138,11 +138,12 @@ def test_ramp_start_just_inside_the_window():
     ("linearity_missing_column", "the header lacks vsn"),
     ("linearity_truncated", "the last line is cut off"),
     ("linearity_gap", "not numbered from 0 without a gap"),
-    ("linearity_start_just_outside", "starts 30.1 mV above V_lo, not within 0 to 30 mV"),
+    ("linearity_start_just_outside", "starts 50.1 mV above V_lo, not within 0 to 50 mV"),
     ("linearity_ratio_low", "output is 0.499 times the sensor current"),
     ("linearity_ratio_high", "output is 2.001 times the sensor current"),
     ("linearity_iin_below_vsn", r"v\(iin\) = 0.249 V lies outside VSN = 0.25 V"),
     ("linearity_tripped_at_start", "fout is high at the start"),
+    ("linearity_v_lo_moved", "V_lo moves by 5.1 mV within the run"),
     ("linearity_from_316p", "runs from 3.16228e-10 A to 1e-08 A, not from 1e-10 A"),
 ])
 def test_broken_linearity_run_fails(case, message):
@@ -168,6 +169,18 @@ def test_reset_residual(case, residual):
     found = reset(case)
     assert found["residual_pct"] == pytest.approx(residual, abs=1e-6)
     assert found["swing_mv"] == pytest.approx(400.0, abs=1e-6)
+
+
+def test_reset_whose_v_lo_moves_fails():
+    # V_lo 5.1 mV above its first value on the last sample of the 1.62 V run
+    with pytest.raises(MeasureError, match="V_lo moves by 5.1 mV within the run"):
+        reset("reset_v_lo_moved")
+
+
+def test_point_whose_v_lo_moves_just_less_than_the_limit_passes():
+    # V_lo 4.9 mV above its first value on one sample, inside 5 mV
+    found = linearity_point(CASES / "linearity_v_lo_just_steady" / "fe_linearity_0.txt", 1)
+    assert found["frequency"] > 0
 
 
 def test_reset_with_one_complete_pulse_fails():

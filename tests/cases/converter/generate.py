@@ -3,7 +3,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 NOTE = "# Written by generate.py in this folder."
 LINEARITY_COLUMNS = ("time", "ramp", "fout", "v_lo", "vsn", "input_node", "supply", "input", "output")
-RESET_COLUMNS = ("time", "ramp", "fout", "supply")
+RESET_COLUMNS = ("time", "ramp", "fout", "supply", "v_lo")
 HAND_COLUMNS = ("time", "ramp", "fout", "output")
 
 VDD = 1.8
@@ -13,7 +13,7 @@ NODE = 1.1                      # V, v(iin) held by the mirror's loop
 CURRENTS = tuple(100e-12 * 100 ** (index / 4) for index in range(5))
 CAPACITANCE = 1.25e-12          # F, C_int
 SWING = 0.4                     # V, reset level above V_lo
-START = 0.01                    # V, first ramp level above V_lo
+START = 0.04                    # V, first ramp level above V_lo, as in the benches
 DELAY = 0.5e-6                  # s, comparator
 HELD = 1.5e-6                   # s, width of the fout pulse
 EDGE = 5e-9                     # s, half the rise or fall time of fout
@@ -119,7 +119,7 @@ def reset_run(supply, swing, cut=None):
     # settling window whichever way the fall's crossing rounds.
     waves = sawtooth(RESET_CURRENT, tops, capacitance=RESET_CAPACITANCE, supply=supply, release=100e-9,
                      tail=5e-6, cut=cut)
-    return [[time, ramp, fout, supply] for time, ramp, fout in waves]
+    return [[time, ramp, fout, supply, V_LO] for time, ramp, fout in waves]
 
 
 def reset_runs(folder, swings, cut=None):
@@ -139,8 +139,8 @@ def main():
 
     # FIRST POINTS
     # Point 0 fails before the others are read, so these cases hold only their first file.
-    first_point("linearity_start_just_inside", point(CURRENTS[0], 2, start=0.0299))
-    first_point("linearity_start_just_outside", point(CURRENTS[0], 2, start=0.0301))
+    first_point("linearity_start_just_inside", point(CURRENTS[0], 2, start=0.0499))
+    first_point("linearity_start_just_outside", point(CURRENTS[0], 2, start=0.0501))
     first_point("linearity_ratio_low", point(CURRENTS[0], 2, ratio=0.499))
     first_point("linearity_ratio_high", point(CURRENTS[0], 2, ratio=2.001))
     first_point("linearity_no_pulse", point(CURRENTS[0], 0, tail=1e-3))
@@ -148,6 +148,10 @@ def main():
     below = point(CURRENTS[0], 2)
     below[3][5] = VSN - 1e-3
     first_point("linearity_iin_below_vsn", below)
+    for name, move in (("linearity_v_lo_just_steady", 4.9e-3), ("linearity_v_lo_moved", 5.1e-3)):
+        moved = point(CURRENTS[0], 2)
+        moved[-2][3] = V_LO + move
+        first_point(name, moved)
     tripped = point(CURRENTS[0], 2)
     tripped[0][2] = VDD
     first_point("linearity_tripped_at_start", tripped)
@@ -165,6 +169,10 @@ def main():
     reset_runs("reset_low_larger", (0.404, 0.400, 0.398))
     reset_runs("reset_high_larger", (0.399, 0.400, 0.406))
     reset_runs("reset_one_pulse", (0.400, 0.400, 0.400), cut=HELD / 2)
+    reset_runs("reset_v_lo_moved", (0.400, 0.400, 0.400))
+    moved = reset_run(RESET_SUPPLIES[0], 0.400)
+    moved[-1][4] = V_LO + 5.1e-3
+    write("reset_v_lo_moved", "fe_reset_0.txt", RESET_COLUMNS, moved)
 
 
 if __name__ == "__main__":
