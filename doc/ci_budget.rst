@@ -199,7 +199,7 @@ A bias_dc run takes about 20 s inside the loaded run: 52 operating points and th
 Converter
 ---------
 
-The converter adds the front end's schematic with the benches fe_linearity and fe_reset, their three rows at nine points each, and the faults cap_halved and cap_halved_slope. On fresh clones of commit 3fb59e5, ``bash .ci/run`` took 29.7 min of wall time on two cores with ``CI=true`` and an empty HOME (1780.8 s, 3336 s user), and 29.7 min with the plain PATH as well (1779.7 s), the two runs side by side on different pairs of cores. Both ended with SIGNOFF OPEN and exit 0, with 806 unit tests passing and ``guard ring: PASS mirror_island``.
+The converter adds the front end's schematic with the benches fe_linearity and fe_reset, four rows (three at nine points each, and reset_residual_samples on 40 samples), and the faults cap_halved and cap_halved_slope. On fresh clones of commit 2e72b14, ``bash .ci/run`` took 34.0 min of wall time on two cores with ``CI=true`` and an empty HOME (2038.8 s, 3862 s user), and 33.9 min with the plain PATH as well (2035.2 s), the two runs side by side on different pairs of cores. Both ended with SIGNOFF OPEN and exit 0, with 817 unit tests passing and ``guard ring: PASS mirror_island``. An earlier pair of runs on commit 3fb59e5, without the sampled row, took 29.7 min each.
 
 The checks of the sign-off in the first run, from its report.json:
 
@@ -214,18 +214,18 @@ The checks of the sign-off in the first run, from its report.json:
      - 0
    * - drc (7 cells, bias and frontend have no layout)
      - pass
-     - 5
+     - 8
    * - lvs
      - open (dnw_guard_ring, a 'tool:' row)
-     - 4
+     - 5
    * - pex
      - pass
-     - 4
-   * - spec (the runs of the bias block's section, and fe_linearity 9, fe_reset 9)
-     - open (mirror_cell_recovery at 85 C, the bias block's and the converter's rows for want of a layout, and the front end's other rows)
-     - 876
+     - 5
+   * - spec (the runs of the bias block's section, and fe_linearity 9, fe_reset 49 with 40 samples)
+     - open (mirror_cell_recovery at 85 C, reset_residual_samples, the bias block's and the converter's rows for want of a layout, and the front end's other rows)
+     - 1186
    * - faults (ring_segment_deleted, gate_jumper_unlabelled, shift_cap_removed, cap_halved, cap_halved_slope)
      - open (cap_halved, which row 2 is not expected to catch)
-     - 838
+     - 777
 
-Inside the loaded run an fe_linearity run took 29 s to 35 s (five transients, the one at 100 pA over 5.1 ms) and an fe_reset run 12 s to 14 s (three transients of 520 us), by the times of their files. Their ceilings are ``minutes = 3`` and ``minutes = 2``. The two new faults each rerun fe_linearity at nine points. The whole run stays about 30 minutes inside the hour.
+Inside the loaded run an fe_linearity run took 28 s to 39 s (five transients, the one at 100 pA over 5.4 ms) and an fe_reset run 13 s to 22 s (a short transient and one of 560 us at each of three supplies), by the times of their files. No run was run again for a jump of V_lo (retried_points and retried_supplies were 0 in every run). The ceilings are ``minutes = 3`` and ``minutes = 2``. The 40 samples of fe_reset add about 5 minutes, and the two new faults each rerun fe_linearity at nine points. The whole run stays about 26 minutes inside the hour.
