@@ -228,4 +228,4 @@ The checks of the sign-off in the first run, from its report.json:
      - open (cap_halved, which row 2 is not expected to catch)
      - 777
 
-Inside the loaded run an fe_linearity run took 28 s to 39 s (five transients, the one at 100 pA over 5.4 ms) and an fe_reset run 13 s to 22 s (a short transient and one of 560 us at each of three supplies), by the times of their files. No run was run again for a jump of V_lo (retried_points and retried_supplies were 0 in every run). The ceilings are ``minutes = 3`` and ``minutes = 2``. The 40 samples of fe_reset add about 5 minutes, and the two new faults each rerun fe_linearity at nine points. The whole run stays about 26 minutes inside the hour.
+Inside the loaded run an fe_linearity run took 28 s to 39 s (five transients, the one at 100 pA over 5.5 ms) and an fe_reset run 13 s to 22 s (a short transient and one of 560 us at each of three supplies), by the times of their files. No run was run again for a jump of V_lo (retried_points and retried_supplies were 0 in every run). The ceilings are ``minutes = 3`` and ``minutes = 2``. The 40 samples of fe_reset add about 5 minutes, and the two new faults each rerun fe_linearity at nine points. The whole run stays about 26 minutes inside the hour.

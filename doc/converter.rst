@@ -299,7 +299,7 @@ fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5
      - nominal line error and t_dead
    * - 4/1 and 1/1, this note
      - 1.05 %, one sample not run
-     - 0.33 % to 0.39 %, 0.33 us to 0.46 us (nine points)
+     - 0.33 % to 0.39 %, 0.35 us to 0.48 us (nine points)
    * - 4/2 and 1/2
      - 0.78 %, one sample not run
      - not run
@@ -321,7 +321,7 @@ Design steps
 Each of these changed the circuit or a bench. The design review's section Converter holds them as findings.
 
 - A pfet_01v8 load in the buffer left the reservoir at 1.09 V at ff, -40 C and 1.62 V, because the pfet's threshold is about 1.0 V there and the load's diode then sat below the pair's tail. The loads of the buffer and the comparator are pfet_01v8_lvt.
-- A reset of pfet_01v8_lvt settled the charge sharing in about 3 ns, but with its gate at 1.62 V and its source at 1.25 V it leaked 18 pA into the ramp at ff and 85 C, so c_ramp_pf read 1.21 pF at 100 pA. The pfet_01v8 of 8/0.5 leaks about 10 fA there and settles within the shortest held reset (about 0.14 us at ff and -40 C).
+- A reset of pfet_01v8_lvt settled the charge sharing in about 3 ns, but with its gate at 1.62 V and its source at 1.25 V it leaked 18 pA into the ramp at ff and 85 C, so c_ramp_pf read 1.21 pF at 100 pA. The pfet_01v8 of 8/0.5 leaks about 10 fA there and settles within the shortest held reset (0.12 us at ff and -40 C, and 0.09 us there at 1.62 V).
 - A chain of two starved inverters behind the comparator never passed the comparator's short trip (3 ns to 25 ns), so the reset was held for about 30 ns. The charge sharing did not finish, the ramp opened up to 34 mV below the reservoir at ss, -40 C and 1.62 V, and periods came out up to 8 % short. The chain became the stretcher with one starved edge per stage and the NOR gate.
 - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD. A pair of 8/8 gives 2.4 mV (a DC sweep of the converter alone at tt and 27 C). A self-cascoded load made no difference and was dropped.
 - With the ramp 10 mV above V_lo the comparator's operating point can sit on either side of its hysteresis. Started tripped, the reset joined the ramp's ``.ic`` to the reservoir in the operating point, and the first periods at 10 nA were 15 % short while the buffer slewed the reservoir back. The benches start the comparator released by a nodeset.

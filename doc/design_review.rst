@@ -359,7 +359,7 @@ These cases came up while the sawtooth converter was designed on schematic and r
    * - C1
      - A chain of two current-starved inverters behind the comparator never passed the comparator's short trip (3 ns to 25 ns), so the reset was held for about 30 ns. At ss, -40 C and 1.62 V the ramp opened 34 mV below the reservoir, and periods came out about 7 % short.
      - high
-     - The chain is a stretcher: the first stage falls at once and rises on a starved pfet, the second rises at once and falls on starved nfets, and a NOR of the trip and the stretched copy drives the reset. The reset is held for 0.14 us to 0.19 us (fe_linearity at 10 nA), and no path from VDD to VSS misses a starved device.
+     - The chain is a stretcher: the first stage falls at once and rises on a starved pfet, the second rises at once and falls on starved nfets, and a NOR of the trip and the stretched copy drives the reset. The reset is held for 0.12 us to 0.16 us (fe_linearity at 10 nA at every corner and temperature), and no path from VDD to VSS misses a starved device.
      - Row converter_linearity and own row reset_residual at every corner and temperature.
    * - C2
      - A reset pfet_01v8_lvt of 4/0.5, whose gate sits only 0.37 V above its source at 1.62 V, leaked 18 pA into the ramp at ff and 85 C, so the ramp capacitance read 1.21 pF at 100 pA.
@@ -384,7 +384,7 @@ These cases came up while the sawtooth converter was designed on schematic and r
    * - C6
      - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD.
      - medium
-     - A pair of 8/8, which leaves 2.4 mV. The swing then changes by at most 0.33 % over the supply range (fe_reset), against the own row's 0.5 %.
+     - A pair of 8/8, which leaves 2.4 mV. The swing then changes by at most 0.34 % over the supply range on the nominal netlist (fe_reset), against the own row's 0.5 %, and by up to 1.05 % on mismatch samples (C9).
      - Own row reset_residual; fe_line later.
    * - C7
      - The least-squares fit on relative error lets the offset b follow the 100 pA point, so a 1 % error at 100 pA shows as 0.23 % at 316 pA and not at its own point.
