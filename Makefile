@@ -6,7 +6,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-follower \
 	study-pmirror study-pair-leakage study-crossings study-poles study-vsn bias-table \
-	study-ramp linearity-full
+	study-ramp linearity-full study-static converter-crossings converter-crossings-ss converter-crossings-ff \
+	converter-crossings-mixed converter-crossings-reset-ss converter-crossings-reset-ff converter-crossings-reset-mixed
 
 all: signoff
 
@@ -151,6 +152,40 @@ study-ramp: build
 	cd build/studies/ramp && SPICE_USERINIT_DIR=. ngspice -b ramp_ac.sp > ramp_ac.log 2>&1
 	! grep -iE '^\s*(error|fatal)' build/studies/ramp/ramp_ac.log
 	grep -E '^ramp_ac|^[0-9]+\s' build/studies/ramp/ramp_ac.log
+
+# Supply current by branch from one operating point with the converter parked, at tt and 27 C,
+# beside fe_static's average over its transient at the same point
+study-static: build
+	mkdir -p build/studies/static
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/studies/static/.spiceinit
+	{ head -n 1 benches/studies/static_op.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".temp 27"; echo ".include ../../netlist/frontend.spice"; tail -n +2 benches/studies/static_op.sp; } > build/studies/static/static_op.sp
+	cd build/studies/static && SPICE_USERINIT_DIR=. ngspice -b static_op.sp > static_op.log 2>&1
+	! grep -iE '^\s*(error|fatal)' build/studies/static/static_op.log
+	grep -E '^static_op|^(extractor|shift|followers|reference|buffer|comparator_branch|delay|logic|total) ' build/studies/static/static_op.log
+	signoff sim signoff/smidgen.toml fe_static --corner tt --at temp=27 --schematic --samples 0 --out build/studies/static/sim \
+	  | grep -E '^fe_static'
+
+# The converter's benches at the crossings of the ranges, outside CI: ss at -40 C and 1.62 V,
+# ff at 85 C at both supply ends, and sf and fs at both temperature and supply ends. fe_reset
+# runs its own three supplies. The six parts are targets of their own, so make -j runs them
+# side by side.
+CROSSINGS := build/studies/converter_crossings
+CROSSING_SIM := signoff sim signoff/crossings.toml --schematic --samples 0 -j 4
+converter-crossings: converter-crossings-ss converter-crossings-ff converter-crossings-mixed \
+	converter-crossings-reset-ss converter-crossings-reset-ff converter-crossings-reset-mixed
+converter-crossings-ss: build
+	$(CROSSING_SIM) fe_linearity fe_startup --corner ss --at temp=-40 --at vdd=1.62 --out $(CROSSINGS)/ss_cold
+converter-crossings-ff: build
+	$(CROSSING_SIM) fe_linearity fe_startup --corner ff --at temp=85 --at vdd=1.62,1.98 --out $(CROSSINGS)/ff_hot
+converter-crossings-mixed: build
+	$(CROSSING_SIM) fe_linearity fe_startup --corner sf,fs --at temp=-40,85 --at vdd=1.62,1.98 --out $(CROSSINGS)/mixed
+converter-crossings-reset-ss: build
+	$(CROSSING_SIM) fe_reset --corner ss --at temp=-40 --out $(CROSSINGS)/reset_ss
+converter-crossings-reset-ff: build
+	$(CROSSING_SIM) fe_reset --corner ff --at temp=85 --out $(CROSSINGS)/reset_ff
+converter-crossings-reset-mixed: build
+	$(CROSSING_SIM) fe_reset --corner sf,fs --at temp=-40,85 --out $(CROSSINGS)/reset_mixed
 
 # fe_linearity at 17 currents from 100 pA to 10 nA, at tt, ss and ff by -40, 27 and 85 C
 linearity-full: build

@@ -40,9 +40,9 @@ Circuit
 
 **Delay chain.** Two current-starved stages stretch the comparator's output (node trip). The first pulls its node (stretch) low at once and lets it rise on a pfet current source biased from idelay, with an nfet gate capacitor on the node. The second pulls its output (delayed) high at once and low on two idelay copies. Every path from VDD to VSS runs through one starved device, so no input level draws more than the stage's bias.
 
-**Reset.** A NOR gate of trip and delayed drives the gate of the reset pfet (pfet_01v8 8/0.5). The reset is on while either input is high. It turns on with the comparator, is held while the ramp is below V_lo, and opens one stretch after the comparator releases, so no state of the converter can stop it. The reset pfet's source and body are the reservoir, in an n-well of its own, so its drive does not move with VDD. An inverter drives fout from the reset's gate.
+**Reset.** A NOR gate of trip and delayed drives the gate of the reset pfet (pfet_01v8 16/0.5). The reset is on while either input is high. It turns on with the comparator, is held while the ramp is below V_lo, and opens one stretch after the comparator releases, so no state of the converter can stop it. The reset pfet's source and body are the reservoir, in an n-well of its own, so its drive does not move with VDD. An inverter drives fout from the reset's gate.
 
-**V_hi buffer.** A follower (nfet_01v8_lvt pair 8/8 on two ibuf copies, pfet_01v8_lvt load 2/8) has the reservoir as its load capacitor and restores it between resets. The reset takes about 74 mV from the reservoir. The buffer slews it back at about 20 mV/us and settles within about 20 us, inside the 38 us period at 10 nA.
+**V_hi buffer.** A follower (nfet_01v8_lvt pair 8/8 on four ibuf copies, pfet_01v8_lvt load 2/8) has the reservoir as its load capacitor and restores it between resets. The reset takes about 74 mV from the reservoir. The buffer's 200 nA tail slews it back at up to about 35 mV/us, and it is within 1 mV of its level about 8 us after the reset, inside the 38 us period at 10 nA (a run of fe_reset's deck at 10 nA and 1.8 V that also saved the reservoir, tt and 27 C, on the sizes of this note). The tail was two copies at first, and at power-up the reservoir then charged too slowly for the converter to pulse steadily within two periods at 10 nA (Power-up).
 
 Every logic and switch device has L of 0.5 um or more, because a minimum-length pfet leaks tens of nA at ff and 85 C.
 
@@ -111,8 +111,8 @@ Every logic and switch device has L of 0.5 um or more, because a minimum-length 
      - drives the reset's gate
    * - Mreset
      - ramp, rst, res, res
-     - pfet_01v8 8/0.5
-     - reset switch in its own n-well
+     - pfet_01v8 16/0.5
+     - reset switch in its own n-well, wide enough to finish the charge sharing within the shortest held reset
    * - fout inverter
      - fout, rst
      - nfet_01v8 2/0.5, pfet_01v8 4/0.5
@@ -123,14 +123,14 @@ Every logic and switch device has L of 0.5 um or more, because a minimum-length 
      - follower pair, res fed back
    * - buffer tail
      - buffer_tail, ibuf, VSS, VSS
-     - two copies of 1/4
-     - 100 nA
+     - four copies of 1/4
+     - 200 nA
    * - Mbd, Mbo
      - buffer_diode or res, buffer_diode, VDD, VDD
      - pfet_01v8_lvt 2/8
      - follower load
 
-The converter's own branches take 0.5 uA at the bias block's typical 50 nA: 250 nA in the comparator's diode and tail, 100 nA in the chain's two bias diodes and 150 nA in the buffer's diode and tail. The plan's budget gives these parts 1.2 uA at tt and 27 C.
+The converter's own branches take 0.6 uA at the bias block's typical 50 nA: 250 nA in the comparator's diode and tail, 100 nA in the chain's two bias diodes and 250 nA in the buffer's diode and tail. The plan's budget gives these parts 1.2 uA at tt and 27 C. The branches of the whole front end, as fe_static measures them, are under Static current.
 
 Ramp capacitance
 ----------------
@@ -321,7 +321,7 @@ Design steps
 Each of these changed the circuit or a bench. The design review's section Converter holds them as findings.
 
 - A pfet_01v8 load in the buffer left the reservoir at 1.09 V at ff, -40 C and 1.62 V, because the pfet's threshold is about 1.0 V there and the load's diode then sat below the pair's tail. The loads of the buffer and the comparator are pfet_01v8_lvt.
-- A reset of pfet_01v8_lvt settled the charge sharing in about 3 ns, but with its gate at 1.62 V and its source at 1.25 V it leaked 18 pA into the ramp at ff and 85 C, so c_ramp_pf read 1.21 pF at 100 pA. The pfet_01v8 of 8/0.5 leaks about 10 fA there and settles within the shortest held reset (0.12 us at ff and -40 C, and 0.09 us there at 1.62 V).
+- A reset of pfet_01v8_lvt settled the charge sharing in about 3 ns, but with its gate at 1.62 V and its source at 1.25 V it leaked 18 pA into the ramp at ff and 85 C, so c_ramp_pf read 1.21 pF at 100 pA. A pfet_01v8 of 8/0.5 leaked about 10 fA there and settled the charge sharing within the shortest held reset at tt, ss and ff, but not at sf and -40 C (the next step).
 - A chain of two starved inverters behind the comparator never passed the comparator's short trip (3 ns to 25 ns), so the reset was held for about 30 ns. The charge sharing did not finish, the ramp opened up to 34 mV below the reservoir at ss, -40 C and 1.62 V, and periods came out up to 8 % short. The chain became the stretcher with one starved edge per stage and the NOR gate.
 - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD. A pair of 8/8 gives 2.4 mV (a DC sweep of the converter alone at tt and 27 C). A self-cascoded load made no difference and was dropped.
 - With the ramp 10 mV above V_lo the comparator's operating point can sit on either side of its hysteresis. Started tripped, the reset joined the ramp's ``.ic`` to the reservoir in the operating point, and the first periods at 10 nA were 15 % short while the buffer slewed the reservoir back. The benches start the comparator released by a nodeset.

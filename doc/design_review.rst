@@ -364,7 +364,7 @@ These cases came up while the sawtooth converter was designed on schematic and r
    * - C2
      - A reset pfet_01v8_lvt of 4/0.5, whose gate sits only 0.37 V above its source at 1.62 V, leaked 18 pA into the ramp at ff and 85 C, so the ramp capacitance read 1.21 pF at 100 pA.
      - high
-     - A pfet_01v8 of 8/0.5, which leaks about 10 fA there and settles the charge sharing within the shortest held reset.
+     - A pfet_01v8 of 8/0.5, which leaks about 10 fA there and settles the charge sharing within the shortest held reset at tt, ss and ff. It is 16/0.5 now, for the crossing of sf and -40 C (S5).
      - Own row ramp_capacitance at every current, corner and temperature.
    * - C3
      - With pfet_01v8 loads, the V_hi buffer held the reservoir at 1.09 V at ff, -40 C and 1.62 V, where the pfet's threshold is about 1.0 V.

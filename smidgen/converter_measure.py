@@ -84,18 +84,20 @@ def period(rises, count, path):
     return (rises[count] - rises[0]) / count
 
 
+def value_at(time, values, moment):
+    """values at moment, linear between samples."""
+    for index in range(len(time) - 1):
+        if time[index] <= moment <= time[index + 1]:
+            span = time[index + 1] - time[index]
+            return values[index] + (values[index + 1] - values[index]) * (moment - time[index]) / span
+    raise MeasureError(f"{moment:g} s lies outside the run")
+
+
 def integral(time, values, start, stop):
     """Trapezoidal integral of values from start to stop, linear between samples."""
-    def value_at(moment):
-        for index in range(len(time) - 1):
-            if time[index] <= moment <= time[index + 1]:
-                span = time[index + 1] - time[index]
-                return values[index] + (values[index + 1] - values[index]) * (moment - time[index]) / span
-        raise MeasureError(f"{moment:g} s lies outside the run")
-
-    points = [(start, value_at(start))]
+    points = [(start, value_at(time, values, start))]
     points += [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
-    points.append((stop, value_at(stop)))
+    points.append((stop, value_at(time, values, stop)))
     return sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
 
 

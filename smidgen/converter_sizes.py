@@ -43,7 +43,7 @@ class ConverterSizes:
     driver_n_l: float = 0.5
     driver_p_w: float = 1.0         # each pfet of its series pair
     driver_p_l: float = 0.5
-    reset_w: float = 8.0            # reset pfet_01v8 from the reservoir to the ramp, body on the reservoir
+    reset_w: float = 16.0           # reset pfet_01v8 from the reservoir to the ramp, body on the reservoir
     reset_l: float = 0.5
     out_n_w: float = 2.0            # inverter that drives fout
     out_n_l: float = 0.5
@@ -51,7 +51,7 @@ class ConverterSizes:
     out_p_l: float = 0.5
 
     # V_HI BUFFER
-    buffer_tail_copies: int = 2     # tail as copies of the ibuf diode
+    buffer_tail_copies: int = 4     # tail as copies of the ibuf diode; its current charges C_res at power-up
     buffer_input_w: float = 8.0     # nfet_01v8_lvt pair on V_hi and on the reservoir
     buffer_input_l: float = 8.0
     buffer_load_w: float = 2.0      # pfet_01v8_lvt mirror load

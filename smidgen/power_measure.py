@@ -1,0 +1,254 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .converter_measure import check_time, crossings, integral, value_at
+from .measure import MeasureError, check_supply, post, read_table
+
+# FE_STARTUP
+STARTUP_FILE = "fe_startup_{index}.txt"
+STARTUP_COLUMNS = ("time", "ramp", "fout", "supply", "v_lo", "v_hi", "vsn", "rst", "input_node", "input")
+STARTUP_CASES = ((1e-6, 0.0), (1e-6, 100e-12), (1e-6, 10e-9),      # (supply ramp in s, input in A)
+                 (1e-3, 0.0), (1e-3, 100e-12), (1e-3, 10e-9))
+REACHED = 1.62                  # V, the supply level from which the window of periods runs
+START_SUPPLY = 10e-3            # V, highest supply at time 0
+RAMP_TOLERANCE = 0.05           # relative, on the time that the supply takes to reach its end
+SUPPLY_TOLERANCE = 1e-3         # V
+CURRENT_TOLERANCE = 1e-3        # relative, on an input
+NO_CURRENT = 1e-15              # A, largest input that counts as none
+PHYSICAL = 5.0                  # V, no node of a real run leaves -5 V to 5 V
+WINDOW = 2                      # periods after the supply reaches REACHED
+STEADY = 0.1                    # relative, largest change of a period of the steady pulses from the last one
+END_SLACK = 1.5                 # periods, longest time from the last pulse to the run's end of a converter that pulses
+ZERO_STATE = "parked"           # the design's state with no input (converter note, power-up)
+RELEASED = 0.9                  # of the supply, lowest gate level of a released reset
+PARKED_ABOVE = 1e-3             # V, least height of a parked ramp over V_lo at the run's end
+PARKED_DRIFT = 0.01             # V, largest fall of a parked ramp over the second half of the run
+
+# FE_STATIC
+STATIC_FILE = "fe_static_{index}.txt"
+BRANCHES = {                    # column of the bench: figure
+    "extractor": "extractor_ua", "shift": "shift_ua", "followers": "followers_ua", "reference": "reference_ua",
+    "buffer": "buffer_ua", "comparator_branch": "comparator_ua", "delay": "delay_ua", "logic": "logic_ua",
+}
+STATIC_COLUMNS = ("time", "supply", "idd", "input", "ramp", "v_lo", "comparator", "trip", "rst", *BRANCHES)
+STATIC_INPUTS = (0.0, 1e-12)    # A: no input, then the bottom of the input range
+STATIC_INPUT_TOLERANCE = 0.01   # relative, on the 1 pA input, which the shunt of 1e-15 S on its node lowers
+STATIC_END = 200e-6             # s
+AVERAGE_FROM = 100e-6           # s
+TIME_TOLERANCE = 1e-9           # s
+BRANCH_TOLERANCE = 0.01         # relative, between the supply current and the sum of the branches
+
+
+# EDGES
+def fout_edges(table):
+    """Rising and falling edges of fout through half of the supply at each moment."""
+    relative = [fout - supply / 2 for fout, supply in zip(table["fout"], table["supply"])]
+    return crossings(table["time"], relative, 0.0, True), crossings(table["time"], relative, 0.0, False)
+
+
+@dataclass(frozen=True)
+class Startup:
+    """What one power-up did: its pulses in the window, its state, and the period it settled to."""
+
+    pulses_seen: int
+    state: str
+    period: float = None
+    steady_periods: float = None
+    height: float = None        # V, of the ramp over V_lo at the end of a run with no input
+    drift: float = None         # V, fall of that ramp over the second half of the run
+
+
+# FE_STARTUP
+def read_startup(path, ramp, current, vdd=None):
+    """One power-up run, checked against its supply ramp and input."""
+    table = read_table(path, STARTUP_COLUMNS)
+    time, supply = table["time"], table["supply"]
+    check_time(time, path)
+
+    # SUPPLY
+    if supply[0] > START_SUPPLY:
+        raise MeasureError(f"{path}: the supply starts at {supply[0]:g} V, not from 0 V")
+    final = supply[-1]
+    if vdd is not None and abs(final - vdd) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"{path}: the supply ends at {final:g} V, not at vdd {vdd:g} V")
+    if final < REACHED - SUPPLY_TOLERANCE:
+        raise MeasureError(f"{path}: the supply ends at {final:g} V and never reaches {REACHED:g} V")
+    reach = crossings(time, supply, final - SUPPLY_TOLERANCE, True)
+    if not reach:
+        raise MeasureError(f"{path}: the supply never reaches its end")
+    if abs(reach[0] - ramp) > RAMP_TOLERANCE * ramp:
+        raise MeasureError(f"{path}: the supply reaches its end at {reach[0]:g} s, not after a ramp of {ramp:g} s")
+    if any(abs(level - final) > SUPPLY_TOLERANCE for moment, level in zip(time, supply) if moment > reach[0]):
+        raise MeasureError(f"{path}: the supply moves after its ramp")
+
+    # INPUT
+    inputs = table["input"]
+    if current == 0:
+        if max(abs(value) for value in inputs) > NO_CURRENT:
+            raise MeasureError(f"{path}: the input is not zero")
+    elif max(abs(value - current) for value in inputs) > CURRENT_TOLERANCE * current:
+        raise MeasureError(f"{path}: the input is not {current:g} A throughout")
+
+    # A node far outside the supplies is a solver that lost its way, not a circuit.
+    for name in ("ramp", "v_lo", "v_hi", "vsn"):
+        if max(abs(value) for value in table[name]) > PHYSICAL:
+            raise MeasureError(f"{path}: {name} leaves -{PHYSICAL:g} V to {PHYSICAL:g} V, so the run is not a real one")
+    return table, reach[0]
+
+
+def steady_start(rises, period):
+    """The first rise of the steady pulses: from it on, each spacing is within STEADY of period."""
+    first = len(rises) - 2
+    while first > 0 and abs(rises[first] - rises[first - 1] - period) <= STEADY * period:
+        first -= 1
+    return rises[first]
+
+
+def startup_case(path, ramp, current, vdd=None):
+    """Whether one power-up pulsed within WINDOW periods of the supply reaching REACHED, or parked."""
+    table, reached_end = read_startup(path, ramp, current, vdd)
+    time, supply = table["time"], table["supply"]
+    # A supply that ends at 1.62 V reaches it at the end of its ramp.
+    start = crossings(time, supply, min(REACHED, supply[-1] - SUPPLY_TOLERANCE), True)[0]
+    end = time[-1]
+    rises, falls = fout_edges(table)
+
+    # PULSING
+    # The period is the spacing of the last two rises of fout. A converter that still pulses has
+    # ended that pulse and starts the next within END_SLACK periods of the last one. At power-up
+    # fout also pulses while V_lo and the reservoir come up, faster than the input's rate, so
+    # only the steady pulses count: those from which every period is within STEADY of the last.
+    period = rises[-1] - rises[-2] if len(rises) >= 2 else None
+    pulsing = (period is not None and period > 0 and end - rises[-1] <= END_SLACK * period
+               and any(fall > rises[-1] for fall in falls))
+
+    if current > 0:
+        # The mirror's loop ends in its range, as every bench of the mirror asks.
+        node, shift = table["input_node"][-1], table["vsn"][-1]
+        if not shift <= node <= supply[-1]:
+            raise MeasureError(f"{path}: v(iin) ends at {node:.4g} V, outside VSN = {shift:.4g} V to VDD")
+        if not pulsing:
+            state = "held" if table["rst"][-1] < supply[-1] / 2 else "stopped"
+            return Startup(0, state, period)
+        first = steady_start(rises, period)
+        seen = [rise for rise in rises if first <= rise and start < rise <= start + WINDOW * period]
+        return Startup(len(seen), "pulsing", period, (first - start) / period)
+
+    # PARKED
+    # With no input the second half of the run, after the supply has reached its end, shows
+    # whether the converter rests with the reset released and the ramp above V_lo.
+    middle = max(start, reached_end) + (end - max(start, reached_end)) / 2
+    late = [index for index, moment in enumerate(time) if moment >= middle]
+    ramp_late = [table["ramp"][index] for index in late]
+    height, drift = table["ramp"][-1] - table["v_lo"][-1], max(ramp_late) - ramp_late[-1]
+    parked = (not [rise for rise in rises if rise > middle]
+              and min(table["rst"][index] - RELEASED * supply[index] for index in late) >= 0
+              and height >= PARKED_ABOVE and drift <= PARKED_DRIFT)
+    if parked:
+        state = "parked"
+    elif pulsing:
+        state = "pulsing"
+    elif table["rst"][-1] < supply[-1] / 2:
+        state = "held"
+    else:
+        state = "neither parked nor pulsing"
+    return Startup(1 if state == ZERO_STATE else 0, state, period if state == "pulsing" else None, None, height, drift)
+
+
+def describe(ramp, current, result):
+    ramp_text = f"{1e6 * ramp:g} us" if ramp < 1e-4 else f"{1e3 * ramp:g} ms"
+    text = f"{ramp_text} ramp, {current:g} A: {result.state}"
+    if result.period is not None:
+        text += f", period {1e6 * result.period:.4g} us"
+    if result.steady_periods is not None:
+        text += f", steady from {result.steady_periods:.3f} periods after {REACHED:g} V"
+    if result.height is not None:
+        text += f", ramp {1000 * result.height:.1f} mV over V_lo at the end, falling {1000 * result.drift:.2f} mV in its second half"
+    return text + f", pulses_seen {result.pulses_seen}"
+
+
+def measure_startup(path, vdd=None, report=None):
+    folder = Path(path).parent
+    results = []
+    for index, (ramp, current) in enumerate(STARTUP_CASES):
+        result = startup_case(folder / STARTUP_FILE.format(index=index), ramp, current, vdd)
+        if report:
+            report(describe(ramp, current, result))
+        results.append(result)
+    return {
+        "pulses_seen": tuple(result.pulses_seen for result in results),
+        "steady_periods": tuple(result.steady_periods for result in results if result.steady_periods is not None),
+    }
+
+
+# FE_STATIC
+def average(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def static_run(path, current, vdd=None):
+    """Averages of one idle run over its second half: the supply current and each branch's."""
+    table = read_table(path, STATIC_COLUMNS)
+    time, supply = table["time"], table["supply"]
+    check_time(time, path)
+    check_supply(supply, vdd, "the run", f"{path}: ")
+    if abs(time[0]) > TIME_TOLERANCE or abs(time[-1] - STATIC_END) > TIME_TOLERANCE:
+        raise MeasureError(f"{path}: the run lasts from {time[0]:g} s to {time[-1]:g} s, not from 0 to {STATIC_END:g} s")
+
+    inputs = table["input"]
+    if current == 0:
+        if max(abs(value) for value in inputs) > NO_CURRENT:
+            raise MeasureError(f"{path}: the input is not zero")
+    elif max(abs(value - current) for value in inputs) > STATIC_INPUT_TOLERANCE * current:
+        raise MeasureError(f"{path}: the input is not {current:g} A throughout")
+
+    # The converter is idle throughout the window: the comparator released, the reset open and
+    # the ramp above V_lo. Anything else is another state, whose current this row does not ask.
+    half = supply[0] / 2
+    window = [index for index, moment in enumerate(time) if moment >= AVERAGE_FROM]
+    for index in window:
+        if table["trip"][index] >= half or table["rst"][index] <= half or table["ramp"][index] <= table["v_lo"][index]:
+            raise MeasureError(f"{path}: the converter is not idle at {time[index]:g} s (comparator {table['trip'][index]:.3g} V, "
+                               f"reset gate {table['rst'][index]:.3g} V, ramp {table['ramp'][index]:.4g} V)")
+
+    figures = {name: average(time, table[name], AVERAGE_FROM, time[-1]) for name in ("idd", *BRANCHES)}
+    total = sum(figures[name] for name in BRANCHES)
+    if figures["idd"] <= 0:
+        raise MeasureError(f"{path}: the supply current is not positive")
+    if abs(total - figures["idd"]) > BRANCH_TOLERANCE * figures["idd"]:
+        raise MeasureError(f"{path}: the branches add up to {1e6 * total:.4g} uA against {1e6 * figures['idd']:.4g} uA "
+                           "from the supply, so a device on VDD is missing from them or counted twice")
+    figures["comparator"] = max(table["trip"][index] for index in window)
+    return figures
+
+
+def measure_static(path, vdd=None, report=None):
+    folder = Path(path).parent
+    idle, fed = (static_run(folder / STATIC_FILE.format(index=index), current, vdd)
+                 for index, current in enumerate(STATIC_INPUTS))
+    if report:
+        for current, run in zip(STATIC_INPUTS, (idle, fed)):
+            report(f"{current:g} A: {1e6 * run['idd']:.4f} uA, " +
+                   ", ".join(f"{name} {1e6 * run[name]:.4f}" for name in BRANCHES))
+    figures = {"idd_ua": 1e6 * idle["idd"]}
+    figures.update({figure: 1e6 * idle[column] for column, figure in BRANCHES.items()})
+    figures["comparator_v"] = idle["comparator"]
+    figures["idd_input_ua"] = 1e6 * fed["idd"]
+    figures["followers_input_ua"] = 1e6 * fed["followers"]
+    return figures
+
+
+BENCHES = {
+    "fe_startup": ((STARTUP_FILE.format(index=0),), measure_startup),
+    "fe_static": ((STATIC_FILE.format(index=0),), measure_static),
+}
+USAGE = "usage: python -m smidgen.power_measure fe_startup|fe_static [FIRST_FILE]"
+
+
+def main(argv=None):
+    return post(BENCHES, USAGE, sys.argv[1:] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
