@@ -315,6 +315,40 @@ fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5
 
 The larger pair lowers the threshold's spread, and the longer load raises the first stage's gain, so the supply moves the threshold less. Both slow the comparator, because its first stage then charges more gate capacitance, and a larger tail did not win the speed back. The note keeps the 4/1 pair, which meets the plan's t_dead of 0.5 us at every corner, until a faster first stage (a cascode on the load, or a preamplifier) can take the larger devices.
 
+Power-up
+--------
+
+**What the design does.** At power-up the ramp starts discharged, so the comparator trips as soon as it has a tail current and the reset is held on. The ramp then rises with the reservoir, which the V_hi buffer charges from 0 V, and the reset opens one stretch after the ramp has passed V_lo. While V_lo's filter and the reservoir settle, V_lo rises through a ramp that barely moves, and fout pulses a few times faster than the input's rate. With an input the converter then pulses at its steady rate. With no input it is parked: the reset and the comparator released, and the ramp above V_lo wherever the last of those start-up resets left it. This note states that state, parked and not pulsing, for the front end with no input. Once the leakage step gives the ramp a deliberate offset current, the converter will pulse at an offset frequency with no input, and the statement changes with it.
+
+**fe_startup.** One ngspice process per corner and temperature runs six transients: the supply ramps from 0 V to vdd in 1 us and in 1 ms, each with 0, 100 pA and 10 nA sourced into iin, from the operating point with the supply at 0 V, with no ``.ic`` and no nodeset. cal = 0 and test = 0, and the pins that the tester drives (itest, iref) rise with the supply. The sensor is a photodiode returned to VDD: a current source from VDD into iin and the photodiode's own junction from iin to VDD (a diode of 1e-16 A saturation current, which leaks about 0.1 fA at 27 C). Without that junction the operating point with the supply at 0 V put iin at 500 V with 100 pA and at 49 kV with 10 nA, because nothing else takes the current before the mirror runs, and with the 1 ms ramp iin stayed at 43 kV and the mirror never started. A run with an input lasts the ramp and four of the longest periods that the corners give (1.2 pF over 0.38 V at its current), a run without one the ramp and 2 ms. The integration is Gear, as in bias_startup, with reltol 1e-5 and a largest step of a two-thousandth of the run.
+
+**What counts.** ``smidgen.power_measure`` takes fout's edges at half of the supply at each moment. The period is the spacing of the last two rises. A converter that still pulses has ended its last pulse, and its run ends within 1.5 periods of the last rise. The steady pulses are those from which every spacing lies within 10 % of the period, found backward from the end, so the fast pulses of the start-up do not count, and pulses_seen is the number of steady pulses that rise after the supply reaches 1.62 V and no later than two periods after. The own row startup asks for at least one in each run with an input. With no input pulses_seen is 1 when the run is parked: no rise of fout in the second half of the run after the supply has reached its end, the reset's gate at least 0.9 of the supply throughout that half, and the ramp at least 1 mV above V_lo at the end, having fallen by at most 10 mV over that half. The bench's notes name the state of every run (parked, pulsing, held with the reset's gate low, or neither), so a converter that pulses with no input is told apart from one that is parked, and fails the row because the design states parked. The measurement fails a run whose supply does not ramp from below 10 mV to vdd within 5 % of its ramp time, whose input is not its own, whose V_lo, V_hi, VSN or ramp leaves -5 V to 5 V, or, with an input, whose v(iin) ends outside VSN to VDD. Its unit cases are in ``tests/test_power_measure.py``: the hand case of steady pulses from 1.5 periods on, the window, the 10 % band and the end of the run each just inside and just past their limits, the parked limits both ways, a held reset, no pulse, one pulse, a supply that ends at 1.62 V, and broken, garbled and missing files.
+
+{STARTUP_RESULTS}
+
+Static current
+--------------
+
+**fe_static.** One ngspice process per corner and temperature runs two transients of 200 us with the converter idle: the ramp starts from ``.ic`` at V_hi with the comparator released, the bias block and the mirror from the nodeset of fe_linearity, and the sensor is the dark photodiode of fe_startup. The first run has no input, and its supply current, averaged over the second half of the run, is idd_ua for row 6. With no input the mirror's follower carries almost nothing, because iin settles where Ma takes the photodiode's femtoamperes and G sits near VSS, so the second run puts 1 pA into iin, the bottom of the input range, where the follower carries its tail, and prints idd_input_ua. In 200 us that current moves the ramp by 0.2 mV. An operating point of the whole loop would instead find the oscillator's balance, with the comparator half way and the chain in crowbar (design review, finding 6).
+
+Every device whose source or drain is on VDD belongs to one of eight branches, and the bench writes each branch's current from its devices' drain currents. A unit case checks the bench's lists against the devices on VDD in the front end's netlist, so that none is left out or counted twice, and the measurement fails a run whose branches differ from the supply current by more than 1 %. It also fails a run in which the comparator trips, the reset's gate falls or the ramp meets V_lo within the averaged half, because the row asks for the idle converter. The branches are:
+
+- extractor and start-up: the extractor's three unit sources, its start-up copy and injectors, and the reference's start copy
+- shift generator: the reference's two copies into the replica diode and the follower
+- followers: the mirror's follower and the bias block's outputs ibias and icas into the mirror
+- reference: the three branch sources (a, b and the string) and the amplifier's load
+- V_hi buffer: the ibuf output and the buffer's load
+- comparator: the icomp output and the comparator's load and second stage
+- delay chain: the idelay output, the chain's pfet bias and its starved pfet and second-stage pull-up
+- logic: the NOR's pull-up and the fout inverter's pfet
+
+{STATIC_RESULTS}
+
+Crossings of the ranges
+-----------------------
+
+{CROSSINGS}
+
 Design steps
 ------------
 

@@ -406,3 +406,52 @@ These cases came up while the sawtooth converter was designed on schematic and r
      - medium
      - Both benches run a transient again at a tenth of the step when V_lo moves by more than 5 mV and print how many they ran again. The measurement fails a run whose V_lo still moves by more than 5 mV.
      - fe_linearity and fe_reset in every sign-off run; the unit cases of a moving V_lo.
+
+Power-up and static current
+---------------------------
+
+These cases came up while fe_startup and fe_static were built and run on the front end's schematic at every corner and temperature, and while the converter was taken through the crossings of the ranges. Each changed the circuit, a bench or a measurement, or is left open with its reason. The figures and the runs that made them are in the converter note (power-up, static current and crossings of the ranges).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - S1
+     - fe_startup with an ideal current source into iin and nothing else on it: the operating point with the supply at 0 V put iin at 500 V with 100 pA and at 49 kV with 10 nA, and after the 1 ms ramp iin stayed at 43 kV and the mirror never started.
+     - medium
+     - The bench's sensor is a photodiode returned to VDD, with its own junction from iin to VDD, so that iin cannot rise far above the supply while the mirror is not running. The measurement fails a run with an input whose v(iin) ends outside VSN to VDD.
+     - fe_startup at every corner and temperature; the unit case of v(iin) below VSN.
+   * - S2
+     - Counting every pulse of fout: at power-up fout pulses several times within tens of us while V_lo's filter and the reservoir come up (five pulses before the steady ones at 10 nA, tt and 27 C), so a count of every pulse would pass a converter whose own pulses begin late.
+     - medium
+     - Only the steady pulses count: those from which every spacing lies within 10 % of the last period. The converter must also still pulse at the end of the run.
+     - Own row startup; the unit cases of the window, the band and the run's end, each just inside and just past.
+   * - S3
+     - With the V_hi buffer's tail of two ibuf copies (100 nA) the reservoir charged from 0 V at about 17 mV/us, and after the 1 us ramp at 10 nA the steady pulses began 1.98 to 2.22 periods after the supply reached 1.62 V at tt, -40 C, ss, -40 C and ff, 27 C (runs of fe_startup's first form on commit fc0c8a5 with the photodiode of S1), against the plan's two periods.
+     - high
+     - A tail of four copies (200 nA). The buffer's residual share rose by about 0.05 points at first, and the wider reset of S5 took that back.
+     - Own row startup at every corner and temperature.
+   * - S4
+     - With no input the converter parks wherever the last start-up reset left the ramp, from a few mV to about 370 mV above V_lo, and the mirror's output decays slowly after power-up, so the parked ramp falls by 0.2 mV to 0.4 mV in the second ms. The first form of the check asked for 50 mV above V_lo and failed a converter that was parked with its reset released.
+     - low
+     - Parked means: no pulse in the second half of the run, the reset's gate at 0.9 of the supply or more, the ramp at least 1 mV above V_lo and falling by at most 10 mV over that half. The converter note states the parked state as the design's.
+     - Own row startup with no input; the unit cases of the parked limits.
+   * - S5
+     - At sf and -40 C the reset pfet_01v8 of 8/0.5 is at its slowest (17 kOhm with 50 mV across it, against 9 kOhm at tt), the charge sharing settled with a time constant of 30 ns to 40 ns, and the held reset is shortest at 1.62 V (0.121 us). The ramp opened 8 mV below the reservoir there, and fe_reset left 2.06 % against the own row's 0.5 % (converter crossings on commit cc358c3's sizes before this fix).
+     - high
+     - A reset of 16/0.5. fe_reset at sf and -40 C then left 0.26 %, and at the nine points of the locked corners 0.19 % to 0.26 % against 0.36 % to 0.39 % with 8/0.5, because the sharing had not quite finished there either.
+     - Own row reset_residual at every corner and temperature; make converter-crossings outside CI.
+   * - S6
+     - At 85 C and 1.98 V the reference's start-up kick pulled its branch gates to VSS, V_hi rose to 1.95 V for tens of us and V_lo through its filter to 0.88 V, and the converter's start-up resets charged the ramp from a reservoir that had followed V_hi up. After the 1 us ramp the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA (converter crossings before this fix), where the ramp also waited for iin to rise on 100 pA from its 0.2 V at power-up.
+     - high
+     - The kick is an nfet of 0.5/16 instead of 0.5/1, which still pulls the branch gates down by some uA but lets the reference settle with less overshoot. bias_startup starts at every corner, temperature and supply end, and the crossings then began their steady pulses within the two periods. A faster amplifier (three tail copies) did the same at 160 nA more static current and was not kept.
+     - Own rows startup and bias_startup at every corner and temperature; make converter-crossings outside CI.
+   * - S7
+     - With no input the mirror's follower carries almost nothing, so a static current taken with no input alone leaves out the follower's tail of about 0.15 uA that flows at any input.
+     - low
+     - fe_static also runs with 1 pA in iin and prints idd_input_ua beside row 6's idd_ua. The budget table of the converter note gives both.
+     - fe_static at every corner and temperature.
