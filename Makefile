@@ -143,25 +143,26 @@ study-vsn: build
 	  --out build/studies/vsn/recovery > build/studies/vsn/recovery.log 2>&1
 	@for sweep in dc samples skewed ac recovery; do echo "$$sweep:"; grep '^row ' build/studies/vsn/$$sweep.log; done
 
+# A study deck of benches/studies run on the front end's schematic at tt and 27 C, in build/studies/FOLDER:
+# $(call front_end_study,FOLDER,DECK)
+define front_end_study
+	mkdir -p build/studies/$(1)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/studies/$(1)/.spiceinit
+	{ head -n 1 benches/studies/$(2).sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".temp 27"; echo ".include ../../netlist/frontend.spice"; tail -n +2 benches/studies/$(2).sp; } > build/studies/$(1)/$(2).sp
+	cd build/studies/$(1) && SPICE_USERINIT_DIR=. ngspice -b $(2).sp > $(2).log 2>&1
+	! grep -iE '^\s*(error|fatal)' build/studies/$(1)/$(2).log
+endef
+
 # The ramp's capacitance at tt and 27 C from a small-signal run, against fe_linearity's c_ramp_pf
 study-ramp: build
-	mkdir -p build/studies/ramp
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/studies/ramp/.spiceinit
-	{ head -n 1 benches/studies/ramp_ac.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
-	  echo ".temp 27"; echo ".include ../../netlist/frontend.spice"; tail -n +2 benches/studies/ramp_ac.sp; } > build/studies/ramp/ramp_ac.sp
-	cd build/studies/ramp && SPICE_USERINIT_DIR=. ngspice -b ramp_ac.sp > ramp_ac.log 2>&1
-	! grep -iE '^\s*(error|fatal)' build/studies/ramp/ramp_ac.log
+	$(call front_end_study,ramp,ramp_ac)
 	grep -E '^ramp_ac|^[0-9]+\s' build/studies/ramp/ramp_ac.log
 
 # Supply current by branch from one operating point with the converter parked, at tt and 27 C,
 # beside fe_static's average over its transient at the same point
 study-static: build
-	mkdir -p build/studies/static
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/studies/static/.spiceinit
-	{ head -n 1 benches/studies/static_op.sp; echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
-	  echo ".temp 27"; echo ".include ../../netlist/frontend.spice"; tail -n +2 benches/studies/static_op.sp; } > build/studies/static/static_op.sp
-	cd build/studies/static && SPICE_USERINIT_DIR=. ngspice -b static_op.sp > static_op.log 2>&1
-	! grep -iE '^\s*(error|fatal)' build/studies/static/static_op.log
+	$(call front_end_study,static,static_op)
 	grep -E '^static_op|^(extractor|shift|followers|reference|buffer|comparator_branch|delay|logic|total) ' build/studies/static/static_op.log
 	signoff sim signoff/smidgen.toml fe_static --corner tt --at temp=27 --schematic --samples 0 --out build/studies/static/sim \
 	  | grep -E '^fe_static'

@@ -78,7 +78,7 @@ Start-up
 
 The extractor has a state with no current and a second, far weaker operating point. A start node charges from VSS on an nfet gate capacitor (8/16) through a copy of the extractor's unit. While it is low, two pfets of 0.5/1 inject current into ng and sg. Injecting into ng alone did not start the loop, because MR stays off until MD conducts. Once the extractor runs, its copy pulls the start node to VDD and both injectors carry only leakage. A copy that carries only the weak point's current charges the capacitor too slowly to end the injection.
 
-The reference has its own start node, pulled up by a 0.5/16 copy of the extractor (about 13 nA) and pulled down by a sense nfet of 1/4 whose gate is on node a. While node a is low, the kick (nfet 0.5/16) pulls the branch gates pr down, so both branches start together. A kick into node a left the reference in a state with a near -0.9 V and both pnps off at ss, -40 C and 1.62 V. The kick was 0.5/1 at first. It pulled pr to VSS, V_hi then rose to about 1.95 V for tens of us at 85 C and 1.98 V, and the converter's first steady pulses came more than two periods after power-up there (design review, S6). The long kick still starts the reference at every corner, temperature and supply end of bias_startup.
+The reference has its own start node, pulled up by a 0.5/16 copy of the extractor (about 13 nA) and pulled down by a sense nfet of 1/4 whose gate is on node a. While node a is low, the kick (nfet 0.5/1) pulls the branch gates pr down, so both branches start together. A kick into node a left the reference in a state with a near -0.9 V and both pnps off at ss, -40 C and 1.62 V.
 
 The start-up branch carries 7.8 nA to 19.1 nA once the block runs (bias_startup's startup_na, every corner, temperature and supply end), almost all of it the reference's pull-up through the sense device.
 

@@ -29,7 +29,7 @@ After a reset the ramp starts from V_lo + Vs, with
 
     Vs = (V_hi − V_lo) · C_res / (C_res + C_int + C_p)
 
-and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 12 fF, Vs is 0.374 V by hand. The swing that fe_reset measures at tt and 27 C, from the ramp's lowest level to its top after the reset, is 380 mV. It is larger than the hand value by the reset's gate kicks (in a run of the converter alone the ramp dipped about 2 mV as the reset turned on and rose about 3 mV as it opened) and by five sixths of the ramp's fall below V_lo before the reset turns on, because the charge sharing lowers the top by only a sixth of that fall. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
+and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 15 fF, Vs is 0.374 V by hand. The swing that fe_reset measures at tt and 27 C, from the ramp's lowest level to its top after the reset, is 382 mV (CI run on commit ace20ab). It is larger than the hand value by the reset's gate kicks (in a run of the converter alone the ramp dipped about 2 mV as the reset turned on and rose about 3 mV as it opened) and by five sixths of the ramp's fall below V_lo before the reset turns on, because the charge sharing lowers the top by only a sixth of that fall. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
 
 Circuit
 -------
@@ -135,9 +135,9 @@ The converter's own branches take 0.6 uA at the bias block's typical 50 nA: 250 
 Ramp capacitance
 ----------------
 
-The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. On commit 3fb59e5 it gave 1.01241 pF at 1 kHz and 10 kHz, so C_p is 12.4 fF on the schematic, which writes no junction areas. The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF, and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
+The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. On commit ace20ab's netlist it gave 1.01461 pF at 1 kHz and 10 kHz, so C_p is 14.6 fF on the schematic, which writes no junction areas (12.4 fF on commit 3fb59e5, before the reset was made twice as wide). The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF (1.0496 pF), and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
 
-fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0122 pF to 1.0124 pF against the small-signal 1.0124 pF. The kit's MiM corners move C_int by about 15 % (1.166 pF at ss and 0.872 pF at ff). With C_int halved (the fault cap_halved_slope), c_ramp_pf fell to 0.512 pF at tt, 0.589 pF at ss and 0.442 pF at ff in the CI run on commit 3fb59e5, far below the row.
+fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0144 pF to 1.0145 pF against the small-signal 1.0146 pF (CI run on commit ace20ab). The kit's MiM corners move C_int by about 15 % (1.168 pF at ss and 0.874 pF at ff). With C_int halved (the fault cap_halved_slope), c_ramp_pf fell to 0.512 pF at tt, 0.589 pF at ss and 0.442 pF at ff in the CI run on commit 3fb59e5, far below the row.
 
 Benches
 -------
@@ -155,7 +155,7 @@ The measurements are ``smidgen.converter_measure`` with its unit cases in ``test
 Results
 -------
 
-The tables are the figures of fe_linearity and fe_reset on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 2e72b14 (its post logs). The runs on commit 3fb59e5, whose benches started the ramp 10 mV above V_lo, gave the same figures within 0.002 points of line error, 0.004 points of reset residual and 0.02 us of t_dead. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %).
+The tables are the figures of fe_linearity and fe_reset on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit ace20ab (its post logs), with the buffer tail of four copies and the reset of 16/0.5. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %). On commit 2e72b14, with the tail of two copies and the reset of 8/0.5, the same run gave line errors of 0.330 % to 0.387 % and reset residuals of 0.299 % to 0.341 %.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +347,90 @@ Every device whose source or drain is on VDD belongs to one of eight branches, a
 Crossings of the ranges
 -----------------------
 
-{CROSSINGS}
+The locked corners are tt, ss and ff at 1.8 V, and the rows run at -40, 27 and 85 C. ``make -j 4 converter-crossings`` runs fe_linearity and fe_startup at the crossings that the ranges allow and that sign-off does not run: ss at -40 C with 1.62 V, ff at 85 C with 1.62 V and with 1.98 V, and the skewed corners sf and fs of ``signoff/crossings.toml`` (typical resistors and capacitors) at both temperature ends and both supply ends. fe_reset runs its own three supplies at ss and -40 C, ff and 85 C, and sf and fs at -40 and 85 C. The table is that run on the sizes of commit ace20ab (``build/studies/converter_crossings``, on the schematic). fe_linearity runs all five currents, of which the issue asked for the 100 pA and 10 nA points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature, supply
+     - line error (%)
+     - c_ramp_pf (pF)
+     - t_dead at 10 nA (us)
+     - startup: latest start of the steady pulses (periods), least pulses_seen
+     - reset residual at this corner and temperature (%)
+   * - ss, -40 C, 1.62 V
+     - 0.303
+     - 1.1681 to 1.1684
+     - 0.427
+     - 1.73, 1
+     - 0.203
+   * - ff, 85 C, 1.62 V
+     - 0.350
+     - 0.8738 to 0.8744
+     - 0.414
+     - 1.52, 1
+     - 0.247
+   * - ff, 85 C, 1.98 V
+     - 0.411
+     - 0.8738 to 0.8743
+     - 0.433
+     - 1.55, 1
+     - 0.247
+   * - sf, -40 C, 1.62 V
+     - 0.286
+     - 1.0144 to 1.0144
+     - 0.374
+     - 1.83, 1
+     - 0.265
+   * - sf, -40 C, 1.98 V
+     - 0.363
+     - 1.0143 to 1.0144
+     - 0.414
+     - 1.73, 1
+     - 0.265
+   * - sf, 85 C, 1.62 V
+     - 0.319
+     - 1.0144 to 1.0145
+     - 0.403
+     - 1.41, 1
+     - 0.226
+   * - sf, 85 C, 1.98 V
+     - 0.372
+     - 1.0143 to 1.0144
+     - 0.431
+     - 1.65, 1
+     - 0.226
+   * - fs, -40 C, 1.62 V
+     - 0.314
+     - 1.0145 to 1.0146
+     - 0.376
+     - 1.47, 1
+     - 0.195
+   * - fs, -40 C, 1.98 V
+     - 0.388
+     - 1.0145 to 1.0146
+     - 0.417
+     - 1.78, 1
+     - 0.195
+   * - fs, 85 C, 1.62 V
+     - 0.364
+     - 1.0145 to 1.0146
+     - 0.574
+     - 1.61, 1
+     - 0.276
+   * - fs, 85 C, 1.98 V
+     - 0.424
+     - 1.0145 to 1.0146
+     - 0.580
+     - 1.83, 1
+     - 0.276
+
+Every own row and row 2 hold at every crossing: the line error at most 0.424 % (fs, 85 C, 1.98 V), c_ramp_pf at the kit's MiM corners, the reset residual at most 0.276 % (fs, 85 C), and the steady pulses from at most 1.83 periods after the supply reached 1.62 V, with every parked run parked (7.8 mV to about 370 mV above V_lo). Two runs of the same target on earlier sizes missed and changed the design:
+
+- At sf and -40 C the reset residual was 2.06 % with the reset of 8/0.5, because the charge sharing did not finish within the held reset at 1.62 V (design review, S5). The reset is 16/0.5.
+- At 85 C and 1.98 V the steady pulses began 2.09 periods after 1.62 V at ff and 2.07 at fs with 100 pA, and 2.36 at sf with 10 nA, because V_hi overshot to 1.95 V after the reference's start-up kick (design review, S6). The reference's amplifier has three tail copies now, and the own row startup_hot_supply keeps the case of 85 C and 1.98 V in sign-off at tt, ss and ff.
+
+The plan's t_dead of at most 0.5 us is missed at fs and 85 C: 0.574 us at 1.62 V and 0.580 us at 1.98 V, where the comparator takes 0.447 us and 0.409 us at 10 nA. The line error there is 0.364 % and 0.424 %, inside the 0.5 % that the plan's t_dead was chosen for and far inside row 2. The comparator's first stage is where a faster design would start (Mismatch samples), and the case is an open point below.
 
 Design steps
 ------------
@@ -359,6 +442,9 @@ Each of these changed the circuit or a bench. The design review's section Conver
 - A chain of two starved inverters behind the comparator never passed the comparator's short trip (3 ns to 25 ns), so the reset was held for about 30 ns. The charge sharing did not finish, the ramp opened up to 34 mV below the reservoir at ss, -40 C and 1.62 V, and periods came out up to 8 % short. The chain became the stretcher with one starved edge per stage and the NOR gate.
 - The reservoir followed VDD by 5.3 mV from 1.62 V to 1.98 V with a buffer pair of 4/1, because the drain of the input on V_hi sits a pfet's gate voltage below VDD. A pair of 8/8 gives 2.4 mV (a DC sweep of the converter alone at tt and 27 C). A self-cascoded load made no difference and was dropped.
 - With the ramp 10 mV above V_lo the comparator's operating point can sit on either side of its hysteresis. Started tripped, the reset joined the ramp's ``.ic`` to the reservoir in the operating point, and the first periods at 10 nA were 15 % short while the buffer slewed the reservoir back. The benches start the comparator released by a nodeset.
+- With a buffer tail of two ibuf copies the reservoir charged from 0 V too slowly at power-up, and at 10 nA after the 1 us ramp the steady pulses began up to 2.22 periods after the supply reached 1.62 V. The tail is four copies (design review, S3).
+- The reset of 8/0.5 left 2.06 % of reset residual at sf and -40 C. The reset is 16/0.5, which also brought the residual at the locked corners from 0.36 % to 0.39 % down to 0.19 % to 0.26 % (design review, S5).
+- After the bias block's reference kick, V_hi stayed near 1.95 V for tens of us at power-up at 85 C and 1.98 V, because the reference's amplifier pulled its branch gates back up on a tail of one copy of M2, and the steady pulses began up to 2.36 periods after 1.62 V there. The tail is three copies (design review, S6, and the bias block note).
 
 Open points
 -----------
@@ -369,4 +455,8 @@ Open points
 - The fault cap_halved is not caught, as the design review's finding 12 expects: halving C_int doubles the dead time's share of the period at 10 nA, and the line error rose only to 0.57 % to 0.67 % against 2 % (CI run on commit 3fb59e5). cap_halved_slope catches the same patch through ramp_capacitance.
 - The least-squares fit on relative error lets the offset b follow the 100 pA point, so an error there shows mostly at the next current (a 1 % error at 100 pA gives 0.23 % at 316 pA in the unit cases).
 - VSN takes a kick of 0.8 mV to 1.1 mV at each reset through the mirror's output and settles within about 3 us (fe_linearity at 10 nA, every corner and temperature). The shift generator's step row with the mirror and the splitter on VSN has not been run on the front end.
-- fe_startup, fe_static and the crossings of the ranges come next. The converter's behaviour after a slow supply ramp and its current at ff and 85 C have not been run.
+- fe_startup runs with cal = 0 only. Its runs with cal = 1 at codes 7 and 6, where iin starts at VSS on Cc alone (third review, R9), come with the calibration path.
+- The steady pulses after the 1 us ramp at 10 nA begin up to about 1.8 periods after the supply reaches 1.62 V, set by V_lo's filter and the reservoir's charge, so the startup row has a margin of about 0.2 periods there. With 100 pA the ramp also waits for iin to rise on the sensor's current from about 0.2 V, which a sensor with no capacitance of its own makes slowest.
+- With no input the converter parks a few mV to about 370 mV above V_lo, wherever the start-up left the ramp, and the mirror's output decays slowly after power-up (the ramp fell by 0.2 mV to 0.4 mV in the second ms). The runs end after 2 ms and do not show whether that ramp ever reaches V_lo.
+- fe_startup and fe_static ran on 40 mismatch samples at tt and -40 C outside CI only (Power-up, Static current); CI runs them on the nominal netlist.
+- t_dead at 10 nA is 0.574 us and 0.580 us at fs and 85 C, past the plan's 0.5 us, while the line error there stays at 0.364 % and 0.424 % (Crossings of the ranges).

@@ -448,7 +448,7 @@ These cases came up while fe_startup and fe_static were built and run on the fro
    * - S6
      - At 85 C and 1.98 V the reference's start-up kick pulled its branch gates to VSS, V_hi rose to 1.95 V for tens of us and V_lo through its filter to 0.88 V, and the converter's start-up resets charged the ramp from a reservoir that had followed V_hi up. After the 1 us ramp the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA (converter crossings before this fix), where the ramp also waited for iin to rise on 100 pA from its 0.2 V at power-up.
      - high
-     - The kick is an nfet of 0.5/16 instead of 0.5/1, which still pulls the branch gates down by some uA but lets the reference settle with less overshoot. bias_startup starts at every corner, temperature and supply end, and the crossings then began their steady pulses within the two periods. A faster amplifier (three tail copies) did the same at 160 nA more static current and was not kept.
+     - The reference's amplifier has a tail of three copies of M2 (about 240 nA at tt and 27 C instead of 80 nA), so it pulls the branch gates back up faster after the kick. A weaker kick (0.5/16) also brought the crossings inside the two periods, but on 3 of 40 mismatch samples at tt and -40 C the front end's operating points then converged to the bias block's state with no current or failed, and one power-up transient left V_lo at -2 kV; the same three samples passed with the kick of 0.5/1, so the kick stays.
      - Own rows startup and bias_startup at every corner and temperature; make converter-crossings outside CI.
    * - S7
      - With no input the mirror's follower carries almost nothing, so a static current taken with no input alone leaves out the follower's tail of about 0.15 uA that flows at any input.

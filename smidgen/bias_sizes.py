@@ -31,7 +31,7 @@ class BiasSizes:
     sense_w: float = 1.0            # nfet on the reference's node a, pulls its start node low once it runs
     sense_l: float = 4.0
     kick_w: float = 0.5             # nfet from the branch gates to VSS
-    kick_l: float = 16.0            # long, so that the kick pulls the branch gates down only a few uA and V_hi overshoots less at power-up
+    kick_l: float = 1.0
     start_copy_w: float = 0.5       # pfet_01v8_lvt copy of the extractor that pulls the reference's start node up
 
     # REFERENCE

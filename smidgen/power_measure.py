@@ -40,6 +40,15 @@ TIME_TOLERANCE = 1e-9           # s
 BRANCH_TOLERANCE = 0.01         # relative, between the supply current and the sum of the branches
 
 
+def check_input(inputs, current, tolerance, path):
+    """Raise unless the run's input is its own throughout: none, or current within tolerance."""
+    if current == 0:
+        if max(abs(value) for value in inputs) > NO_CURRENT:
+            raise MeasureError(f"{path}: the input is not zero")
+    elif max(abs(value - current) for value in inputs) > tolerance * current:
+        raise MeasureError(f"{path}: the input is not {current:g} A throughout")
+
+
 # EDGES
 def fout_edges(table):
     """Rising and falling edges of fout through half of the supply at each moment."""
@@ -82,13 +91,7 @@ def read_startup(path, ramp, current, vdd=None):
     if any(abs(level - final) > SUPPLY_TOLERANCE for moment, level in zip(time, supply) if moment > reach[0]):
         raise MeasureError(f"{path}: the supply moves after its ramp")
 
-    # INPUT
-    inputs = table["input"]
-    if current == 0:
-        if max(abs(value) for value in inputs) > NO_CURRENT:
-            raise MeasureError(f"{path}: the input is not zero")
-    elif max(abs(value - current) for value in inputs) > CURRENT_TOLERANCE * current:
-        raise MeasureError(f"{path}: the input is not {current:g} A throughout")
+    check_input(table["input"], current, CURRENT_TOLERANCE, path)
 
     # A node far outside the supplies is a solver that lost its way, not a circuit.
     for name in ("ramp", "v_lo", "v_hi", "vsn"):
@@ -196,12 +199,7 @@ def static_run(path, current, vdd=None):
     if abs(time[0]) > TIME_TOLERANCE or abs(time[-1] - STATIC_END) > TIME_TOLERANCE:
         raise MeasureError(f"{path}: the run lasts from {time[0]:g} s to {time[-1]:g} s, not from 0 to {STATIC_END:g} s")
 
-    inputs = table["input"]
-    if current == 0:
-        if max(abs(value) for value in inputs) > NO_CURRENT:
-            raise MeasureError(f"{path}: the input is not zero")
-    elif max(abs(value - current) for value in inputs) > STATIC_INPUT_TOLERANCE * current:
-        raise MeasureError(f"{path}: the input is not {current:g} A throughout")
+    check_input(table["input"], current, STATIC_INPUT_TOLERANCE, path)
 
     # The converter is idle throughout the window: the comparator released, the reset open and
     # the ramp above V_lo. Anything else is another state, whose current this row does not ask.

@@ -184,6 +184,11 @@ def test_comparator_tripped_in_the_window_fails_and_before_it_does_not():
         static("static_tripped")
 
 
+@pytest.mark.parametrize("folder", ["static_bump_first", "static_bump_last"])
+def test_largest_comparator_output_in_either_order(folder):
+    assert static(folder)["comparator_v"] == pytest.approx(0.3, rel=1e-9)
+
+
 @pytest.mark.parametrize("folder", ["static_discharge_100f", "static_discharge_1p", "static_charge_100f"])
 def test_slow_ramp_currents_leave_the_converter_idle(folder):
     assert static(folder)["idd_ua"] == pytest.approx(2.5, rel=1e-9)

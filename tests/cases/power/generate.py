@@ -167,11 +167,12 @@ def startup_cases():
 BRANCH_SHARES = (0.25e-6, 0.31e-6, 0.07e-6, 1.03e-6, 0.25e-6, 0.25e-6, 0.10e-6, 0.0)   # A, reference takes the rest
 
 
-def static(current=0.0, end=200e-6, step=5e-6, missing=0.0, trip=None, ramp_slope=0.0, input_value=None):
+def static(current=0.0, end=200e-6, step=5e-6, missing=0.0, trip=None, ramp_slope=0.0, input_value=None, bumps=()):
     """Rows of one idle run: 2 uA until 150 us and 3 uA after, so that the second half averages 2.5 uA.
 
     missing is the share of the supply current that no branch carries. With trip = (start, stop)
     the comparator is tripped from start to stop. The ramp starts at V_hi and moves at ramp_slope in V/s.
+    bumps are (time, volts) at which the comparator's output rises for one sample but stays released.
     """
     rows = []
     count = round(end / step)
@@ -183,6 +184,7 @@ def static(current=0.0, end=200e-6, step=5e-6, missing=0.0, trip=None, ramp_slop
         branches = list(BRANCH_SHARES)
         branches[3] = idd * (1 - missing) - (sum(branches) - branches[3])
         tripped = 1.0 if trip is not None and trip[0] <= moment <= trip[1] else 0.0
+        tripped = max([tripped] + [volts for time, volts in bumps if abs(moment - time) < step / 2])
         rows.append((moment, VDD, idd, current if input_value is None else input_value, V_HI + ramp_slope * moment,
                      V_LO, VDD - tripped, tripped, VDD, *branches))
     return rows
@@ -194,6 +196,9 @@ def static_cases():
         "static_branch_inside": (static(missing=0.009), static(1e-12)),
         "static_branch_outside": (static(missing=0.011), static(1e-12)),
         "static_branch_twice": (static(missing=-0.011), static(1e-12)),
+        # The comparator's output moves while it stays released: the largest bump first and last
+        "static_bump_first": (static(bumps=((120e-6, 0.3), (180e-6, 0.1))), static(1e-12)),
+        "static_bump_last": (static(bumps=((120e-6, 0.1), (180e-6, 0.3))), static(1e-12)),
         # The comparator tripped before the averaged half and within it
         "static_tripped_before": (static(trip=(40e-6, 60e-6)), static(1e-12)),
         "static_tripped": (static(trip=(180e-6, 200e-6)), static(1e-12)),
