@@ -229,3 +229,37 @@ The checks of the sign-off in the first run, from its report.json:
      - 777
 
 Inside the loaded run an fe_linearity run took 28 s to 39 s (five transients, the one at 100 pA over 5.5 ms) and an fe_reset run 13 s to 22 s (a short transient and one of 560 us at each of three supplies), by the times of their files. No run was run again for a jump of V_lo (retried_points and retried_supplies were 0 in every run). The ceilings are ``minutes = 3`` and ``minutes = 2``. The 40 samples of fe_reset add about 5 minutes, and the two new faults each rerun fe_linearity at nine points. The whole run stays about 26 minutes inside the hour.
+
+Power-up and static current
+---------------------------
+
+The power-up issue adds the benches fe_startup and fe_static on the front end's schematic and the rows startup, startup_hot_supply and static_current (nine, three and nine points). On a fresh clone of commit d3f005b, ``bash .ci/run`` took 38.1 min of wall time on two cores (``taskset -c 0,1``) with ``CI=true`` and an empty HOME (2286 s), and ended with SIGNOFF OPEN and exit 0, with 864 unit tests passing and ``guard ring: PASS mirror_island``. Other runs of the study targets shared the machine's other cores at the time.
+
+The checks of the sign-off in that run, from its report.json:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - status
+     - time (s)
+   * - lock
+     - not applicable (no ../shared/lock beside the clone)
+     - 0
+   * - drc (7 cells, bias and frontend have no layout)
+     - pass
+     - 5
+   * - lvs
+     - open (dnw_guard_ring, a 'tool:' row)
+     - 4
+   * - pex
+     - pass
+     - 4
+   * - spec (the runs of the converter's section, and fe_startup 12, fe_static 9)
+     - open (mirror_cell_recovery at 85 C, reset_residual_samples, startup_hot_supply, the rows of the bias block and the front end for want of a layout, and the front end's other rows)
+     - 1493
+   * - faults (ring_segment_deleted, gate_jumper_unlabelled, shift_cap_removed, cap_halved, cap_halved_slope)
+     - open (cap_halved, which row 2 is not expected to catch)
+     - 732
+
+Inside the loaded run an fe_startup run took 69 s to 82 s (six transients, the two at 100 pA over about 19 ms) and an fe_static run 2 s to 3 s, by the times of their files. The ceilings are ``minutes = 5`` and ``minutes = 1``. The two benches add about 8 minutes to the spec check, which took 1493 s against 1186 s on commit 2e72b14. The whole run stays about 22 minutes inside the hour.

@@ -29,7 +29,7 @@ After a reset the ramp starts from V_lo + Vs, with
 
     Vs = (V_hi − V_lo) · C_res / (C_res + C_int + C_p)
 
-and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 15 fF, Vs is 0.374 V by hand. The swing that fe_reset measures at tt and 27 C, from the ramp's lowest level to its top after the reset, is 382 mV (CI run on commit ace20ab). It is larger than the hand value by the reset's gate kicks (in a run of the converter alone the ramp dipped about 2 mV as the reset turned on and rose about 3 mV as it opened) and by five sixths of the ramp's fall below V_lo before the reset turns on, because the charge sharing lowers the top by only a sixth of that fall. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
+and it falls at I / (C_int + C_p), so f = I / ((C_int + C_p) · Vs + I · t_dead). With C_int = 1.000 pF, C_res = 5.000 pF and C_p = 15 fF, Vs is 0.374 V by hand. The swing that fe_reset measures at tt and 27 C, from the ramp's lowest level to its top after the reset, is 382 mV (CI run on commit d3f005b). It is larger than the hand value by the reset's gate kicks (in a run of the converter alone the ramp dipped about 2 mV as the reset turned on and rose about 3 mV as it opened) and by five sixths of the ramp's fall below V_lo before the reset turns on, because the charge sharing lowers the top by only a sixth of that fall. The frequency is about 260 Hz at 100 pA and 26 kHz at 10 nA.
 
 Circuit
 -------
@@ -42,7 +42,7 @@ Circuit
 
 **Reset.** A NOR gate of trip and delayed drives the gate of the reset pfet (pfet_01v8 16/0.5). The reset is on while either input is high. It turns on with the comparator, is held while the ramp is below V_lo, and opens one stretch after the comparator releases, so no state of the converter can stop it. The reset pfet's source and body are the reservoir, in an n-well of its own, so its drive does not move with VDD. An inverter drives fout from the reset's gate.
 
-**V_hi buffer.** A follower (nfet_01v8_lvt pair 8/8 on four ibuf copies, pfet_01v8_lvt load 2/8) has the reservoir as its load capacitor and restores it between resets. The reset takes about 74 mV from the reservoir. The buffer's 200 nA tail slews it back at up to about 35 mV/us, and it is within 1 mV of its level about 8 us after the reset, inside the 38 us period at 10 nA (a run of fe_reset's deck at 10 nA and 1.8 V that also saved the reservoir, tt and 27 C, on the sizes of this note). The tail was two copies at first, and at power-up the reservoir then charged too slowly for the converter to pulse steadily within two periods at 10 nA (Power-up).
+**V_hi buffer.** A follower (nfet_01v8_lvt pair 8/8 on four ibuf copies, pfet_01v8_lvt load 2/8) has the reservoir as its load capacitor and restores it between resets. The reset takes about 74 mV from the reservoir. The buffer's 200 nA tail slews it back at up to about 35 mV/us, and it is within 1 mV of its level about 8 us after the reset, inside the 38 us period at 10 nA (a run of fe_reset's deck at 10 nA and 1.8 V that also saved the reservoir, tt and 27 C, with the reset of 8/0.5, which shares the same charge). The tail was two copies at first, and at power-up the reservoir then charged too slowly for the converter to pulse steadily within two periods at 10 nA (Power-up).
 
 Every logic and switch device has L of 0.5 um or more, because a minimum-length pfet leaks tens of nA at ff and 85 C.
 
@@ -135,9 +135,9 @@ The converter's own branches take 0.6 uA at the bias block's typical 50 nA: 250 
 Ramp capacitance
 ----------------
 
-The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. On commit ace20ab's netlist it gave 1.01461 pF at 1 kHz and 10 kHz, so C_p is 14.6 fF on the schematic, which writes no junction areas (12.4 fF on commit 3fb59e5, before the reset was made twice as wide). The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF (1.0496 pF), and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
+The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. On commit d3f005b's netlist it gave 1.01461 pF at 1 kHz and 10 kHz, so C_p is 14.6 fF on the schematic, which writes no junction areas (12.4 fF on commit 3fb59e5, before the reset was made twice as wide). The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF (1.0496 pF), and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
 
-fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0144 pF to 1.0145 pF against the small-signal 1.0146 pF (CI run on commit ace20ab). The kit's MiM corners move C_int by about 15 % (1.168 pF at ss and 0.874 pF at ff). With C_int halved (the fault cap_halved_slope), c_ramp_pf fell to 0.512 pF at tt, 0.589 pF at ss and 0.442 pF at ff in the CI run on commit 3fb59e5, far below the row.
+fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0144 pF to 1.0145 pF against the small-signal 1.0146 pF (CI run on commit d3f005b). The kit's MiM corners move C_int by about 15 % (1.168 pF at ss and 0.874 pF at ff). With C_int halved (the fault cap_halved_slope), c_ramp_pf fell to 0.512 pF at tt, 0.589 pF at ss and 0.442 pF at ff in the CI run on commit 3fb59e5, far below the row.
 
 Benches
 -------
@@ -155,7 +155,7 @@ The measurements are ``smidgen.converter_measure`` with its unit cases in ``test
 Results
 -------
 
-The tables are the figures of fe_linearity and fe_reset on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit ace20ab (its post logs), with the buffer tail of four copies and the reset of 16/0.5. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %). On commit 2e72b14, with the tail of two copies and the reset of 8/0.5, the same run gave line errors of 0.330 % to 0.387 % and reset residuals of 0.299 % to 0.341 %.
+The tables are the figures of fe_linearity and fe_reset on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit d3f005b (its post logs), with the buffer tail of four copies and the reset of 16/0.5. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %). On commit 2e72b14, with the tail of two copies and the reset of 8/0.5, the same run gave line errors of 0.330 % to 0.387 % and reset residuals of 0.299 % to 0.341 %.
 
 .. list-table::
    :header-rows: 1
@@ -168,68 +168,68 @@ The tables are the figures of fe_linearity and fe_reset on the front end's schem
      - swing at 1.8 V (mV)
      - reset residual (%)
    * - tt, -40 C
-     - 0.343
-     - 1.0122 to 1.0124
+     - 0.336
+     - 1.0145 to 1.0145
      - 263.0
      - 26.13
-     - 377.6
-     - 0.306
+     - 378.4
+     - 0.195
    * - tt, 27 C
-     - 0.363
-     - 1.0122 to 1.0124
-     - 261.4
-     - 25.96
-     - 380.0
-     - 0.325
+     - 0.357
+     - 1.0144 to 1.0145
+     - 260.8
+     - 25.90
+     - 381.7
+     - 0.233
    * - tt, 85 C
-     - 0.371
-     - 1.0122 to 1.0124
-     - 260.9
-     - 25.89
-     - 381.0
-     - 0.331
+     - 0.365
+     - 1.0144 to 1.0146
+     - 259.9
+     - 25.80
+     - 383.2
+     - 0.251
    * - ss, -40 C
-     - 0.330
-     - 1.1657 to 1.1661
-     - 229.0
-     - 22.75
-     - 376.3
      - 0.325
+     - 1.1680 to 1.1683
+     - 229.1
+     - 22.76
+     - 376.8
+     - 0.202
    * - ss, 27 C
-     - 0.349
-     - 1.1657 to 1.1660
-     - 227.6
-     - 22.60
-     - 378.8
-     - 0.330
-   * - ss, 85 C
-     - 0.358
-     - 1.1657 to 1.1660
+     - 0.342
+     - 1.1680 to 1.1683
      - 227.1
-     - 22.55
-     - 379.6
-     - 0.341
+     - 22.56
+     - 380.1
+     - 0.250
+   * - ss, 85 C
+     - 0.353
+     - 1.1680 to 1.1683
+     - 226.3
+     - 22.48
+     - 381.5
+     - 0.258
    * - ff, -40 C
-     - 0.363
-     - 0.8720 to 0.8725
-     - 304.5
-     - 30.24
-     - 378.9
-     - 0.299
+     - 0.354
+     - 0.8741 to 0.8745
+     - 304.4
+     - 30.23
+     - 380.1
+     - 0.191
    * - ff, 27 C
-     - 0.382
-     - 0.8719 to 0.8722
-     - 302.7
-     - 30.05
-     - 381.3
-     - 0.320
+     - 0.373
+     - 0.8739 to 0.8743
+     - 301.8
+     - 29.97
+     - 383.5
+     - 0.211
    * - ff, 85 C
-     - 0.387
-     - 0.8718 to 0.8722
-     - 302.1
-     - 29.95
-     - 382.5
-     - 0.333
+     - 0.381
+     - 0.8738 to 0.8743
+     - 300.7
+     - 29.82
+     - 385.3
+     - 0.247
 
 The frequencies spread with the kit's MiM corners, which move C_int by about 15 %. That is a gain, which the calibration at code 7 takes out, and not a linearity error. The line error grows a little with temperature, with the comparator's delay.
 
@@ -245,39 +245,39 @@ The timing of the first reset at 10 nA, where the dead time weighs most, from th
    * - tt, -40 C
      - 0.254
      - 0.135
-     - 0.389
+     - 0.390
    * - tt, 27 C
-     - 0.272
-     - 0.142
-     - 0.414
+     - 0.273
+     - 0.143
+     - 0.415
    * - tt, 85 C
-     - 0.293
+     - 0.294
      - 0.146
-     - 0.439
+     - 0.440
    * - ss, -40 C
      - 0.290
      - 0.150
      - 0.440
    * - ss, 27 C
      - 0.305
-     - 0.157
+     - 0.158
      - 0.462
    * - ss, 85 C
-     - 0.320
-     - 0.160
-     - 0.480
+     - 0.321
+     - 0.161
+     - 0.482
    * - ff, -40 C
      - 0.226
      - 0.123
-     - 0.350
+     - 0.349
    * - ff, 27 C
      - 0.246
-     - 0.129
-     - 0.375
+     - 0.130
+     - 0.376
    * - ff, 85 C
-     - 0.289
-     - 0.134
-     - 0.423
+     - 0.290
+     - 0.135
+     - 0.425
 
 
 The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the bias block's current. At the crossings of ss and ff with -40 and 85 C and 1.62 and 1.98 V (``signoff sim ... fe_linearity --at vdd=1.62,1.98`` on the sizes of commit 3fb59e5, with the ramp starting 10 mV above V_lo) the held reset ran from 0.093 us at ff, -40 C and 1.62 V to 0.187 us at ss, 85 C and 1.98 V, t_dead from 0.307 us to 0.478 us, and the line error from 0.29 % to 0.42 %. The start of 40 mV adds up to 0.02 us to the measured t_dead at 1.8 V, so at ss, 85 C and 1.98 V it now sits at about the plan's 0.5 us.
@@ -287,9 +287,17 @@ The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/smidgen.toml fe_linearity --samples 40 --at temp=-40`` and the same for fe_reset ran on the sizes of this note, at tt and -40 C. fe_linearity held on every sample: the line error ran from 0.055 % to 0.460 %, c_ramp_pf from 1.0118 pF to 1.0129 pF and the held reset from 0.106 us to 0.163 us. The frequency at 100 pA spread from 245.6 Hz to 281.2 Hz with the comparator's threshold and the reference's V_lo and V_hi, a gain that the calibration takes out. One sample's point at 316 pA was run again at a tenth of the step (see Benches) and then gave 0.278 %.
+On commit 2e72b14's sizes (a buffer tail of two copies and a reset of 8/0.5), ``signoff sim signoff/smidgen.toml fe_linearity --samples 40 --at temp=-40`` and the same for fe_reset ran at tt and -40 C. fe_linearity held on every sample: the line error ran from 0.055 % to 0.460 %, c_ramp_pf from 1.0118 pF to 1.0129 pF and the held reset from 0.106 us to 0.163 us. The frequency at 100 pA spread from 245.6 Hz to 281.2 Hz with the comparator's threshold and the reference's V_lo and V_hi, a gain that the calibration takes out. One sample's point at 316 pA was run again at a tenth of the step (see Benches) and then gave 0.278 %.
 
-fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5 % (0.60 %, 0.62 %, 0.62 %, 0.88 % and 1.05 %), each at 1.62 V, and one (sample 4) failed at 1.98 V because its comparator started tripped even 40 mV above V_lo. On the worst sample the comparator's threshold moved by 1.9 mV against V_lo and the reservoir by 1.2 mV against V_hi from 1.62 V to 1.8 V, while V_hi - V_lo stayed within 0.1 mV. The row reset_residual_samples holds this case in signoff/pending. Three larger comparators were run on the same 40 samples, with the rest of the converter unchanged:
+On those sizes fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5 % (0.60 %, 0.62 %, 0.62 %, 0.88 % and 1.05 %), each at 1.62 V, and one (sample 4) failed at 1.98 V because its comparator started tripped even 40 mV above V_lo. On the worst sample the comparator's threshold moved by 1.9 mV against V_lo and the reservoir by 1.2 mV against V_hi from 1.62 V to 1.8 V, while V_hi - V_lo stayed within 0.1 mV. 
+
+On commit d3f005b, with the reset of 16/0.5 and the buffer tail of four copies, the own row reset_residual_samples ran in the sign-off run of ``bash .ci/run`` on a fresh clone of that commit. 39 of the 40 samples left at most 0.323 % (sample 31), and sample 4, whose comparator had started tripped, left 0.317 %. On sample 32 the operating point of one supply's transient failed (timestep too small), so that run gave no value and the row stays listed in signoff/pending.
+
+fe_linearity has not run on 40 samples since the buffer and the reset changed. One sample (27), run again alone on commit d3f005b's sizes, gave a line error of 0.351 %.
+
+fe_startup and fe_static ran on 40 samples at tt and -40 C on commit d3f005b (``signoff sim signoff/smidgen.toml fe_startup fe_static --corner tt --samples 40 --at temp=-40 --schematic``). fe_static held on every sample, with the comparator released: 1.999 uA to 2.343 uA with no input and 2.120 uA to 2.514 uA with 1 pA. fe_startup parked every run with no input, but missed the startup row on 2 of the 40 samples: after the 1 us ramp at 10 nA, samples 9 and 13 began their steady pulses 2.10 and 2.06 periods after the supply reached 1.62 V (pulses_seen 0 there), against 1.60 periods on the nominal netlist at -40 C. It is the same settling of V_lo and the reservoir that sets the nominal 1.82 periods at 27 C, and the case is an open point below.
+
+On commit 2e72b14's sizes, three larger comparators were run on the same 40 samples, with the rest of the converter unchanged:
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +332,64 @@ Power-up
 
 **What counts.** ``smidgen.power_measure`` takes fout's edges at half of the supply at each moment. The period is the spacing of the last two rises. A converter that still pulses has ended its last pulse, and its run ends within 1.5 periods of the last rise. The steady pulses are those from which every spacing lies within 10 % of the period, found backward from the end, so the fast pulses of the start-up do not count, and pulses_seen is the number of steady pulses that rise after the supply reaches 1.62 V and no later than two periods after. The own row startup asks for at least one in each run with an input. With no input pulses_seen is 1 when the run is parked: no rise of fout in the second half of the run after the supply has reached its end, the reset's gate at least 0.9 of the supply throughout that half, and the ramp at least 1 mV above V_lo at the end, having fallen by at most 10 mV over that half. The bench's notes name the state of every run (parked, pulsing, held with the reset's gate low, or neither), so a converter that pulses with no input is told apart from one that is parked, and fails the row because the design states parked. The measurement fails a run whose supply does not ramp from below 10 mV to vdd within 5 % of its ramp time, whose input is not its own, whose V_lo, V_hi, VSN or ramp leaves -5 V to 5 V, or, with an input, whose v(iin) ends outside VSN to VDD. Its unit cases are in ``tests/test_power_measure.py``: the hand case of steady pulses from 1.5 periods on, the window, the 10 % band and the end of the run each just inside and just past their limits, the parked limits both ways, a held reset, no pulse, one pulse, a supply that ends at 1.62 V, and broken, garbled and missing files.
 
-{STARTUP_RESULTS}
+**Results.** fe_startup at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit d3f005b (its post logs). "Steady from" is the start of the steady pulses in periods after the supply reached 1.62 V, and a negative figure means that they began during the 1 ms ramp. pulses_seen is given for the six runs in the bench's order (1 us ramp with 0, 100 pA and 10 nA, then the 1 ms ramp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - steady from, 1 us ramp, 100 pA / 10 nA (periods)
+     - steady from, 1 ms ramp, 100 pA / 10 nA (periods)
+     - pulses_seen, six runs
+     - parked ramp over V_lo, 1 us / 1 ms ramp (mV)
+   * - tt, -40 C
+     - 1.12 / 1.00
+     - 0.37 / -3.06
+     - 1 / 1 / 1 / 1 / 2 / 2
+     - 253.9 / 64.1
+   * - tt, 27 C
+     - 0.79 / 1.82
+     - 0.27 / -3.24
+     - 1 / 2 / 1 / 1 / 2 / 2
+     - 110.3 / 8.8
+   * - tt, 85 C
+     - 1.42 / 1.51
+     - 0.59 / -3.44
+     - 1 / 1 / 1 / 1 / 2 / 2
+     - 331.5 / 88.4
+   * - ss, -40 C
+     - 0.82 / 1.60
+     - 1.28 / -2.13
+     - 1 / 2 / 1 / 1 / 1 / 2
+     - 119.5 / 367.9
+   * - ss, 27 C
+     - 0.72 / 1.78
+     - 0.79 / -3.14
+     - 1 / 2 / 1 / 1 / 2 / 2
+     - 67.2 / 173.6
+   * - ss, 85 C
+     - 1.33 / 1.47
+     - -0.05 / -2.84
+     - 1 / 1 / 1 / 1 / 1 / 2
+     - 281.0 / 250.7
+   * - ff, -40 C
+     - 1.28 / 1.17
+     - 0.80 / -4.89
+     - 1 / 1 / 1 / 1 / 2 / 2
+     - 341.9 / 267.2
+   * - ff, 27 C
+     - 0.00 / 1.13
+     - 0.66 / -4.56
+     - 1 / 2 / 1 / 1 / 2 / 2
+     - 246.0 / 168.4
+   * - ff, 85 C
+     - 1.45 / 1.49
+     - 1.41 / -3.97
+     - 1 / 1 / 1 / 1 / 1 / 2
+     - 357.8 / 330.3
+
+
+The row startup holds at every point: the steady pulses begin at most 1.82 periods after the supply reaches 1.62 V. They begin latest after the 1 us ramp at 10 nA, where V_lo's filter and the reservoir must settle within about two periods of 38 us, and after the 1 us ramp at 100 pA, where the ramp waits for iin to rise on the sensor's current. Every run with no input parked, 8.8 mV to 367.9 mV above V_lo. The row startup_hot_supply (85 C, the supply ramping to 1.98 V) is not met in the same run: after the 1 us ramp the steady pulses began 2.30 periods after 1.62 V with 100 pA and 2.19 with 10 nA at tt, 2.09 with 100 pA at ff, and 2.00 at ss, where the row just holds. The cause is V_hi's overshoot after the reference's start-up (Crossings of the ranges), and the row is listed in signoff/pending.
 
 Static current
 --------------
@@ -342,12 +407,124 @@ Every device whose source or drain is on VDD belongs to one of eight branches, a
 - delay chain: the idelay output, the chain's pfet bias and its starved pfet and second-stage pull-up
 - logic: the NOR's pull-up and the fout inverter's pfet
 
-{STATIC_RESULTS}
+**Results.** fe_static at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit d3f005b (its post logs). The comparator's output is the second stage's (node trip), released near VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature
+     - idd_ua, no input (uA)
+     - idd_input_ua, 1 pA (uA)
+     - comparator output, largest (mV)
+   * - tt, -40 C
+     - 2.144
+     - 2.275
+     - 0.00
+   * - tt, 27 C
+     - 2.273
+     - 2.420
+     - 0.00
+   * - tt, 85 C
+     - 2.551
+     - 2.554
+     - 0.16
+   * - ss, -40 C
+     - 1.851
+     - 1.963
+     - 0.00
+   * - ss, 27 C
+     - 1.982
+     - 2.111
+     - 0.00
+   * - ss, 85 C
+     - 2.238
+     - 2.240
+     - 0.02
+   * - ff, -40 C
+     - 2.502
+     - 2.653
+     - 0.00
+   * - ff, 27 C
+     - 2.628
+     - 2.795
+     - 0.06
+   * - ff, 85 C
+     - 2.936
+     - 2.940
+     - 1.04
+
+
+Row 6 holds at every point: the supply current is at most 2.936 uA with no input and 2.940 uA with 1 pA, against 5 uA, a margin of 2.06 uA.
+
+**Budget.** Each branch at tt and 27 C and at ff and 85 C from the same run, against the plan's static current budget (plan, static current budget). The followers' branch is given with no input and with 1 pA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - plan, tt, 27 C (uA)
+     - fe_static, tt, 27 C (uA)
+     - plan, ff, 85 C (uA)
+     - fe_static, ff, 85 C (uA)
+   * - extractor and start-up
+     - 0.4
+     - 0.252
+     - 0.5
+     - 0.314
+   * - shift generator
+     - 0.2
+     - 0.314
+     - 0.25
+     - 0.371
+   * - mirror follower tail and mirror biases
+     - 0.22
+     - 0.071 (with 1 pA: 0.219)
+     - 0.28
+     - 0.270 (with 1 pA: 0.274)
+   * - reference, two pnp branches and output
+     - 1
+     - 1.025
+     - 1.15
+     - 1.209
+   * - V_hi buffer
+     - 0.5
+     - 0.254
+     - 0.6
+     - 0.320
+   * - comparator
+     - 0.5
+     - 0.254
+     - 0.6
+     - 0.326
+   * - current-starved delay chain (the dump-node driver is not built)
+     - 0.2
+     - 0.102
+     - 0.25
+     - 0.128
+   * - logic leakage
+     - 0
+     - 1.9e-07
+     - 0.05
+     - 7.2e-06
+   * - splitter gate bias and sensor replica input stage
+     - 0.16
+     - not built
+     - 0.21
+     - not built
+   * - total
+     - 3.18
+     - 2.273 (with 1 pA: 2.420)
+     - 3.89
+     - 2.936 (with 1 pA: 2.940)
+
+The built parts take 2.42 uA at tt and 27 C and 2.94 uA at ff and 85 C with 1 pA in iin. With the plan's figures for the two parts that are not built yet, the whole would be about 2.58 uA and 3.15 uA, which leaves 1.85 uA of row 6 at ff and 85 C. The reference takes the most, 1.03 uA at tt and 27 C, as the plan expects. The buffer and the comparator take half of the plan's figures, and the logic leaks 7.2 pA at ff and 85 C, because every logic device is at L of 0.5 um or more.
+
+**Check by a second simulation.** ``make study-static`` takes one operating point of the front end's schematic at tt and 27 C with no input and the ramp held at V_hi by a source, so that the converter is parked without a transient, and sums the same eight branches. On commit d3f005b's netlist the branches summed to 2.272553 uA and the supply current was 2.27255 uA, the source holding the ramp carried 75 fA, and fe_static's average over its transient was 2.27255 uA at the same point, the same within 0.001 %.
 
 Crossings of the ranges
 -----------------------
 
-The locked corners are tt, ss and ff at 1.8 V, and the rows run at -40, 27 and 85 C. ``make -j 4 converter-crossings`` runs fe_linearity and fe_startup at the crossings that the ranges allow and that sign-off does not run: ss at -40 C with 1.62 V, ff at 85 C with 1.62 V and with 1.98 V, and the skewed corners sf and fs of ``signoff/crossings.toml`` (typical resistors and capacitors) at both temperature ends and both supply ends. fe_reset runs its own three supplies at ss and -40 C, ff and 85 C, and sf and fs at -40 and 85 C. The table is that run on the sizes of commit ace20ab (``build/studies/converter_crossings``, on the schematic). fe_linearity runs all five currents, of which the issue asked for the 100 pA and 10 nA points.
+The locked corners are tt, ss and ff at 1.8 V, and the rows run at -40, 27 and 85 C. ``make converter-crossings`` runs fe_linearity and fe_startup at the crossings that the ranges allow and that sign-off does not run: ss at -40 C with 1.62 V, ff at 85 C with 1.62 V and with 1.98 V, and the skewed corners sf and fs of ``signoff/crossings.toml`` (typical resistors and capacitors) at both temperature ends and both supply ends. fe_reset runs its own three supplies at ss and -40 C, ff and 85 C, and sf and fs at -40 and 85 C. The table is that run on commit d3f005b, as ``make -j 3 converter-crossings`` on six cores (``build/studies/converter_crossings``, on the schematic). fe_linearity runs all five currents, of which the issue asked for the 100 pA and 10 nA points.
 
 .. list-table::
    :header-rows: 1
@@ -362,75 +539,76 @@ The locked corners are tt, ss and ff at 1.8 V, and the rows run at -40, 27 and 8
      - 0.303
      - 1.1681 to 1.1684
      - 0.427
-     - 1.73, 1
-     - 0.203
+     - 1.23, 1
+     - 0.202
    * - ff, 85 C, 1.62 V
      - 0.350
      - 0.8738 to 0.8744
      - 0.414
-     - 1.52, 1
+     - 1.54, 1
      - 0.247
    * - ff, 85 C, 1.98 V
      - 0.411
      - 0.8738 to 0.8743
      - 0.433
-     - 1.55, 1
+     - 2.09, 0
      - 0.247
    * - sf, -40 C, 1.62 V
      - 0.286
      - 1.0144 to 1.0144
      - 0.374
-     - 1.83, 1
-     - 0.265
+     - 1.71, 1
+     - 0.264
    * - sf, -40 C, 1.98 V
      - 0.363
      - 1.0143 to 1.0144
      - 0.414
-     - 1.73, 1
-     - 0.265
+     - 1.70, 1
+     - 0.264
    * - sf, 85 C, 1.62 V
      - 0.319
      - 1.0144 to 1.0145
      - 0.403
-     - 1.41, 1
-     - 0.226
+     - 1.73, 1
+     - 0.223
    * - sf, 85 C, 1.98 V
      - 0.372
      - 1.0143 to 1.0144
      - 0.431
-     - 1.65, 1
-     - 0.226
+     - 2.36, 0
+     - 0.223
    * - fs, -40 C, 1.62 V
      - 0.314
      - 1.0145 to 1.0146
      - 0.376
-     - 1.47, 1
-     - 0.195
+     - 0.80, 1
+     - 0.194
    * - fs, -40 C, 1.98 V
-     - 0.388
+     - 0.387
      - 1.0145 to 1.0146
      - 0.417
-     - 1.78, 1
-     - 0.195
+     - 1.21, 1
+     - 0.194
    * - fs, 85 C, 1.62 V
      - 0.364
      - 1.0145 to 1.0146
      - 0.574
-     - 1.61, 1
-     - 0.276
+     - 1.81, 1
+     - 0.277
    * - fs, 85 C, 1.98 V
      - 0.424
      - 1.0145 to 1.0146
      - 0.580
-     - 1.83, 1
-     - 0.276
+     - 2.07, 0
+     - 0.277
 
-Every own row and row 2 hold at every crossing: the line error at most 0.424 % (fs, 85 C, 1.98 V), c_ramp_pf at the kit's MiM corners, the reset residual at most 0.276 % (fs, 85 C), and the steady pulses from at most 1.83 periods after the supply reached 1.62 V, with every parked run parked (7.8 mV to about 370 mV above V_lo). Two runs of the same target on earlier sizes missed and changed the design:
+Row 2, ramp_capacitance and reset_residual hold at every crossing: the line error at most 0.424 % (fs, 85 C, 1.98 V), c_ramp_pf at the kit's MiM corners and the reset residual at most 0.277 % (fs, 85 C). Every run with no input parked.
 
-- At sf and -40 C the reset residual was 2.06 % with the reset of 8/0.5, because the charge sharing did not finish within the held reset at 1.62 V (design review, S5). The reset is 16/0.5.
-- At 85 C and 1.98 V the steady pulses began 2.09 periods after 1.62 V at ff and 2.07 at fs with 100 pA, and 2.36 at sf with 10 nA, because V_hi overshot to 1.95 V after the reference's start-up kick (design review, S6). The reference's amplifier has three tail copies now, and the own row startup_hot_supply keeps the case of 85 C and 1.98 V in sign-off at tt, ss and ff.
+The startup row misses at three crossings, all at 85 C with the supply ramping to 1.98 V in 1 us: the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA. After the reference's start-up kick V_hi stays near 1.95 V and V_lo, through its filter, near 0.88 V for tens of us, the converter's start-up resets charge the ramp from a reservoir that has followed V_hi up (to 1.41 V at ff), and with 100 pA the ramp also waits about 1.8 ms for iin to rise on the sensor's current from about 0.2 V. The case of 85 C and 1.98 V lies inside the locked corners, so the own row startup_hot_supply runs it in sign-off at tt, ss and ff, where it misses at tt and ff too (Power-up), and it is listed in signoff/pending as not met. Two attempts are recorded in the design review (S6): a kick of 0.5/16 brought every crossing within 1.83 periods, but left the operating points of 3 of 40 mismatch samples dead or failed; three tail copies in the reference's amplifier broke the bias block's operating points at ss and ff.
 
-The plan's t_dead of at most 0.5 us is missed at fs and 85 C: 0.574 us at 1.62 V and 0.580 us at 1.98 V, where the comparator takes 0.447 us and 0.409 us at 10 nA. The line error there is 0.364 % and 0.424 %, inside the 0.5 % that the plan's t_dead was chosen for and far inside row 2. The comparator's first stage is where a faster design would start (Mismatch samples), and the case is an open point below.
+One run of the same target on earlier sizes changed the design: at sf and -40 C the reset residual was 2.06 % with the reset of 8/0.5, because the charge sharing did not finish within the held reset at 1.62 V (design review, S5). The reset is 16/0.5.
+
+The plan's t_dead of at most 0.5 us is missed at fs and 85 C: 0.574 us at 1.62 V and 0.580 us at 1.98 V, where the comparator takes 0.447 us and 0.409 us at 10 nA. The line error there is 0.364 % and 0.424 %, inside the 0.5 % that the plan's t_dead was chosen for and far inside row 2. The comparator's first stage is where a faster design would start (Mismatch samples).
 
 Design steps
 ------------
@@ -444,12 +622,11 @@ Each of these changed the circuit or a bench. The design review's section Conver
 - With the ramp 10 mV above V_lo the comparator's operating point can sit on either side of its hysteresis. Started tripped, the reset joined the ramp's ``.ic`` to the reservoir in the operating point, and the first periods at 10 nA were 15 % short while the buffer slewed the reservoir back. The benches start the comparator released by a nodeset.
 - With a buffer tail of two ibuf copies the reservoir charged from 0 V too slowly at power-up, and at 10 nA after the 1 us ramp the steady pulses began up to 2.22 periods after the supply reached 1.62 V. The tail is four copies (design review, S3).
 - The reset of 8/0.5 left 2.06 % of reset residual at sf and -40 C. The reset is 16/0.5, which also brought the residual at the locked corners from 0.36 % to 0.39 % down to 0.19 % to 0.26 % (design review, S5).
-- After the bias block's reference kick, V_hi stayed near 1.95 V for tens of us at power-up at 85 C and 1.98 V, because the reference's amplifier pulled its branch gates back up on a tail of one copy of M2, and the steady pulses began up to 2.36 periods after 1.62 V there. The tail is three copies (design review, S6, and the bias block note).
 
 Open points
 -----------
 
-- reset_residual misses its 0.5 % on 5 of 40 mismatch samples at tt and -40 C, and one sample's comparator starts tripped 40 mV above V_lo at 1.98 V (Mismatch samples). The row reset_residual_samples holds the case in signoff/pending.
+- reset_residual_samples has no value on sample 32 of 40, whose transient's operating point fails; the other 39 samples leave at most 0.323 % (Mismatch samples). The row stays in signoff/pending.
 - The schematic writes no junction areas, so the leakage of the reset's drain, the mirror's output and the comparator's input onto the ramp at 85 C does not show here (plan, junctions on schematic).
 - c_ramp_pf reads the current at the mirror's output devices by name. The extracted netlist renumbers them, so the bench takes the current from itest once test mode is built.
 - The fault cap_halved is not caught, as the design review's finding 12 expects: halving C_int doubles the dead time's share of the period at 10 nA, and the line error rose only to 0.57 % to 0.67 % against 2 % (CI run on commit 3fb59e5). cap_halved_slope catches the same patch through ramp_capacitance.
@@ -458,5 +635,6 @@ Open points
 - fe_startup runs with cal = 0 only. Its runs with cal = 1 at codes 7 and 6, where iin starts at VSS on Cc alone (third review, R9), come with the calibration path.
 - The steady pulses after the 1 us ramp at 10 nA begin up to about 1.8 periods after the supply reaches 1.62 V, set by V_lo's filter and the reservoir's charge, so the startup row has a margin of about 0.2 periods there. With 100 pA the ramp also waits for iin to rise on the sensor's current from about 0.2 V, which a sensor with no capacitance of its own makes slowest.
 - With no input the converter parks a few mV to about 370 mV above V_lo, wherever the start-up left the ramp, and the mirror's output decays slowly after power-up (the ramp fell by 0.2 mV to 0.4 mV in the second ms). The runs end after 2 ms and do not show whether that ramp ever reaches V_lo.
-- fe_startup and fe_static ran on 40 mismatch samples at tt and -40 C outside CI only (Power-up, Static current); CI runs them on the nominal netlist.
+- fe_startup and fe_static ran on 40 mismatch samples at tt and -40 C outside CI only; CI runs them on the nominal netlist. fe_startup missed the startup row on 2 of the 40 samples (2.06 and 2.10 periods at 10 nA after the 1 us ramp, Mismatch samples). No sampled startup row runs in sign-off yet, so the miss is written here and in the design review (S8).
 - t_dead at 10 nA is 0.574 us and 0.580 us at fs and 85 C, past the plan's 0.5 us, while the line error there stays at 0.364 % and 0.424 % (Crossings of the ranges).
+- At 85 C with the supply ramping to 1.98 V in 1 us, the steady pulses begin 2.07 to 2.36 periods after 1.62 V at tt, ff, sf and fs, because V_hi overshoots after the reference's start-up kick (Power-up, Crossings of the ranges). The own row startup_hot_supply is listed in signoff/pending as not met.

@@ -399,7 +399,7 @@ These cases came up while the sawtooth converter was designed on schematic and r
    * - C9
      - On 40 mismatch samples at tt and -40 C the swing moved by more than 0.5 % over the supply range on 5 samples (worst 1.05 %, at 1.62 V), because the comparator's threshold and the V_hi buffer's offset follow the supply there, and one sample's comparator started tripped 40 mV above V_lo at 1.98 V. The nominal netlist leaves 0.30 % to 0.34 % at every corner.
      - medium
-     - None yet. Larger comparators bring the worst sample to 0.52 % (8/2 and 2/2) or 0.40 % (8/2 and 2/4) but stretch t_dead to 0.6 us to 1.2 us, past the plan's 0.5 us. A faster first stage is needed first.
+     - None yet. Larger comparators bring the worst sample to 0.52 % (8/2 and 2/2) or 0.40 % (8/2 and 2/4) but stretch t_dead to 0.6 us to 1.2 us, past the plan's 0.5 us. A faster first stage is needed first. The reset of 16/0.5 (S5) then brought 39 of the 40 samples to at most 0.323 % on commit d3f005b. On sample 32 a transient's operating point fails, so the row is still listed.
      - Own row reset_residual_samples, listed in signoff/pending; row 3 (fe_line) later, on samples too.
    * - C10
      - On one mismatch sample a transient took one step into another solution of the bias block (V_lo from 0.805 V to 1.15 V between two time points with nothing moving in the converter), and its point read 4.1 % from the line. A tenth of the step kept V_lo within 0.1 mV.
@@ -446,12 +446,17 @@ These cases came up while fe_startup and fe_static were built and run on the fro
      - A reset of 16/0.5. fe_reset at sf and -40 C then left 0.26 %, and at the nine points of the locked corners 0.19 % to 0.26 % against 0.36 % to 0.39 % with 8/0.5, because the sharing had not quite finished there either.
      - Own row reset_residual at every corner and temperature; make converter-crossings outside CI.
    * - S6
-     - At 85 C and 1.98 V the reference's start-up kick pulled its branch gates to VSS, V_hi rose to 1.95 V for tens of us and V_lo through its filter to 0.88 V, and the converter's start-up resets charged the ramp from a reservoir that had followed V_hi up. After the 1 us ramp the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA (converter crossings before this fix), where the ramp also waited for iin to rise on 100 pA from its 0.2 V at power-up.
+     - At 85 C and 1.98 V the reference's start-up kick pulled its branch gates to VSS, V_hi rose to 1.95 V for tens of us and V_lo through its filter to 0.88 V, and the converter's start-up resets charged the ramp from a reservoir that had followed V_hi up. After the 1 us ramp the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA (converter crossings before this fix), where the ramp also waited for iin to rise on 100 pA from its 0.2 V at power-up. In sign-off on commit d3f005b the own row startup_hot_supply (85 C, 1.98 V) missed at tt too, with 2.30 periods at 100 pA and 2.19 at 10 nA.
      - high
-     - The reference's amplifier has a tail of three copies of M2 (about 240 nA at tt and 27 C instead of 80 nA), so it pulls the branch gates back up faster after the kick. A weaker kick (0.5/16) also brought the crossings inside the two periods, but on 3 of 40 mismatch samples at tt and -40 C the front end's operating points then converged to the bias block's state with no current or failed, and one power-up transient left V_lo at -2 kV; the same three samples passed with the kick of 0.5/1, so the kick stays.
-     - Own rows startup and bias_startup at every corner and temperature; make converter-crossings outside CI.
+     - None yet. Two attempts are recorded. A kick of 0.5/16 brought ff with 100 pA to 1.49 periods and sf with 10 nA to 1.65, every crossing to at most 1.83 periods, and kept bias_startup starting at every corner, temperature and supply end and on 40 samples at tt, -40 C and 1.62 V, but on 3 of 40 mismatch samples at tt and -40 C the front end's operating points then converged to the bias block's state with no current or failed, and one power-up transient of fe_startup left V_lo at -2 kV; the same three samples passed with the kick of 0.5/1. Three tail copies in the reference's amplifier brought sf with 10 nA to 1.45 periods and ff with 100 pA to 1.38, but the bias block's operating points then failed or went dead in bias_dc, bias_startup, fe_reset and fe_linearity at ss and ff, because its nodesets were drawn for the one-copy amplifier. A start-up kick that ends while the branch current is still near its running value, or a converter held in reset until the reference has settled, are left for the bias block's layout issue.
+     - Own row startup_hot_supply at tt, ss and ff, listed in signoff/pending as not met; make converter-crossings outside CI.
    * - S7
      - With no input the mirror's follower carries almost nothing, so a static current taken with no input alone leaves out the follower's tail of about 0.15 uA that flows at any input.
      - low
      - fe_static also runs with 1 pA in iin and prints idd_input_ua beside row 6's idd_ua. The budget table of the converter note gives both.
      - fe_static at every corner and temperature.
+   * - S8
+     - fe_startup on 40 mismatch samples at tt and -40 C: samples 9 and 13 began their steady pulses 2.10 and 2.06 periods after the supply reached 1.62 V at 10 nA after the 1 us ramp, past the own row's two periods, which the nominal netlist meets with 1.60 periods there.
+     - medium
+     - None yet. The start is set by the settling of V_lo's filter and of the reservoir after the reference's start-up, as in S6.
+     - fe_startup on 40 samples outside CI (converter note, mismatch samples). Not in sign-off, which runs the startup row on the nominal netlist.

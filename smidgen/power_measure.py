@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .converter_measure import check_time, crossings, integral, value_at
+from .converter_measure import check_time, crossings, integral
 from .measure import MeasureError, check_supply, post, read_table
 
 # FE_STARTUP
