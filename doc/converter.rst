@@ -135,7 +135,7 @@ The converter's own branches take 0.6 uA at the bias block's typical 50 nA: 250 
 Ramp capacitance
 ----------------
 
-The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. On commit d3f005b's netlist it gave 1.01461 pF at 1 kHz and 10 kHz, so C_p is 14.6 fF on the schematic, which writes no junction areas (12.4 fF on commit 3fb59e5, before the reset was made twice as wide). The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF (1.0496 pF), and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
+The ramp carries C_int and the junctions and gates of the devices on it: the mirror's output cascodes, the comparator's input and the reset's drain. ``make study-ramp`` holds the ramp at 1.0 V in a small-signal run of the front end's schematic at tt and 27 C and reads its capacitance. With the target's recipe run by hand on commit d3f005b's netlist it gave 1.01461 pF at 1 kHz and 10 kHz, so C_p is 14.6 fF on the schematic, which writes no junction areas (12.4 fF on commit 3fb59e5, before the reset was made twice as wide). The array's own wiring, extracted from mim_array, adds about 35 fF to C_int (29.2 fF to the bottom plate, 3.0 fF to C_res and 2.3 fF to the substrate, primitives note). The datasheet value is therefore C_int + C_p = 1.05 pF (1.0496 pF), and the own row ramp_capacitance asks for c_ramp_pf within 30 % of it, 0.735 pF to 1.365 pF.
 
 fe_linearity measures c_ramp_pf at every current as the charge that the mirror's output current removes between the fixed ramp levels 1.1 V and 0.9 V, over 0.2 V. The current is read at the mirror's two output cascodes, because the test mode that routes the mirror's output to itest is not built yet. At tt and 27 C it gives 1.0144 pF to 1.0145 pF against the small-signal 1.0146 pF (CI run on commit d3f005b). The kit's MiM corners move C_int by about 15 % (1.168 pF at ss and 0.874 pF at ff). With C_int halved (the fault cap_halved_slope), c_ramp_pf fell to 0.512 pF at tt, 0.589 pF at ss and 0.442 pF at ff in the CI run on commit 3fb59e5, far below the row.
 
@@ -519,7 +519,7 @@ Row 6 holds at every point: the supply current is at most 2.936 uA with no input
 
 The built parts take 2.42 uA at tt and 27 C and 2.94 uA at ff and 85 C with 1 pA in iin. With the plan's figures for the two parts that are not built yet, the whole would be about 2.58 uA and 3.15 uA, which leaves 1.85 uA of row 6 at ff and 85 C. The reference takes the most, 1.03 uA at tt and 27 C, as the plan expects. The buffer and the comparator take half of the plan's figures, and the logic leaks 7.2 pA at ff and 85 C, because every logic device is at L of 0.5 um or more.
 
-**Check by a second simulation.** ``make study-static`` takes one operating point of the front end's schematic at tt and 27 C with no input and the ramp held at V_hi by a source, so that the converter is parked without a transient, and sums the same eight branches. On commit d3f005b's netlist the branches summed to 2.272553 uA and the supply current was 2.27255 uA, the source holding the ramp carried 75 fA, and fe_static's average over its transient was 2.27255 uA at the same point, the same within 0.001 %.
+**Check by a second simulation.** ``make study-static`` takes one operating point of the front end's schematic at tt and 27 C with no input and the ramp held at V_hi by a source, so that the converter is parked without a transient, and sums the same eight branches. With the target's recipe run by hand on commit d3f005b's netlist, the branches summed to 2.272553 uA and the supply current was 2.27255 uA, the source holding the ramp carried 75 fA, and fe_static's average over its transient was 2.27255 uA at the same point, the same within 0.001 %.
 
 Crossings of the ranges
 -----------------------
