@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv build test signoff guard-ring pictures mirror-plot clean study-cascode study-follower \
 	study-pmirror study-pair-leakage study-crossings study-poles study-vsn bias-table \
-	study-ramp linearity-full study-static converter-crossings converter-crossings-ss converter-crossings-ff \
+	study-ramp linearity-full study-static study-sensor-cap converter-crossings converter-crossings-ss converter-crossings-ff \
 	converter-crossings-mixed converter-crossings-reset-ss converter-crossings-reset-ff converter-crossings-reset-mixed
 
 all: signoff
@@ -19,13 +19,20 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# The island's bench is mirror_dc with the island as its device under test.
+# The island's bench is mirror_dc with the island as its device under test, and fe_startup_mc is
+# fe_startup with only the runs that decide start-up on mismatch samples.
 build: venv
 	$(VPY) -m smidgen.build --out build
 	mkdir -p build/benches
 	sed -e '1s/^mirror_dc: shifted-source mirror alone/island_dc: shifted-source mirror in its deep n-well island/' \
 	    -e 's/ shifted_mirror$$/ mirror_island/' benches/mirror_dc.sp > build/benches/island_dc.sp
 	grep -q ' mirror_island$$' build/benches/island_dc.sp
+	sed -e '1s/^fe_startup: .*/fe_startup_mc: front end on schematic, the power-up runs that decide start-up on mismatch samples/' \
+	    -e 's/^compose ramps values .*/compose ramps values 1e-6 1e-6 1e-3/' \
+	    -e 's/^compose currents values .*/compose currents values 0 10e-9 0/' \
+	    -e 's/^set prefix = fe_startup$$/set prefix = fe_startup_mc/' benches/fe_startup.sp > build/benches/fe_startup_mc.sp
+	grep -q '^compose currents values 0 10e-9 0$$' build/benches/fe_startup_mc.sp
+	grep -q '^set prefix = fe_startup_mc$$' build/benches/fe_startup_mc.sp
 
 test: build
 	$(VPY) -m pytest -q
@@ -166,6 +173,15 @@ study-static: build
 	grep -E '^static_op|^(extractor|shift|followers|reference|buffer|comparator_branch|delay|logic|total) ' build/studies/static/static_op.log
 	signoff sim signoff/smidgen.toml fe_static --corner tt --at temp=27 --schematic --samples 0 --out build/studies/static/sim \
 	  | grep -E '^fe_static'
+
+# Power-up at 10 nA with the sensor's 2 pF to VDD and to VSS, at tt and 27 C
+study-sensor-cap: build
+	sed -e '1s/^fe_startup_mc: /fe_startup_vss: /' -e 's/^Csensor sensor VDD 2p$$/Csensor sensor VSS 2p/' \
+	  build/benches/fe_startup_mc.sp > build/benches/fe_startup_vss.sp
+	grep -q '^Csensor sensor VSS 2p$$' build/benches/fe_startup_vss.sp
+	signoff sim signoff/sensor_cap.toml fe_startup_mc fe_startup_vss --corner tt --at temp=27 --schematic --samples 0 \
+	  --out build/studies/sensor_cap | grep -E '^fe_startup'
+	grep -h '10 nA\|1e-08 A' build/studies/sensor_cap/spec/*/*/post.log
 
 # The converter's benches at the crossings of the ranges, outside CI: ss at -40 C and 1.62 V,
 # ff at 85 C at both supply ends, and sf and fs at both temperature and supply ends. fe_reset

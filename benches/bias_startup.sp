@@ -21,17 +21,17 @@ Vdelay idelay VSS 0.6
 Vbuffer ibuf VSS 0.6
 
 * The extractor and the reference each have a state with no current, and the extractor a
-* second weak one, so the operating point starts from the running state, from a nodeset that
-* follows the temperature as the tt corner does (as in bias_dc). The transients start from 0 V
-* and find their own way.
+* second weak one, so the operating point starts from the running state, from the block's own
+* operating point at tt, which follows the temperature (as in bias_dc). The transients start
+* from 0 V and find their own way.
 .param point=27
-.nodeset v(xdut.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ng)={0.5-0.0008*(point-27)} v(xdut.sg)=0.795
-+ v(xdut.x)={0.068+0.0002*(point-27)} v(xdut.y)={0.262+0.0008*(point-27)} v(xdut.start)={vdd}
-+ v(xdut.ref_start)=0 v(xdut.tail)={0.293-0.0008*(point-27)} v(xdut.load)={vdd-0.47+0.0016*(point-27)}
-+ v(xdut.pr)={vdd-0.57+0.0017*(point-27)} v(xdut.a)={0.687-0.00186*(point-27)}
-+ v(xdut.b)={0.694-0.0018*(point-27)} v(xdut.e2)={0.631-0.00205*(point-27)} v(xdut.tap)=0.8
-+ v(V_lo)=0.8 v(V_hi)=1.25 v(VSN)=0.3 v(xdut.shift_gate)={0.888-0.00095*(point-27)}
-+ v(xdut.shift_r)=0.3 v(xdut.shift_drain)={0.624-0.00055*(point-27)}
+.nodeset v(xdut.pg)={vdd-0.56+0.00156*(point-27)} v(xdut.ng)={0.5-0.00081*(point-27)} v(xdut.sg)=0.793
++ v(xdut.x)={0.068+0.00021*(point-27)} v(xdut.y)={0.262+0.00077*(point-27)} v(xdut.start)={vdd}
++ v(xdut.ref_start)=0 v(xdut.tail)={0.314-0.00081*(point-27)} v(xdut.load)={vdd-0.594+0.00146*(point-27)}
++ v(xdut.pr)={vdd-0.571+0.0017*(point-27)} v(xdut.a)={0.69-0.0018*(point-27)}
++ v(xdut.b)={0.716-0.00174*(point-27)} v(xdut.e2)={0.633-0.00199*(point-27)} v(xdut.tap)=0.8
++ v(V_lo)=0.8 v(V_hi)=1.25 v(VSN)=0.257 v(xdut.shift_gate)={0.815-0.00086*(point-27)}
++ v(xdut.shift_r)=0.258 v(xdut.shift_drain)={0.619-0.00059*(point-27)}
 .option itl1=300
 
 * With the trapezoidal method, or with Gear at steps of up to 5 us, some ramps took one step

@@ -27,24 +27,28 @@ Cout fout 0 50f
 
 * OPERATING POINT
 * The bias block has states with no current, so its operating point starts from the running
-* state, from a nodeset that follows temperature as in bias_dc, and the mirror's loop starts
-* from the hand values of iin and G. The comparator starts released, and the ramp 40 mV above
-* this run's V_lo, so the first pulse comes soon and begins with a full reservoir. The comparator's
-* threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and
-* -40 C started tripped from 10 mV. V_lo itself moves by several mV from sample to sample, so
-* the start is set from V_lo at the start of a first, short transient.
+* state. The nodeset is the front end's own operating point at tt and 1 nA with the comparator
+* released, as in fe_reset, and iin and G also follow the sensor current by decade. The ramp
+* starts 40 mV above this run's V_lo, so the first pulse comes soon and begins with a full
+* reservoir. The comparator's threshold spreads by about 8 mV (sigma) over mismatch samples, and
+* 6 of 40 samples at tt and -40 C started tripped from 10 mV. V_lo itself moves by several mV
+* from sample to sample, so the start is set from V_lo at the start of a first, short transient.
 .param point=27
-.nodeset v(xdut.xbias.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
-+ v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
-+ v(xdut.xbias.start)={vdd} v(xdut.xbias.ref_start)=0 v(xdut.xbias.tail)={0.293-0.0008*(point-27)}
-+ v(xdut.xbias.load)={vdd-0.47+0.0016*(point-27)} v(xdut.xbias.pr)={vdd-0.57+0.0017*(point-27)}
-+ v(xdut.xbias.a)={0.687-0.00186*(point-27)} v(xdut.xbias.b)={0.694-0.0018*(point-27)}
-+ v(xdut.xbias.e2)={0.631-0.00205*(point-27)} v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
-+ v(xdut.VSN)=0.25 v(xdut.xbias.shift_gate)={0.888-0.00095*(point-27)} v(xdut.xbias.shift_r)=0.25
-+ v(xdut.xbias.shift_drain)={0.624-0.00055*(point-27)}
-+ v(iin)=1.1 v(xdut.xmirror.G)=0.5
-+ v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={vdd} v(xdut.xconverter.delayed)=0
-+ v(xdut.xconverter.rst)={vdd} v(xdut.xconverter.res)=1.25
+.nodeset v(xdut.xbias.pg)={vdd-0.56+0.00156*(point-27)} v(xdut.ibias)={0.554-0.00066*(point-27)}
++ v(xdut.xbias.ng)={0.5-0.00081*(point-27)} v(xdut.xbias.sg)=0.793 v(xdut.xbias.x)={0.068+0.00021*(point-27)}
++ v(xdut.xbias.y)={0.262+0.00077*(point-27)} v(xdut.xbias.start)={vdd} v(xdut.xbias.ref_start)=0
++ v(xdut.xbias.tail)={0.314-0.00081*(point-27)} v(xdut.xbias.load)={vdd-0.594+0.00146*(point-27)}
++ v(xdut.xbias.pr)={vdd-0.571+0.0017*(point-27)} v(xdut.xbias.a)={0.69-0.0018*(point-27)}
++ v(xdut.xbias.b)={0.716-0.00174*(point-27)} v(xdut.xbias.e2)={0.633-0.00199*(point-27)}
++ v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
++ v(xdut.VSN)=0.257 v(xdut.xbias.shift_gate)={0.815-0.00086*(point-27)} v(xdut.xbias.shift_r)=0.258
++ v(xdut.xbias.shift_drain)={0.62-0.00058*(point-27)}
++ v(iin)={0.92-0.00248*(point-27)+(0.086+0.00028*(point-27))*log10(iin/1e-9)}
++ v(xdut.xmirror.G)={0.62-0.00144*(point-27)+(0.085+0.00027*(point-27))*log10(iin/1e-9)}
++ v(xdut.xconverter.comp_tail)={0.388+0.0007*(point-27)} v(xdut.xconverter.comp_diode)={vdd-0.429+0.00177*(point-27)}
++ v(xdut.xconverter.comp_out)={vdd-0.038-0.00011*(point-27)} v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={vdd}
++ v(xdut.xconverter.delayed)=0 v(xdut.xconverter.rst)={vdd} v(xdut.xconverter.res)=1.25
++ v(xdut.xconverter.buffer_tail)={0.737+0.00054*(point-27)} v(xdut.xconverter.buffer_diode)={vdd-0.573+0.00152*(point-27)}
 .param ramp_start=0.84
 .ic v(xdut.ramp)={ramp_start}
 
@@ -71,7 +75,7 @@ reset
 tran 1n 2n
 let start = v(xdut.V_lo)[0] + 0.04
 alterparam ramp_start = $&start
-save v(xdut.ramp) v(fout) v(xdut.V_lo) v(xdut.VSN) v(iin) v(VDD) i(vsensor)
+save v(xdut.ramp) v(fout) v(xdut.V_lo) v(xdut.VSN) v(iin) v(VDD) i(vsensor) v(xdut.xconverter.trip)
 + @m.xdut.xmirror.xmcb0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmirror.xmcb1.msky130_fd_pr__nfet_01v8[id]
 while index < points
   let current = 1e-10 * 100 ^ (index / (points - 1))
@@ -105,8 +109,9 @@ while index < points
   let supply = v(VDD)
   let input = i(vsensor)
   let output = @m.xdut.xmirror.xmcb0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmirror.xmcb1.msky130_fd_pr__nfet_01v8[id]
+  let trip = v(xdut.xconverter.trip)
   set file = fe_linearity_{$&index}.txt
-  wrdata $file ramp fout v_lo vsn input_node supply input output
+  wrdata $file ramp fout v_lo vsn input_node supply input output trip
   let index = index + 1
 end
 echo "retried_points = $&retried"

@@ -29,24 +29,30 @@ Cout fout 0 50f
 
 * OPERATING POINT
 * The bias block has states with no current, so its operating point starts from the running
-* state, from a nodeset that follows temperature as in bias_dc, and the mirror's loop starts
-* from the hand values of iin and G. The comparator starts released, and the ramp 40 mV above
-* this run's V_lo, so the first pulse comes soon and begins with a full reservoir. The comparator's
+* state. The nodeset is the front end's own operating point at tt and 1 nA with the comparator
+* released, and it follows temperature and the supply. The ramp starts 40 mV above this run's
+* V_lo, so the first pulse comes soon and begins with a full reservoir. The comparator's
 * threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and
 * -40 C started tripped from 10 mV. V_lo itself moves by several mV from sample to sample, so
 * the start is set from V_lo at the start of a first, short transient.
+* Keep every value within a few tens of mV of the operating point. From bias_dc's values and the
+* hand values of iin and G, Newton often ran past itl1, and gmin stepping then found a root of
+* the kit's res_xhigh_po at thousands of volts.
 .param point=27
-.nodeset v(xdut.xbias.pg)={supply-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
-+ v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
-+ v(xdut.xbias.start)={supply} v(xdut.xbias.ref_start)=0 v(xdut.xbias.tail)={0.293-0.0008*(point-27)}
-+ v(xdut.xbias.load)={supply-0.47+0.0016*(point-27)} v(xdut.xbias.pr)={supply-0.57+0.0017*(point-27)}
-+ v(xdut.xbias.a)={0.687-0.00186*(point-27)} v(xdut.xbias.b)={0.694-0.0018*(point-27)}
-+ v(xdut.xbias.e2)={0.631-0.00205*(point-27)} v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
-+ v(xdut.VSN)=0.25 v(xdut.xbias.shift_gate)={0.888-0.00095*(point-27)} v(xdut.xbias.shift_r)=0.25
-+ v(xdut.xbias.shift_drain)={0.624-0.00055*(point-27)}
-+ v(iin)=1.1 v(xdut.xmirror.G)=0.5
-+ v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={supply} v(xdut.xconverter.delayed)=0
-+ v(xdut.xconverter.rst)={supply} v(xdut.xconverter.res)=1.25
+.nodeset v(xdut.xbias.pg)={supply-0.56+0.00156*(point-27)} v(xdut.ibias)={0.554-0.00066*(point-27)}
++ v(xdut.xbias.ng)={0.5-0.00081*(point-27)} v(xdut.xbias.sg)=0.793 v(xdut.xbias.x)={0.068+0.00021*(point-27)}
++ v(xdut.xbias.y)={0.262+0.00077*(point-27)} v(xdut.xbias.start)={supply} v(xdut.xbias.ref_start)=0
++ v(xdut.xbias.tail)={0.314-0.00081*(point-27)} v(xdut.xbias.load)={supply-0.594+0.00146*(point-27)}
++ v(xdut.xbias.pr)={supply-0.571+0.0017*(point-27)} v(xdut.xbias.a)={0.69-0.0018*(point-27)}
++ v(xdut.xbias.b)={0.716-0.00174*(point-27)} v(xdut.xbias.e2)={0.633-0.00199*(point-27)}
++ v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
++ v(xdut.VSN)=0.257 v(xdut.xbias.shift_gate)={0.815-0.00086*(point-27)} v(xdut.xbias.shift_r)=0.258
++ v(xdut.xbias.shift_drain)={0.62-0.00058*(point-27)}
++ v(iin)={0.92-0.00248*(point-27)} v(xdut.xmirror.G)={0.62-0.00144*(point-27)}
++ v(xdut.xconverter.comp_tail)={0.388+0.0007*(point-27)} v(xdut.xconverter.comp_diode)={supply-0.429+0.00177*(point-27)}
++ v(xdut.xconverter.comp_out)={supply-0.038-0.00011*(point-27)} v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={supply}
++ v(xdut.xconverter.delayed)=0 v(xdut.xconverter.rst)={supply} v(xdut.xconverter.res)=1.25
++ v(xdut.xconverter.buffer_tail)={0.737+0.00054*(point-27)} v(xdut.xconverter.buffer_diode)={supply-0.573+0.00152*(point-27)}
 .param ramp_start=0.84
 .ic v(xdut.ramp)={ramp_start}
 

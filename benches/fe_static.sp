@@ -34,19 +34,25 @@ Cout fout 0 50f
 * The bias block starts from the running state, as in fe_linearity. The ramp starts at V_hi
 * with the comparator released and the reset open, the converter's idle state with no input.
 * An operating point of the whole loop would instead find the oscillator's balance, with the
-* comparator half way and the chain in crowbar (design review, finding 6).
+* comparator half way and the chain in crowbar (design review, finding 6). The nodeset is the
+* front end's own operating point at tt in that state. iin and G take the values of the run's
+* own input, because in the dark they rest where leakage puts them (near VSS up to 27 C).
 .param point=27
-.nodeset v(xdut.xbias.pg)={vdd-0.56+0.0015*(point-27)} v(xdut.ibias)=0.5 v(xdut.xbias.ng)={0.5-0.0008*(point-27)}
-+ v(xdut.xbias.sg)=0.795 v(xdut.xbias.x)={0.068+0.0002*(point-27)} v(xdut.xbias.y)={0.262+0.0008*(point-27)}
-+ v(xdut.xbias.start)={vdd} v(xdut.xbias.ref_start)=0 v(xdut.xbias.tail)={0.293-0.0008*(point-27)}
-+ v(xdut.xbias.load)={vdd-0.47+0.0016*(point-27)} v(xdut.xbias.pr)={vdd-0.57+0.0017*(point-27)}
-+ v(xdut.xbias.a)={0.687-0.00186*(point-27)} v(xdut.xbias.b)={0.694-0.0018*(point-27)}
-+ v(xdut.xbias.e2)={0.631-0.00205*(point-27)} v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
-+ v(xdut.VSN)=0.25 v(xdut.xbias.shift_gate)={0.888-0.00095*(point-27)} v(xdut.xbias.shift_r)=0.25
-+ v(xdut.xbias.shift_drain)={0.624-0.00055*(point-27)}
-+ v(iin)=0.3 v(xdut.xmirror.G)=0.1
-+ v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={vdd} v(xdut.xconverter.delayed)=0
-+ v(xdut.xconverter.rst)={vdd} v(xdut.xconverter.res)=1.25
+.nodeset v(xdut.xbias.pg)={vdd-0.56+0.00156*(point-27)} v(xdut.ibias)={0.554-0.00066*(point-27)}
++ v(xdut.xbias.ng)={0.5-0.00081*(point-27)} v(xdut.xbias.sg)=0.793 v(xdut.xbias.x)={0.068+0.00021*(point-27)}
++ v(xdut.xbias.y)={0.262+0.00077*(point-27)} v(xdut.xbias.start)={vdd} v(xdut.xbias.ref_start)=0
++ v(xdut.xbias.tail)={0.314-0.00081*(point-27)} v(xdut.xbias.load)={vdd-0.594+0.00146*(point-27)}
++ v(xdut.xbias.pr)={vdd-0.571+0.0017*(point-27)} v(xdut.xbias.a)={0.69-0.0018*(point-27)}
++ v(xdut.xbias.b)={0.716-0.00174*(point-27)} v(xdut.xbias.e2)={0.633-0.00199*(point-27)}
++ v(xdut.xbias.tap)=0.8 v(xdut.V_lo)=0.8 v(xdut.V_hi)=1.25
++ v(xdut.VSN)=0.257 v(xdut.xbias.shift_gate)={0.815-0.00086*(point-27)} v(xdut.xbias.shift_r)=0.258
++ v(xdut.xbias.shift_drain)={0.62-0.00058*(point-27)}
++ v(iin)={iin > 0 ? 0.667-0.00325*(point-27) : max(0.001, 0.054+0.0058*(point-27))}
++ v(xdut.xmirror.G)={iin > 0 ? 0.371-0.0022*(point-27) : max(0, 0.0026*(point-27))}
++ v(xdut.xconverter.comp_tail)={0.729+0.00065*(point-27)} v(xdut.xconverter.comp_diode)={vdd-0.455+0.00169*(point-27)}
++ v(xdut.xconverter.comp_out)={vdd} v(xdut.xconverter.trip)=0 v(xdut.xconverter.stretch)={vdd}
++ v(xdut.xconverter.delayed)=0 v(xdut.xconverter.rst)={vdd} v(xdut.xconverter.res)=1.25
++ v(xdut.xconverter.buffer_tail)={0.737+0.00054*(point-27)} v(xdut.xconverter.buffer_diode)={vdd-0.573+0.00152*(point-27)}
 .ic v(xdut.ramp)=1.25
 .option itl1=300 reltol=1e-5 rshunt=1e15
 

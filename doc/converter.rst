@@ -142,7 +142,7 @@ fe_linearity measures c_ramp_pf at every current as the charge that the mirror's
 Benches
 -------
 
-Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. The bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. Each transient starts from ``.ic`` on the ramp 40 mV above the run's own V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. V_lo is read at the start of a first, short transient, because it moves by several mV from one mismatch sample to the next. The start was 10 mV at first, but the comparator's threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and -40 C then started tripped. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
+Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. In fe_linearity the bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. fe_reset starts from the front end's own operating point at tt and 1 nA with the comparator released, which follows temperature and the supply. bias_dc's values and the hand values of iin and G lay 40 mV to 0.33 V from it (ibias, tail, load and shift_gate of the bias block, iin and G). From them Newton ran past itl1 on 167 of the 258 operating points of fe_reset's 43 runs at -40 C, and gmin stepping took over. Each transient starts from ``.ic`` on the ramp 40 mV above the run's own V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. V_lo is read at the start of a first, short transient, because it moves by several mV from one mismatch sample to the next. The start was 10 mV at first, but the comparator's threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and -40 C then started tripped. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
 
 **fe_linearity** runs 5 currents from 100 pA to 10 nA, log-spaced, in one ngspice process per corner and temperature (``make linearity-full`` runs 17). It counts one period at 100 pA and two at the others, fits f = a I + b by least squares on relative error and prints the largest error as line_error_pct (row 2). It also prints c_ramp_pf at every current, the frequencies at 100 pA and 10 nA, and at 10 nA the timing of the first reset: comparator_delay_us (from the moment the ramp, falling at its measured slope from its start, reaches V_lo, to the rise of fout), held_reset_us (the width of fout) and their sum dead_time_us.
 
@@ -292,6 +292,8 @@ On commit 2e72b14's sizes (a buffer tail of two copies and a reset of 8/0.5), ``
 On those sizes fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5 % (0.60 %, 0.62 %, 0.62 %, 0.88 % and 1.05 %), each at 1.62 V, and one (sample 4) failed at 1.98 V because its comparator started tripped even 40 mV above V_lo. On the worst sample the comparator's threshold moved by 1.9 mV against V_lo and the reservoir by 1.2 mV against V_hi from 1.62 V to 1.8 V, while V_hi - V_lo stayed within 0.1 mV. 
 
 On commit d3f005b, with the reset of 16/0.5 and the buffer tail of four copies, the own row reset_residual_samples ran in the sign-off run of ``bash .ci/run`` on a fresh clone of that commit. 39 of the 40 samples left at most 0.323 % (sample 31), and sample 4, whose comparator had started tripped, left 0.317 %. On sample 32 the operating point of one supply's transient failed (timestep too small), so that run gave no value and the row stays listed in signoff/pending.
+
+The failure came from the bench and not from the circuit. In the short first transient at 1.98 V, gmin stepping found a root of the kit's res_xhigh_po at thousands of volts (V_lo of 1861 V, V_hi of -2580 V, pr at 0 V), where the voltage coefficient of a segment's body turns its resistance negative. The bench took the ramp's start from that V_lo, and the operating point of the 560 us transient then failed. The same sample converges directly to V_lo = 0.7698 V and V_hi = 1.1998 V from the front end's own operating point, which fe_reset now uses as its nodeset. With it, ``signoff sim signoff/smidgen.toml fe_reset --samples 40 --at temp=-40`` needed no gmin stepping on any operating point and left at most 0.324 % (sample 4) on every sample, with 0.150 % on sample 32. The nominal tt, ss and ff runs at -40, 27 and 85 C moved by at most 0.006 points, and a run at -40 C took about 10 s instead of 15 s.
 
 fe_linearity has not run on 40 samples since the buffer and the reset changed. One sample (27), run again alone on commit d3f005b's sizes, gave a line error of 0.351 %.
 

@@ -70,7 +70,8 @@ def bias_schematic(sizes: BiasSizes = BiasSizes(), name="bias"):
     # plateau it pulls pr down until the pnps conduct.
     for instance, drain in (("mpra", "a"), ("mprb", "b"), ("mpro", "V_hi")):
         fet(instance, "pfet_01v8_lvt", sizes.branch_w, sizes.branch_l, drain, "pr", "VDD", "VDD")
-    fet("mt", "nfet_01v8", sizes.pair_w, sizes.pair_l, "tail", "ng", "VSS", "VSS")
+    for index in range(sizes.tail_copies):
+        fet(f"mt{index}", "nfet_01v8", sizes.pair_w, sizes.pair_l, "tail", "ng", "VSS", "VSS")
     fet("mia", "nfet_01v8_lvt", sizes.input_w, sizes.input_l, "load", "b", "tail", "VSS")
     fet("mib", "nfet_01v8_lvt", sizes.input_a_w, sizes.input_l, "pr", "a", "tail", "VSS")
     fet("mla", "pfet_01v8_lvt", sizes.load_w, sizes.load_l, "load", "load", "VDD", "VDD")

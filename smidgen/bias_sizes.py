@@ -40,6 +40,7 @@ class BiasSizes:
     input_w: float = 16.0           # amplifier input on b, nfet_01v8_lvt
     input_a_w: float = 32.0         # amplifier input on a, twice as wide for an offset of about 20 mV
     input_l: float = 4.0
+    tail_copies: int = 3            # amplifier tail as copies of M2, for the slew of pr at power-up
     load_w: float = 4.0             # amplifier load, pfet_01v8_lvt
     load_l: float = 16.0
     pnp_ratio: int = 8              # Q2 as copies of Q1
@@ -47,8 +48,8 @@ class BiasSizes:
     segment_l: float = 60.0         # longest series segment
     r1_l: float = 540.0             # from each pnp branch to VSS
     r2_l: float = 79.0              # in series with Q2
-    high_l: float = 195.5           # string from V_hi to the V_lo tap
-    low_l: float = 347.5            # string from the V_lo tap to VSS
+    high_l: float = 192.9           # string from V_hi to the V_lo tap
+    low_l: float = 342.85           # string from the V_lo tap to VSS
     filter_l: float = 120.0         # from the V_lo tap to the V_lo port
     filter_cap_w: float = 50.0      # cap_mim_m3_1 from V_lo to VSS
     filter_cap_l: float = 50.0
@@ -86,7 +87,7 @@ DEVICE_OF = {
 }
 WIDTHS = {"input_a_w": "nfet_01v8_lvt", "start_copy_w": "pfet_01v8_lvt", "shift_copy_w": "pfet_01v8_lvt",
           "output_w": "pfet_01v8_lvt", "cascode_w": "pfet_01v8_lvt"}   # widths with no length of their own
-COUNTS = ("pair_ratio", "triode_stack", "diode_stack", "pnp_ratio")
+COUNTS = ("pair_ratio", "triode_stack", "diode_stack", "pnp_ratio", "tail_copies")
 LENGTHS = ("segment_l", "r1_l", "r2_l", "high_l", "low_l", "filter_l", "shift_r_l")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 from .measure import MeasureError, check_supply, post, read_table
 
 LINEARITY_FILE = "fe_linearity_{index}.txt"
-LINEARITY_COLUMNS = ("time", "ramp", "fout", "v_lo", "vsn", "input_node", "supply", "input", "output")
+LINEARITY_COLUMNS = ("time", "ramp", "fout", "v_lo", "vsn", "input_node", "supply", "input", "output", "trip")
 LOWEST = 100e-12                # A, first current of the sweep
 HIGHEST = 10e-9                 # A, last current of the sweep
 CURRENT_TOLERANCE = 1e-3        # relative, on a point's sensor current
@@ -17,6 +17,9 @@ SLOPE_LOW = 0.9                 # V, lower ramp level of the slope
 START_ABOVE = (0.0, 0.05)       # V, the ramp's first level above v_lo, at least and at most
 RATIO_BAND = (0.5, 2.0)         # output over input current that a real mirror gives
 V_LO_STEADY = 5e-3              # V, largest move of V_lo within a run
+# At 85 C the comparator's output stalls near 0.85 V while the reset's kick and the charge sharing
+# have already moved the ramp, so the trip is marked where the output leaves VSS.
+TRIP_MARK = 0.2                 # of the supply
 
 RESET_FILE = "fe_reset_{index}.txt"
 RESET_COLUMNS = ("time", "ramp", "fout", "supply", "v_lo")
@@ -164,8 +167,21 @@ def read_point(path, vdd=None):
     return table, current
 
 
-def linearity_point(path, count, vdd=None):
-    """One current of fe_linearity: its current, frequency, ramp capacitance and reset timing."""
+def trip_offset(table, path):
+    """The ramp's level over V_lo where the comparator's output first leaves VSS, at TRIP_MARK."""
+    time = table["time"]
+    trips = crossings(time, table["trip"], TRIP_MARK * table["supply"][0], True)
+    if not trips:
+        raise MeasureError(f"{path}: the comparator never trips")
+    return value_at(time, table["ramp"], trips[0]) - value_at(time, table["v_lo"], trips[0])
+
+
+def linearity_point(path, count, vdd=None, offset=None):
+    """One current of fe_linearity: its current, frequency, ramp capacitance and reset timing.
+
+    offset is the comparator's trip level over V_lo. Without it the point takes its own, which
+    holds only where the ramp falls slowly enough that the comparator's delay moves it little.
+    """
     table, current = read_point(path, vdd)
     wave = Wave(table["time"], table["ramp"], table["fout"])
     supply = table["supply"][0]
@@ -191,14 +207,20 @@ def linearity_point(path, count, vdd=None):
     capacitance = ramp_capacitance(table["time"], table["ramp"], table["output"], pairs[0][1], path)
 
     # TIMING OF THE FIRST RESET
-    # The comparator's delay runs from the moment the ramp, falling at the measured slope from its
-    # start, reaches V_lo to the rise of fout, so a trip above V_lo gives a negative delay. The
-    # ramp's own lowest level would count the kick of the reset's gate as delay.
-    reaches_v_lo = above * capacitance / table["output"][0]
-    delay = rises[0] - reaches_v_lo
+    # The comparator's delay runs from the moment the ramp falls through the comparator's own
+    # trip level to the rise of fout. Timed from V_lo, it carried each sample's offset over the
+    # slope and spread from -1.8 us to 2.4 us over 40 mismatch samples at 85 C.
+    if offset is None:
+        offset = trip_offset(table, path)
+    above_trip = [ramp - v_lo - offset for ramp, v_lo in zip(table["ramp"], table["v_lo"])]
+    reaches_trip = crossings(table["time"], above_trip, 0.0, False)
+    if not reaches_trip or reaches_trip[0] >= rises[0]:
+        raise MeasureError(f"{path}: the ramp does not fall through the comparator's trip level, "
+                           f"{1000 * offset:.3f} mV over V_lo, before the first rise of fout")
+    delay = rises[0] - reaches_trip[0]
     held = pairs[0][1] - pairs[0][0]
-    return {"current": current, "frequency": frequency, "capacitance": capacitance, "comparator_delay": delay,
-            "held_reset": held}
+    return {"current": current, "frequency": frequency, "capacitance": capacitance, "trip_offset": offset,
+            "comparator_delay": delay, "held_reset": held}
 
 
 def measure_linearity(path, vdd=None, report=None):
@@ -210,7 +232,11 @@ def measure_linearity(path, vdd=None, report=None):
     if numbers != list(range(len(numbers))):
         raise MeasureError(f"{folder}: the points are not numbered from 0 without a gap")
     files = [folder / LINEARITY_FILE.format(index=index) for index in numbers]
-    points = [linearity_point(name, LOW_COUNT if index == 0 else COUNT, vdd) for index, name in enumerate(files)]
+
+    # The ramp falls at about 100 V/s at the lowest current, so its level where the comparator's
+    # output rises is the comparator's trip level within tens of uV.
+    lowest = linearity_point(files[0], LOW_COUNT, vdd)
+    points = [lowest] + [linearity_point(name, COUNT, vdd, lowest["trip_offset"]) for name in files[1:]]
 
     currents = [point["current"] for point in points]
     if abs(currents[0] - LOWEST) > CURRENT_TOLERANCE * LOWEST or abs(currents[-1] - HIGHEST) > CURRENT_TOLERANCE * HIGHEST:
@@ -232,6 +258,7 @@ def measure_linearity(path, vdd=None, report=None):
         "c_ramp_pf": tuple(1e12 * point["capacitance"] for point in points),
         "frequency_low_hz": points[0]["frequency"],
         "frequency_high_hz": highest["frequency"],
+        "trip_offset_mv": 1000 * lowest["trip_offset"],
         "comparator_delay_us": 1e6 * highest["comparator_delay"],
         "held_reset_us": 1e6 * highest["held_reset"],
         "dead_time_us": 1e6 * (highest["comparator_delay"] + highest["held_reset"]),

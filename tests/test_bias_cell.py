@@ -21,7 +21,7 @@ OTHER = BiasSizes(
     triode_w=0.6, triode_l=25.0, triode_stack=2, diode_w=0.7, diode_l=18.0, diode_stack=3,
     start_cap_w=9.0, start_cap_l=14.0, injector_w=0.45, injector_l=1.2, sense_w=1.1, sense_l=0.8,
     kick_w=0.55, kick_l=1.3, start_copy_w=0.65,
-    branch_w=15.5, branch_l=15.0, input_w=17.0, input_a_w=21.0, input_l=2.5, load_w=4.5, load_l=13.0,
+    branch_w=15.5, branch_l=15.0, input_w=17.0, input_a_w=21.0, input_l=2.5, tail_copies=2, load_w=4.5, load_l=13.0,
     pnp_ratio=4, resistor_w=0.69, segment_l=50.0, r1_l=400.0, r2_l=75.0, high_l=150.0, low_l=210.0,
     filter_l=45.0, filter_cap_w=40.0, filter_cap_l=30.0,
     shift_copy_w=7.0, shift_r_l=180.0, follower_w=8.5, follower_l=3.8, shunt_w=1.4, shunt_l=4.2,
@@ -45,7 +45,6 @@ FETS = {                        # instance: model, width field, length field
     "mpra": ("pfet_01v8_lvt", "branch_w", "branch_l"),
     "mprb": ("pfet_01v8_lvt", "branch_w", "branch_l"),
     "mpro": ("pfet_01v8_lvt", "branch_w", "branch_l"),
-    "mt": ("nfet_01v8", "pair_w", "pair_l"),
     "mia": ("nfet_01v8_lvt", "input_w", "input_l"),
     "mib": ("nfet_01v8_lvt", "input_a_w", "input_l"),
     "mla": ("pfet_01v8_lvt", "load_w", "load_l"),
@@ -65,6 +64,7 @@ REPEATED = {                    # instance prefix: model, width, length and coun
     "m1_": ("nfet_01v8", "pair_w", "pair_l", "pair_ratio"),
     "mr": ("nfet_01v8", "triode_w", "triode_l", "triode_stack"),
     "md": ("nfet_01v8", "diode_w", "diode_l", "diode_stack"),
+    "mt": ("nfet_01v8", "pair_w", "pair_l", "tail_copies"),
 }
 RESISTORS = {                   # instance prefix: length field, top node, bottom node
     "r1a": ("r1_l", "a", "VSS"),
@@ -77,7 +77,7 @@ RESISTORS = {                   # instance prefix: length field, top node, botto
 }
 OUTPUTS = {"ibias": "output_w", "icomp": "output_w", "idelay": "output_w", "ibuf": "output_w", "icas": "cascode_w"}
 
-COUNTS = ("pair_ratio", "triode_stack", "diode_stack", "pnp_ratio")
+COUNTS = ("pair_ratio", "triode_stack", "diode_stack", "pnp_ratio", "tail_copies")
 LVT_PFET_LENGTHS = ("unit_l", "branch_l", "load_l")
 RESISTOR_LENGTHS = ("segment_l", *(length for length, _, _ in RESISTORS.values()))
 
@@ -169,6 +169,7 @@ def test_below_minimum_names_parameter(name, value):
     ("pnp_ratio", "8"),
     ("triode_stack", True),
     ("diode_stack", None),
+    ("tail_copies", 3.0),
 ])
 def test_garbled_size_names_parameter(name, value):
     with pytest.raises(ValueError, match=rf"^{name}\b"):
@@ -254,6 +255,12 @@ def test_stack_from_its_node_to_vss(sizes, prefix, top):
 def test_m1_copies_in_parallel(sizes):
     copies = series(netlist(sizes), "m1_")
     assert [nets for nets, _, _ in copies] == [["y", "ng", "x", "VSS"]] * sizes.pair_ratio
+
+
+@SIZES
+def test_tail_copies_in_parallel(sizes):
+    copies = series(netlist(sizes), "mt")
+    assert [nets for nets, _, _ in copies] == [["tail", "ng", "VSS", "VSS"]] * sizes.tail_copies
 
 
 @SIZES

@@ -119,6 +119,7 @@ def test_sweep():
     errors = line_fit(CURRENTS, frequencies)[2]
     assert found["line_error_pct"] == pytest.approx(100 * max(abs(error) for error in errors), rel=1e-6)
     assert found["c_ramp_pf"] == pytest.approx((1.25,) * 5, rel=1e-6)
+    assert found["trip_offset_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["comparator_delay_us"] == pytest.approx(0.5, abs=1e-6)
     assert found["held_reset_us"] == pytest.approx(1.5, abs=1e-6)
     assert found["dead_time_us"] == pytest.approx(2.0, abs=1e-6)
@@ -145,6 +146,9 @@ def test_ramp_start_just_inside_the_window():
     ("linearity_tripped_at_start", "fout is high at the start"),
     ("linearity_v_lo_moved", "V_lo moves by 5.1 mV within the run"),
     ("linearity_from_316p", "runs from 3.16228e-10 A to 1e-08 A, not from 1e-10 A"),
+    ("linearity_missing_trip", "the header lacks trip"),
+    ("linearity_never_trips", "fe_linearity_0.txt: the comparator never trips"),
+    ("linearity_trip_stalls_below", "fe_linearity_0.txt: the comparator never trips"),
 ])
 def test_broken_linearity_run_fails(case, message):
     with pytest.raises(MeasureError, match=message):
@@ -159,6 +163,46 @@ def test_linearity_at_another_supply_fails():
 def test_linearity_without_files_fails(tmp_path):
     with pytest.raises(MeasureError, match="no fe_linearity_N.txt file"):
         measure_linearity(tmp_path / "fe_linearity_0.txt")
+
+
+# TRIP LEVEL
+def test_output_that_stalls_above_a_fifth_of_the_supply_marks_the_trip():
+    # The sweep's first point, whose comparator trips at V_lo, with the output capped at 0.21 of
+    # the supply. Its rise from 2 ns before the trip now meets 0.2 after 10 ns * 0.2 / 0.21, so
+    # the mark comes 7.52 ns late, while the ramp falls at 80 V/s.
+    found = linearity_point(CASES / "linearity_trip_stalls_above" / "fe_linearity_0.txt", 1)
+    assert found["trip_offset"] == pytest.approx(-80 * (10e-9 * 0.2 / 0.21 - 2e-9), abs=1e-12)
+
+
+def test_hand_trip_offset_and_delay():
+    # The comparator's output leaves VSS 0.25 us after the ramp crosses 3 mV over V_lo, and fout
+    # rises 0.5 us after that. At 100 pA the ramp falls at 100 pA / 1.25 pF = 80 V/s, so it is
+    # 80 V/s * 0.25 us = 20 uV lower when the output leaves VSS, and the offset reads 2.98 mV. At
+    # 10 nA it falls at 8 mV/us and reaches 2.98 mV 0.02 mV / 8 mV/us = 2.5 ns after 3 mV, 0.75 us
+    # before fout's rise.
+    found = linearity("linearity_trip_hand")
+    assert found["trip_offset_mv"] == pytest.approx(2.98, abs=1e-9)
+    assert found["comparator_delay_us"] == pytest.approx(0.75 - 0.0025, abs=1e-9)
+    assert found["held_reset_us"] == pytest.approx(1.5, abs=1e-9)
+    assert found["dead_time_us"] == pytest.approx(2.2475, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, offset", [("linearity_trip_above", 6.0), ("linearity_trip_below", -6.0)])
+def test_trip_offset_of_either_sign_leaves_the_delay(case, offset):
+    # Timed from V_lo at 8 mV/us, 6 mV would have moved the delay by 0.75 us either way.
+    found = linearity(case)
+    assert found["trip_offset_mv"] == pytest.approx(offset, abs=1e-9)
+    assert found["comparator_delay_us"] == pytest.approx(0.5, abs=1e-9)
+    assert found["dead_time_us"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_trip_level_reached_just_before_and_just_after_the_first_rise():
+    # At 10 nA the ramp reaches the level found at 100 pA, 2 mV below V_lo, 10 ns before fout rises,
+    # and in the second sweep 10 ns after it.
+    assert linearity("linearity_trip_just_before")["comparator_delay_us"] == pytest.approx(0.01, abs=1e-9)
+    with pytest.raises(MeasureError, match="fe_linearity_4.txt: the ramp does not fall through the comparator's "
+                                           "trip level, -2.000 mV over V_lo, before the first rise of fout"):
+        linearity("linearity_trip_just_after")
 
 
 # FE_RESET

@@ -5,14 +5,18 @@ import pytest
 
 from smidgen.frontend import frontend_schematic
 from smidgen.measure import MeasureError
-from smidgen.power_measure import BRANCHES, main, measure_startup, measure_static, startup_case
+from smidgen.power_measure import (BRANCHES, PULSE_CHARGE, describe, main, measure_startup, measure_startup_mc,
+                                   measure_static, startup_case)
 from smidgen.schematic import to_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "power"
 FAST, SLOW = 1e-6, 1e-3
 PERIOD = 40e-6                  # s, of the synthetic runs at 10 nA
+CHARGE = 0.4e-12                # C, of one of their pulses
 START = FAST * 1.62 / 1.8       # s, where the fast supply reaches 1.62 V
+SLOW_START = SLOW * 1.62 / 1.8
+CROSSING = 5e-9                 # s, from a rise of fout to its crossing of half the supply
 
 
 def case(name, ramp=FAST, current=10e-9, vdd=None):
@@ -29,9 +33,11 @@ def test_hand_period_and_steady_start():
     # periods holds the first of them only, since the second comes at 2.5 periods.
     found = case("hand")
     assert found.period == pytest.approx(PERIOD, rel=1e-9)
-    # fout crosses half the supply 5 ns into its 10 ns edge
-    assert found.steady_periods == pytest.approx(1.5 + 5e-9 / PERIOD, rel=1e-9)
+    assert found.charge == pytest.approx(CHARGE, rel=1e-9)
+    assert found.steady_periods == pytest.approx(1.5 + CROSSING / PERIOD, rel=1e-9)
     assert (found.pulses_seen, found.state) == (1, "pulsing")
+    assert describe(FAST, 10e-9, found) == ("1 us ramp, 1e-08 A: pulsing, period 40 us, charge per pulse 0.4 pC, "
+                                            "steady from 1.500 periods after 1.62 V, pulses_seen 1")
 
 
 def test_hand_static_average():
@@ -54,14 +60,62 @@ def test_steady_pulses_just_inside_and_past_the_window():
 def test_start_up_pulses_do_not_count():
     # Three fast pulses while V_lo comes up, 8 us to 12 us, then the steady ones past the window
     found = case("steady_outside")
-    assert found.steady_periods == pytest.approx(2.05 + 5e-9 / PERIOD, rel=1e-9)
+    assert found.steady_periods == pytest.approx(2.05 + CROSSING / PERIOD, rel=1e-9)
+
+
+def test_start_up_pulses_spaced_by_the_period_with_half_the_charge_do_not_count():
+    # Rises every 40 us from 0.25 periods on, with 5 nA until just after the third, so the first
+    # two spacings hold 0.2 pC and the last two about 0.4 pC.
+    found = case("chatter_same_spacing")
+    assert found.steady_periods == pytest.approx(2.25 + CROSSING / PERIOD, rel=1e-9)
+    assert found.pulses_seen == 0
 
 
 def test_pulse_within_the_steady_band_joins_the_steady_pulses():
-    # 0.91 periods before the steady pulses joins them, 0.89 does not
+    # At a constant current, 0.91 periods before the steady pulses joins them, 0.89 does not.
     joined = case("steady_joins")
-    assert (joined.pulses_seen, joined.steady_periods) == (1, pytest.approx(2.05 - 0.91 + 5e-9 / PERIOD, rel=1e-9))
+    assert (joined.pulses_seen, joined.steady_periods) == (1, pytest.approx(2.05 - 0.91 + CROSSING / PERIOD,
+                                                                             rel=1e-9))
     assert case("steady_not_joined").pulses_seen == 0
+
+
+# CHARGE PER PULSE
+def test_spacings_that_follow_the_sensor_current_stay_steady():
+    # 13.6 nA until the 1 ms ramp ends and 10 nA after: spacings of 29.4 us and then 40 us, each
+    # holding 0.4 pC from 0.51 ms on. Two rises fall within two periods of 0.9 ms.
+    found = case("sensor_step", ramp=SLOW)
+    assert found.period == pytest.approx(PERIOD, rel=1e-9)
+    assert found.charge == pytest.approx(CHARGE, rel=1e-6)
+    assert found.steady_periods == pytest.approx((0.51e-3 + CROSSING - SLOW_START) / PERIOD, rel=1e-9)
+    assert found.pulses_seen == 2
+
+
+@pytest.mark.parametrize("name, steady_from, pulses_seen", [
+    # The first steady spacing at 12.5 nA holds 9 % or 11 % more or less than 0.4 pC, so it lasts
+    # 34.88 us, 35.52 us, 29.12 us or 28.48 us, every one more than 10 % off the period.
+    ("more_inside", 1.25, 1),
+    ("more_outside", 1.25 + 35.52e-6 / PERIOD, 0),
+    ("less_inside", 1.25, 2),
+    ("less_outside", 1.25 + 28.48e-6 / PERIOD, 1),
+])
+def test_charge_of_a_spacing_just_inside_and_past_the_steady_band(name, steady_from, pulses_seen):
+    found = case(f"charge_{name}")
+    assert found.steady_periods == pytest.approx(steady_from + CROSSING / PERIOD, rel=1e-6)
+    assert found.pulses_seen == pulses_seen
+
+
+@pytest.mark.parametrize("name, charge", [("last_zero", 0.0), ("last_negative", -CHARGE)])
+def test_last_spacing_without_positive_charge_gives_no_steady_pulses(name, charge):
+    found = case(f"charge_{name}")
+    assert found.charge == pytest.approx(charge, abs=1e-18)
+    assert (found.state, found.pulses_seen, found.steady_periods) == ("pulsing", 0, None)
+
+
+def test_spacing_of_negative_charge_ends_the_steady_pulses():
+    # The sensor gives -10 nA over most of the first spacing, so the steady pulses begin at the second rise.
+    found = case("charge_middle_negative")
+    assert found.steady_periods == pytest.approx(1.5 + CROSSING / PERIOD, rel=1e-9)
+    assert found.pulses_seen == 1
 
 
 def test_pulses_before_the_supply_reaches_1v62_start_the_count_there():
@@ -95,13 +149,89 @@ def test_parked_with_the_reset_released():
     assert (found.pulses_seen, found.state) == (1, "parked")
 
 
-@pytest.mark.parametrize("inside, outside", [("parked_drift_inside", "parked_drift_outside"),
-                                             ("parked_above_inside", "parked_above_outside"),
-                                             ("parked_reset_inside", "parked_reset_outside")])
+@pytest.mark.parametrize("inside, outside", [("parked_reset_inside", "parked_reset_outside"),
+                                             ("parked_trip_inside", "parked_trip_outside"),
+                                             ("parked_trip_before_middle", "parked_trip_after_middle")])
 def test_parked_limits(inside, outside):
     assert case(inside, current=0.0).state == "parked"
     found = case(outside, current=0.0)
-    assert found.state != "parked" and found.pulses_seen == 0
+    assert (found.state, found.pulses_seen) == ("neither parked nor pulsing", 0)
+
+
+@pytest.mark.parametrize("name", ["parked_trip_outside_first", "parked_trip_outside_last"])
+def test_comparator_bump_past_the_limit_before_or_after_a_smaller_one(name):
+    # 0.101 and 0.05 of the supply, one sample each, in either order
+    assert case(name, current=0.0).state == "neither parked nor pulsing"
+
+
+def test_static_input_just_inside_the_band_of_none():
+    assert static("static_input_none_inside")["idd_ua"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_input_just_inside_the_band_of_none():
+    # 4.5 fA through the sensor's source, which the shunt on its node can carry, counts as none
+    assert case("zero_input_inside", current=0.0).state == "parked"
+
+
+def test_parked_below_v_lo_with_the_comparator_released():
+    # The ramp rests 4 mV below V_lo and falls by 5 mV in the second half, so it ends 9 mV below
+    found = case("parked_below_v_lo", current=0.0)
+    assert (found.state, found.pulses_seen) == ("parked", 1)
+    assert found.height == pytest.approx(-0.009, abs=1e-9)
+    assert found.drift == pytest.approx(0.005, abs=1e-9)
+    assert describe(FAST, 0.0, found) == ("1 us ramp, 0 A: parked, ramp -9.0 mV over V_lo at the end, "
+                                          "falling 5.00 mV in its second half, which holds 0 rises of fout and "
+                                          "0.000 pC from the sensor, pulses_seen 1")
+
+
+# DRAINING
+def test_one_late_pulse_without_charge_from_the_sensor_drains():
+    found = case("draining_one", current=0.0)
+    assert (found.state, found.pulses_seen, found.late_pulses, found.late_charge) == ("draining", 1, 1, 0.0)
+
+
+@pytest.mark.parametrize("name, late_charge, state, pulses_seen", [
+    ("two_inside", 0.301e-12, "draining", 1),
+    ("two_outside", 0.299e-12, "neither parked nor pulsing", 0),
+])
+def test_two_late_pulses_need_one_pulse_charge_from_the_sensor(name, late_charge, state, pulses_seen):
+    found = case(f"draining_{name}", current=0.0)
+    assert found.late_charge == pytest.approx(late_charge, rel=1e-9)
+    assert abs(found.late_charge - PULSE_CHARGE) < 0.01 * PULSE_CHARGE
+    assert (found.late_pulses, found.state, found.pulses_seen) == (2, state, pulses_seen)
+
+
+def test_draining_run_is_described_with_its_late_pulses_and_charge():
+    # The last reset leaves the ramp at 1.17 V, from which it settles to 0.95 V.
+    found = case("draining_two_inside", current=0.0)
+    assert describe(FAST, 0.0, found) == ("1 us ramp, 0 A: draining, ramp 150.0 mV over V_lo at the end, falling "
+                                          "220.00 mV in its second half, which holds 2 rises of fout and 0.301 pC "
+                                          "from the sensor, pulses_seen 1")
+
+
+def test_pulse_cut_off_by_the_run_end_is_dropped_only_just_after_its_rise():
+    inside = case("cut_inside")
+    assert (inside.state, inside.pulses_seen, inside.period) == ("pulsing", 1, pytest.approx(PERIOD, rel=1e-9))
+    assert (case("cut_outside").state, case("cut_outside").pulses_seen) == ("held", 0)
+
+
+def test_late_pulse_that_never_ends_is_held():
+    found = case("draining_never_ends", current=0.0)
+    assert (found.state, found.pulses_seen) == ("held", 0)
+
+
+def test_late_pulse_without_a_fall_does_not_drain_with_the_reset_released():
+    found = case("draining_never_falls", current=0.0)
+    assert (found.state, found.pulses_seen) == ("neither parked nor pulsing", 0)
+
+
+@pytest.mark.parametrize("inside, outside", [("draining_reset_inside", "draining_reset_outside"),
+                                             ("draining_trip_inside", "draining_trip_outside")])
+def test_draining_limits_at_the_last_sample(inside, outside):
+    # 0.91 and 0.89 of the supply on the reset's gate, 0.099 and 0.101 on the comparator
+    assert case(inside, current=0.0).state == "draining"
+    found = case(outside, current=0.0)
+    assert (found.state, found.pulses_seen) == ("pulsing", 0)
 
 
 def test_pulsing_and_held_with_no_input_are_told_apart():
@@ -123,6 +253,9 @@ def test_pulsing_and_held_with_no_input_are_told_apart():
     ("iin_below_vsn", FAST, 10e-9, "outside VSN"),
     ("garbled", FAST, 10e-9, "not numeric"),
     ("missing_column", FAST, 10e-9, "lacks input"),
+    ("missing_trip", FAST, 0.0, "lacks trip"),
+    ("missing_sensor", FAST, 0.0, "lacks sensor"),
+    ("garbled_sensor", FAST, 10e-9, "line 10 is not numeric"),
     ("absent", FAST, 10e-9, "no such file"),
 ])
 def test_broken_startup_runs_fail(name, ramp, current, message):
@@ -154,6 +287,7 @@ def test_whole_run_in_the_bench_order():
     assert figures["pulses_seen"] == (1, 1, 1, 1, 2, 2)
     assert len(figures["steady_periods"]) == 4
     assert notes[0].startswith("1 us ramp, 0 A: parked")
+    assert notes[3].startswith("1 ms ramp, 0 A: draining")
     assert notes[5].startswith("1 ms ramp, 1e-08 A: pulsing")
 
 
@@ -167,6 +301,29 @@ def test_post_script_prints_every_case(capsys):
     printed = capsys.readouterr().out
     assert printed.count("pulses_seen = ") == 6
     assert main(["fe_startup", str(CASES / "startup_run_missing" / "fe_startup_0.txt")]) == 1
+
+
+# FE_STARTUP_MC
+def test_whole_mismatch_sample():
+    notes = []
+    figures = measure_startup_mc(CASES / "startup_mc_run" / "fe_startup_mc_0.txt", 1.8, report=notes.append)
+    assert figures["pulses_seen"] == (1, 1, 1)
+    assert len(figures["steady_periods"]) == 1
+    assert notes[0].startswith("1 us ramp, 0 A: parked, ramp -7.0 mV over V_lo at the end")
+    assert notes[1].startswith("1 us ramp, 1e-08 A: pulsing")
+    assert notes[2].startswith("1 ms ramp, 0 A: parked")
+
+
+def test_mismatch_sample_with_a_file_missing_fails():
+    with pytest.raises(MeasureError, match="fe_startup_mc_1.txt: no such file"):
+        measure_startup_mc(CASES / "startup_mc_run_missing" / "fe_startup_mc_0.txt")
+
+
+def test_post_script_of_the_mismatch_bench(capsys):
+    assert main(["fe_startup_mc", str(CASES / "startup_mc_run" / "fe_startup_mc_0.txt")]) == 0
+    assert capsys.readouterr().out.count("pulses_seen = 1\n") == 3
+    assert main(["fe_startup_mc", str(CASES / "startup_mc_run_missing" / "fe_startup_mc_0.txt")]) == 1
+    assert "error: fe_startup_mc: " in capsys.readouterr().err
 
 
 # FE_STATIC
