@@ -68,8 +68,8 @@ The extractor follows the paper's section III (Fig. 3). M2 and eight copies of i
      - strong inversion diode
    * - Mt
      - tail, ng, VSS, VSS
-     - 4/4
-     - the reference amplifier's tail, one unit
+     - three of 4/4 in parallel
+     - the reference amplifier's tail, three units, for the slew of pr at power-up
 
 At tt and 27 C each branch carries 79 nA, and the 2.3/16 output copies carry 50 nA. The extractor's current (read at ibias) runs from 36.7 nA at ss, -40 C and 1.62 V to 63.6 nA at ff, 85 C and 1.98 V, a maximum over minimum of 1.73 across tt, ss and ff by -40 to 85 C at both supply ends (Results). The paper reports its maximum over minimum below 2 and close to it. The mirror's tail of three ibias copies therefore runs from 110 nA to 191 nA, and every bias of the front end must take this spread.
 
@@ -122,7 +122,7 @@ An amplifier holds nodes a and b equal. Each branch carries VBE/R1 through R1 an
      - PTAT current, 0.58 MΩ
    * - R_hi, R_lo
      - V_hi to tap, tap to VSS
-     - 195.5 um and 347.5 um
+     - 192.9 um and 342.85 um
      - the string, V_lo/V_hi = 0.64
    * - R_f, C_f
      - tap to V_lo, V_lo to VSS
@@ -131,10 +131,12 @@ An amplifier holds nodes a and b equal. Each branch carries VBE/R1 through R1 an
 
 Node b is the more sensitive one, because it sees R1 in parallel with R2 and Q2, so it goes to the diode side of the amplifier's load to keep the loop's feedback negative. While neither pnp conducts, any a = b balances the loop, and on mismatch samples at -40 C and 1.62 V the block stayed there with V_hi near 0.55 V. The input on a is therefore twice as wide as the one on b, so the amplifier settles with b about 20 mV above a. On that plateau it then pulls pr down until the pnps conduct. The offset is PTAT in weak inversion and adds to ΔVBE, which R2 takes into account. The generator refuses an input on a that is not the wider one.
 
+The amplifier's tail is three units. pr drives the gates of five large pfets (the two branches, the string and the shift generator's two copies), several pF in all. At power-up the offset pulls pr down until the pnps conduct, and with a tail of one unit pr then came back at about 25 mV/us, so V_hi stayed near 1.95 V for about 20 us at 85 C and a 1.98 V supply, and near 1.75 V at -40 C. The converter's first pulses then carried too much charge for up to 2.2 periods at 10 nA (converter note, Power-up). With three units V_hi no longer overshoots and approaches its level from below. The larger tail moved the amplifier's offset from 23.0 mV to 25.2 mV at tt and 27 C and V_hi from 1.252 V to 1.267 V, while the drift over temperature stayed at 0.32 % (tt, 1.62 V). Narrowing the input on a brought V_hi back but raised the drift to 1.3 % and more, so the string was shortened by 1.34 % instead (195.5 um and 347.5 um before).
+
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-smidgen/bias_hand.py works out the reference from the kit's model cards: the resistors from the xhigh_po sheet, width and head resistance (one 60 um segment is 442.34 kΩ, which a DC sweep of that segment alone reproduces within 0.01 %), the offset n U_T ln 2 with n = 1.3 assumed, Q2's current (ΔVBE + V_os)/R2, Q1's current V_os/R1 higher, ΔVBE = n_f U_T ln(8 I_Q1/I_Q2), and VBE of Q1 from its saturation current. At tt and 27 C it gives VBE = 0.686 V, an offset of 23.3 mV, a Q2 current of 137 nA, a branch current of 315.1 nA, V_hi = 1.2611 V and V_lo = 0.8070 V. The simulated operating point of the same netlist gives v(a) = 0.6896 V, b - a = 23.0 mV, a branch current of 316.8 nA, a string current of 312.9 nA, V_hi = 1.2518 V and V_lo = 0.8011 V. The string's device sits 0.55 V nearer VDD than the branch devices, which accounts for most of the 0.7 % between the hand and simulated V_hi. tests/test_bias_hand.py runs that operating point and holds VBE within 10 mV, the offset within 3 mV, V_hi within 2 % and V_lo/V_hi within 0.2 % of the hand values, so a factor of 2 in a resistor or a swapped tap (0.36 for 0.64) fails.
+smidgen/bias_hand.py works out the reference from the kit's model cards: the resistors from the xhigh_po sheet, width and head resistance (one 60 um segment is 442.34 kΩ, which a DC sweep of that segment alone reproduces within 0.01 %), the offset n U_T ln 2 with n = 1.3 assumed, Q2's current (ΔVBE + V_os)/R2, Q1's current V_os/R1 higher, ΔVBE = n_f U_T ln(8 I_Q1/I_Q2), and VBE of Q1 from its saturation current. At tt and 27 C it gives VBE = 0.686 V, an offset of 23.3 mV, a branch current of 315.1 nA, V_hi = 1.2442 V and V_lo = 0.7962 V. The simulated operating point of the same netlist gives v(a) = 0.6904 V, b - a = 25.2 mV, V_hi = 1.2531 V and V_lo = 0.8019 V (the test's deck run on commit 44358bb). The hand offset assumes the input pair in weak inversion, and the tail of three units moves it towards moderate inversion, which accounts for most of the 0.7 % between the hand and simulated V_hi. With the tail of one unit and the longer string the simulation gave b - a = 23.0 mV and V_hi = 1.2518 V against the hand's 1.2611 V. tests/test_bias_hand.py runs that operating point and holds VBE within 10 mV, the offset within 3 mV, V_hi within 2 % and V_lo/V_hi within 0.2 % of the hand values, so a factor of 2 in a resistor or a swapped tap (0.36 for 0.64) fails.
 
 V_lo filter
 ~~~~~~~~~~~
@@ -353,7 +355,7 @@ The block draws 1.81 uA at tt and 27 C and 1.96 uA at ff, 85 C and 1.98 V, inclu
      - 1.96
      -
 
-The shift generator is 0.07 uA over its line, the price of a VSN that does not move with temperature. The extractor's and the reference's lines have more than that to spare. Note that the mirror's tail is three copies of ibias, so at ff and 85 C the mirror takes 0.19 uA of tail from VDD on top of the 0.09 uA above, 0.28 uA against its line of 0.28 uA for tail and biases.
+The table is the block with the amplifier's tail of one unit. The tail of three units adds two units of the extractor's current to the reference, 0.15 uA to 0.22 uA over the corners, which puts the reference at about 1.26 uA at ff and 85 C, 0.11 uA over its line (fe_static's reference branch, converter note, Static current). The shift generator is 0.07 uA over its line, the price of a VSN that does not move with temperature. The extractor's line has 0.18 uA to spare, and the front end stays far inside row 6 (converter note, Static current). Note that the mirror's tail is three copies of ibias, so at ff and 85 C the mirror takes 0.19 uA of tail from VDD on top of the 0.09 uA above, 0.28 uA against its line of 0.28 uA for tail and biases.
 
 Simulation
 ----------
