@@ -246,7 +246,7 @@ A copy of the reference's branch current (pfet_01v8_lvt 8/16, 157 nA) runs throu
 
 The loop has two poles, at the follower's drain X and at VSN. With gm_f of the follower, gm_sh of the shunt and C_X, C_S on the two nodes, its characteristic polynomial is s² C_S C_X + s gm_f C_X + gm_f gm_sh, so the damping is ζ = 0.5 sqrt(gm_f C_X / (gm_sh C_S)). Without a capacitor the loop oscillated between 0.10 V and 0.38 V. The capacitor therefore sits on X (Cs, cap_mim_m3_1 31 by 31 um, about 2 pF), and capacitance on VSN takes margin away. The mirror's sources will add such capacitance in the front end. With 2 pF on X the loop settled without ringing from a 20 nA step at tt, 27 C, ff, -40 C and ss, 85 C, and it still settled with 3 pF more on VSN. A first try with 1 pF on VSN had passed a transient with Gear at 1 us steps, which damps the ringing. With the trapezoidal method at 20 ns steps it still rang by 50 mV. The own row shift_voltage_step therefore runs that step with the trapezoidal method.
 
-VSN is 0.251 V to 0.255 V at tt, ss and ff by -40 to 85 C, and 20 nA of load moves it by 0.03 mV to 0.04 mV (Results). On 40 mismatch samples at tt it runs from 0.242 V to 0.270 V. The own rows shift_voltage and shift_voltage_samples hold it inside the window, and the mirror's own rows run at both ends of the window.
+VSN is 0.254 V to 0.259 V at tt, ss and ff by -40 to 85 C, and 20 nA of load moves it by 0.03 mV to 0.04 mV (Results). On 40 mismatch samples at tt it runs from 0.245 V to 0.272 V (sign-off run on commit 7ef45e7). With the reference amplifier's tail of one unit it was 0.251 V to 0.255 V and 0.242 V to 0.270 V. The own rows shift_voltage and shift_voltage_samples hold it inside the window, and the mirror's own rows run at both ends of the window.
 
 Benches and rows
 ----------------
@@ -294,9 +294,9 @@ Results
 
 .. include:: bias_table.rst
 
-Every row holds at every point. The drift stays below 0.28 % at the corners, and the curve is bowed, with V_hi highest near 30 C. V_lo and V_hi move by 0.2 % from 1.62 V to 1.98 V. vsn_step_mv is 0.000 mV at every point, against 275 mV with Cs left out, and no ramp of this run was run again. The converter's swing scales with V_hi - V_lo, so this is a part of row 3 (line regulation), which the front end measures later.
+Every row holds at every point. The drift stays below 0.37 % at the corners (0.28 % with the amplifier's tail of one unit), and the curve is bowed, with V_hi highest near 30 C. V_lo and V_hi move by 0.2 % from 1.62 V to 1.98 V. vsn_step_mv is 0.000 mV at every point, against 275 mV with Cs left out, and no ramp of this run was run again. The converter's swing scales with V_hi - V_lo, so this is a part of row 3 (line regulation), which the front end measures later.
 
-On 40 mismatch samples at tt (``signoff sim signoff/smidgen.toml bias_dc --corner tt --schematic --samples 40`` on commit ea4ddb3), V_hi runs from 1.211 V to 1.282 V (sigma 1.5 %), the drift from 0.10 % to 1.08 %, VSN from 0.242 V to 0.270 V, and vsn_step_mv is 0 on every sample. The drift spreads because the branch devices' and the amplifier's mismatch adds a PTAT error to ΔVBE. With the first sizes (branch devices 8/8, inputs 4/2) the worst drift of 40 samples was 2.25 %, so those devices were enlarged.
+On 40 mismatch samples at tt (``signoff sim signoff/smidgen.toml bias_dc --corner tt --schematic --samples 40`` on commit ea4ddb3), V_hi runs from 1.211 V to 1.282 V (sigma 1.5 %), the drift from 0.10 % to 1.08 %, VSN from 0.242 V to 0.270 V, and vsn_step_mv is 0 on every sample. The drift spreads because the branch devices' and the amplifier's mismatch adds a PTAT error to ΔVBE. With the first sizes (branch devices 8/8, inputs 4/2) the worst drift of 40 samples was 2.25 %, so those devices were enlarged. With the tail of three units and the shorter string, the sign-off run of ``bash .ci/run`` on a fresh clone of commit 7ef45e7 gave a drift of 0.056 % to 1.267 % on the same 40 samples (reference_drift_samples).
 
 bias_startup ran on 40 mismatch samples at tt at each temperature and supply end on commit ea4ddb3 (``signoff sim signoff/smidgen.toml bias_startup --corner tt --schematic --samples 40 --at temp=T --at vdd=V``). All 240 runs started, the slowest 1 ms ramp settling at 0.93 ms. Four of them were run again by the bench (design review, B6). Commit 5f79cda, which these tables come from, changed only the output copies of ibias and icas, from 2.5/16 and 1.0/16 to 2.3/16 and 0.8/16, and the samples were not run again after it.
 

@@ -263,3 +263,111 @@ The checks of the sign-off in that run, from its report.json:
      - 732
 
 Inside the loaded run an fe_startup run took 69 s to 82 s (six transients, the two at 100 pA over about 19 ms) and an fe_static run 2 s to 3 s, by the times of their files. The ceilings are ``minutes = 5`` and ``minutes = 1``. The two benches add about 8 minutes to the spec check, which took 1493 s against 1186 s on commit 2e72b14. The whole run stays about 22 minutes inside the hour.
+
+Power-up repair
+---------------
+
+The power-up repair adds the bench fe_startup_mc (80 runs, the own row startup_samples at tt by -40 and 85 C), gives fe_startup the sensor's capacitance and device bypass, widens the reference amplifier's tail and fits every nodeset of the bias block's and the front end's benches again. On a fresh clone of commit 7ef45e7, ``bash .ci/run`` took 48.9 min of wall time (2931 s) on two cores (``taskset -c 0,1``) with ``CI=true`` and an empty HOME, and ended with SIGNOFF OPEN and exit 0, with 905 unit tests passing and ``guard ring: PASS mirror_island``. Other studies ran on the machine's other six cores at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - status
+     - time (s)
+   * - lock
+     - pass
+     - 0
+   * - drc (7 cells, bias and frontend have no layout)
+     - pass
+     - 6
+   * - lvs
+     - open (dnw_guard_ring, a 'tool:' row)
+     - 5
+   * - pex
+     - pass
+     - 5
+   * - spec
+     - open (mirror_cell_recovery at 85 C, the rows of the bias block and the front end for want of a layout, and the front end's other rows)
+     - 2361
+   * - faults (ring_segment_deleted, gate_jumper_unlabelled, shift_cap_removed, cap_halved, cap_halved_slope)
+     - open (cap_halved, which row 2 is not expected to catch)
+     - 499
+
+The spec's runs, each from the writing of its deck to its last output file in the same run. Two runs shared the two cores at every moment and ngspice runs one thread, so a run's time is close to its CPU time, and the column adds up to the spec's 2361 s on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - core-minutes
+     - mean run (s)
+     - longest run (s)
+   * - fe_startup_mc
+     - 80
+     - 31.1
+     - 23.4
+     - 30.9
+   * - fe_startup
+     - 12
+     - 15.4
+     - 77.0
+     - 88.8
+   * - bias_dc
+     - 46
+     - 13.0
+     - 16.9
+     - 26.6
+   * - fe_reset
+     - 49
+     - 8.1
+     - 9.9
+     - 14.1
+   * - fe_linearity
+     - 9
+     - 3.7
+     - 24.6
+     - 28.2
+   * - mirror_dc
+     - 423
+     - 2.4
+     - 0.3
+     - 4.5
+   * - bias_startup
+     - 18
+     - 1.6
+     - 5.4
+     - 10.8
+   * - island_dc
+     - 54
+     - 0.6
+     - 0.6
+     - 2.5
+   * - fe_static
+     - 9
+     - 0.3
+     - 1.8
+     - 2.6
+   * - mirror_ac
+     - 18
+     - 0.1
+     - 0.3
+     - 0.3
+   * - mirror_recovery
+     - 9
+     - 0.1
+     - 0.5
+     - 0.6
+   * - splitter_dc
+     - 9
+     - 0.1
+     - 0.4
+     - 0.6
+   * - total
+     - 756
+     - 76.4
+     -
+     -
+
+fe_startup_mc takes 31 core-minutes, about 23 s a sample, about 4,500 time points a run, of which the step limit of a two-thousandth of the run accounts for 2,000 and the converter's resets for most of the rest. In trials on four samples at 85 C, a step limit four times larger saved 15 % of the time and a reltol of 1e-4 10 %, and neither is taken. fe_reset's nodeset, fitted to the front end's own operating point, took its runs from about 15 s to 10 s. The faults took 499 s against 732 s on commit d3f005b, which we have not split by fault. The spec's 76 core-minutes are over the plan's line of 60 for release 2 before any bench of rows 1, 3, 4 and 5 has been added, so the benches' cost is the next work (the plan's Budgets). The whole run stays 11 minutes inside the hour.

@@ -142,9 +142,9 @@ fe_linearity measures c_ramp_pf at every current as the charge that the mirror's
 Benches
 -------
 
-Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. In fe_linearity the bias block's operating point starts from the nodeset of bias_dc, the mirror's from v(iin) = 1.1 V and G = 0.5 V, and the comparator from its released state. fe_reset starts from the front end's own operating point at tt and 1 nA with the comparator released, which follows temperature and the supply. bias_dc's values and the hand values of iin and G lay 40 mV to 0.33 V from it (ibias, tail, load and shift_gate of the bias block, iin and G). From them Newton ran past itl1 on 167 of the 258 operating points of fe_reset's 43 runs at -40 C, and gmin stepping took over. Each transient starts from ``.ic`` on the ramp 40 mV above the run's own V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. V_lo is read at the start of a first, short transient, because it moves by several mV from one mismatch sample to the next. The start was 10 mV at first, but the comparator's threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and -40 C then started tripped. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
+Both benches run the front end's schematic as a whole, with cal = 0, test = 0, code 0 and itest held at 1.0 V. Nothing is on iref until the calibration path is built, so a source holds it 0.2 V below VDD. Both start from the front end's own operating point at tt and 1 nA with the comparator released, fitted in temperature (and in fe_linearity, for iin and G, in the decade of the sensor's current), which keeps every node within a few tens of mV of the operating point at tt, ss and ff. The first nodesets were bias_dc's values with hand values of iin and G, 40 mV to 0.33 V off, and from them Newton ran past itl1 on 167 of the 258 operating points of fe_reset's 43 runs at -40 C, where gmin stepping once ended on a root at kV (design review, U6 and U7). Each transient starts from ``.ic`` on the ramp 40 mV above the run's own V_lo, so the first pulse comes soon and finds a full reservoir, and every counted period runs from one rise of fout to a later one. V_lo is read at the start of a first, short transient, because it moves by several mV from one mismatch sample to the next. The start was 10 mV at first, but the comparator's threshold spreads by about 8 mV (sigma) over mismatch samples, and 6 of 40 samples at tt and -40 C then started tripped. fe_linearity fails a run in which fout is high at the start, which would mean that the comparator started tripped and joined the ramp's start to the reservoir.
 
-**fe_linearity** runs 5 currents from 100 pA to 10 nA, log-spaced, in one ngspice process per corner and temperature (``make linearity-full`` runs 17). It counts one period at 100 pA and two at the others, fits f = a I + b by least squares on relative error and prints the largest error as line_error_pct (row 2). It also prints c_ramp_pf at every current, the frequencies at 100 pA and 10 nA, and at 10 nA the timing of the first reset: comparator_delay_us (from the moment the ramp, falling at its measured slope from its start, reaches V_lo, to the rise of fout), held_reset_us (the width of fout) and their sum dead_time_us.
+**fe_linearity** runs 5 currents from 100 pA to 10 nA, log-spaced, in one ngspice process per corner and temperature (``make linearity-full`` runs 17). It counts one period at 100 pA and two at the others, fits f = a I + b by least squares on relative error and prints the largest error as line_error_pct (row 2). It also prints c_ramp_pf at every current, the frequencies at 100 pA and 10 nA, and at 10 nA the timing of the first reset: comparator_delay_us (from the moment the ramp falls through the comparator's own trip level to the rise of fout), held_reset_us (the width of fout) and their sum dead_time_us. The trip level is taken at 100 pA, where the ramp falls at about 100 V/s, as the ramp's height over V_lo where the comparator's output leaves VSS (a fifth of the supply), and printed as trip_offset_mv. Half the supply would not do, because at 85 C the output stalls near 0.85 V until the reset has already moved the ramp. Timed from V_lo, the delay carried each sample's offset over the slope and read -1.8 us to 2.4 us on 40 samples at 85 C.
 
 **fe_reset** runs 1 nA at supplies of 1.62 V, 1.8 V and 1.98 V in one process and takes the ramp's rise across the second reset, from its lowest level to its top within 1 us of the reset opening. It prints residual_pct, the largest change of that swing at 1.62 V and 1.98 V against 1.8 V, for the own row reset_residual. Its limit of 0.5 % is half of row 3, because the swing sets the frequency directly and the rest of row 3 is left to the reference and the dead time.
 
@@ -155,7 +155,7 @@ The measurements are ``smidgen.converter_measure`` with its unit cases in ``test
 Results
 -------
 
-The tables are the figures of fe_linearity and fe_reset on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit d3f005b (its post logs), with the buffer tail of four copies and the reset of 16/0.5. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %). On commit 2e72b14, with the tail of two copies and the reset of 8/0.5, the same run gave line errors of 0.330 % to 0.387 % and reset residuals of 0.299 % to 0.341 %.
+The tables are the figures of fe_linearity and fe_reset on the front end's schematic at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 7ef45e7 (its post logs), with the buffer tail of four copies, the reset of 16/0.5 and the reference's tail of three units. Every row holds at every point: converter_linearity (at most 2 %), ramp_capacitance (0.735 pF to 1.365 pF) and reset_residual (at most 0.5 %). On commit 2e72b14, with the tail of two copies and the reset of 8/0.5, the same run gave line errors of 0.330 % to 0.387 % and reset residuals of 0.299 % to 0.341 %. On commit d3f005b, with the reference's tail of one unit, it gave 0.325 % to 0.381 % and 0.191 % to 0.258 %.
 
 .. list-table::
    :header-rows: 1
@@ -170,117 +170,127 @@ The tables are the figures of fe_linearity and fe_reset on the front end's schem
    * - tt, -40 C
      - 0.336
      - 1.0145 to 1.0145
-     - 263.0
-     - 26.13
-     - 378.4
-     - 0.195
+     - 262.3
+     - 26.06
+     - 379.4
+     - 0.201
    * - tt, 27 C
      - 0.357
      - 1.0144 to 1.0145
-     - 260.8
-     - 25.90
-     - 381.7
-     - 0.233
+     - 260.5
+     - 25.87
+     - 382.1
+     - 0.234
    * - tt, 85 C
      - 0.365
      - 1.0144 to 1.0146
-     - 259.9
-     - 25.80
-     - 383.2
-     - 0.251
+     - 259.5
+     - 25.76
+     - 383.7
+     - 0.260
    * - ss, -40 C
      - 0.325
      - 1.1680 to 1.1683
-     - 229.1
-     - 22.76
-     - 376.8
-     - 0.202
+     - 228.6
+     - 22.72
+     - 377.5
+     - 0.208
    * - ss, 27 C
-     - 0.342
+     - 0.344
      - 1.1680 to 1.1683
-     - 227.1
-     - 22.56
-     - 380.1
-     - 0.250
+     - 227.0
+     - 22.55
+     - 380.3
+     - 0.253
    * - ss, 85 C
      - 0.353
      - 1.1680 to 1.1683
-     - 226.3
-     - 22.48
-     - 381.5
-     - 0.258
+     - 226.2
+     - 22.46
+     - 381.8
+     - 0.271
    * - ff, -40 C
      - 0.354
      - 0.8741 to 0.8745
-     - 304.4
-     - 30.23
-     - 380.1
-     - 0.191
+     - 303.4
+     - 30.14
+     - 381.4
+     - 0.197
    * - ff, 27 C
-     - 0.373
+     - 0.374
      - 0.8739 to 0.8743
-     - 301.8
-     - 29.97
-     - 383.5
-     - 0.211
+     - 301.3
+     - 29.92
+     - 384.1
+     - 0.223
    * - ff, 85 C
      - 0.381
-     - 0.8738 to 0.8743
-     - 300.7
-     - 29.82
-     - 385.3
-     - 0.247
+     - 0.8737 to 0.8743
+     - 300.0
+     - 29.75
+     - 386.1
+     - 0.261
 
 The frequencies spread with the kit's MiM corners, which move C_int by about 15 %. That is a gain, which the calibration at code 7 takes out, and not a linearity error. The line error grows a little with temperature, with the comparator's delay.
 
-The timing of the first reset at 10 nA, where the dead time weighs most, from the same runs. The plan asks for t_dead of at most 0.5 us at every corner.
+The timing of the first reset at 10 nA, where the dead time weighs most, from the same runs. The plan asks for t_dead of at most 0.5 us at every corner. The comparator's delay now runs from its own trip level, which on the nominal netlist sits 0.6 mV to 1.3 mV below V_lo, so it is about 0.1 us shorter than the delay from V_lo of commit d3f005b (0.23 us to 0.32 us then, t_dead 0.35 us to 0.48 us).
 
 .. list-table::
    :header-rows: 1
 
    * - corner, temperature
+     - trip level over V_lo (mV)
      - comparator delay (us)
      - held reset (us)
      - t_dead (us)
    * - tt, -40 C
-     - 0.254
-     - 0.135
-     - 0.390
-   * - tt, 27 C
-     - 0.273
-     - 0.143
-     - 0.415
-   * - tt, 85 C
-     - 0.294
-     - 0.146
-     - 0.440
-   * - ss, -40 C
-     - 0.290
-     - 0.150
-     - 0.440
-   * - ss, 27 C
-     - 0.305
-     - 0.158
-     - 0.462
-   * - ss, 85 C
-     - 0.321
+     - -0.63
      - 0.161
-     - 0.482
-   * - ff, -40 C
-     - 0.226
-     - 0.123
-     - 0.349
-   * - ff, 27 C
-     - 0.246
-     - 0.130
-     - 0.376
-   * - ff, 85 C
-     - 0.290
      - 0.135
-     - 0.425
+     - 0.296
+   * - tt, 27 C
+     - -0.77
+     - 0.169
+     - 0.142
+     - 0.311
+   * - tt, 85 C
+     - -0.95
+     - 0.174
+     - 0.146
+     - 0.320
+   * - ss, -40 C
+     - -0.64
+     - 0.184
+     - 0.150
+     - 0.334
+   * - ss, 27 C
+     - -0.76
+     - 0.189
+     - 0.158
+     - 0.346
+   * - ss, 85 C
+     - -0.86
+     - 0.196
+     - 0.161
+     - 0.356
+   * - ff, -40 C
+     - -0.63
+     - 0.142
+     - 0.123
+     - 0.265
+   * - ff, 27 C
+     - -0.82
+     - 0.150
+     - 0.130
+     - 0.279
+   * - ff, 85 C
+     - -1.27
+     - 0.156
+     - 0.135
+     - 0.290
 
 
-The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the bias block's current. At the crossings of ss and ff with -40 and 85 C and 1.62 and 1.98 V (``signoff sim ... fe_linearity --at vdd=1.62,1.98`` on the sizes of commit 3fb59e5, with the ramp starting 10 mV above V_lo) the held reset ran from 0.093 us at ff, -40 C and 1.62 V to 0.187 us at ss, 85 C and 1.98 V, t_dead from 0.307 us to 0.478 us, and the line error from 0.29 % to 0.42 %. The start of 40 mV adds up to 0.02 us to the measured t_dead at 1.8 V, so at ss, 85 C and 1.98 V it now sits at about the plan's 0.5 us.
+The held reset is shortest at ff and -40 C and longest at ss and 85 C, with the bias block's current. The figures below were timed from V_lo. At the crossings of ss and ff with -40 and 85 C and 1.62 and 1.98 V (``signoff sim ... fe_linearity --at vdd=1.62,1.98`` on the sizes of commit 3fb59e5, with the ramp starting 10 mV above V_lo) the held reset ran from 0.093 us at ff, -40 C and 1.62 V to 0.187 us at ss, 85 C and 1.98 V, t_dead from 0.307 us to 0.478 us, and the line error from 0.29 % to 0.42 %. The start of 40 mV adds up to 0.02 us to the measured t_dead at 1.8 V, so at ss, 85 C and 1.98 V it now sits at about the plan's 0.5 us.
 
 ``make linearity-full`` runs the same bench at 17 currents. On commit 3fb59e5 it gave line errors from 0.377 % (ss, -40 C) to 0.447 % (ff, 85 C) at the nine points, a little above the five currents' 0.329 % to 0.388 %, because more points meet the curvature of the dead time. c_ramp_pf and the timing were the same as with five currents.
 
@@ -291,9 +301,9 @@ On commit 2e72b14's sizes (a buffer tail of two copies and a reset of 8/0.5), ``
 
 On those sizes fe_reset missed its own row on some samples. Of 40 samples, 5 left more than 0.5 % (0.60 %, 0.62 %, 0.62 %, 0.88 % and 1.05 %), each at 1.62 V, and one (sample 4) failed at 1.98 V because its comparator started tripped even 40 mV above V_lo. On the worst sample the comparator's threshold moved by 1.9 mV against V_lo and the reservoir by 1.2 mV against V_hi from 1.62 V to 1.8 V, while V_hi - V_lo stayed within 0.1 mV. 
 
-On commit d3f005b, with the reset of 16/0.5 and the buffer tail of four copies, the own row reset_residual_samples ran in the sign-off run of ``bash .ci/run`` on a fresh clone of that commit. 39 of the 40 samples left at most 0.323 % (sample 31), and sample 4, whose comparator had started tripped, left 0.317 %. On sample 32 the operating point of one supply's transient failed (timestep too small), so that run gave no value and the row stays listed in signoff/pending.
+On commit d3f005b, with the reset of 16/0.5 and the buffer tail of four copies, the own row reset_residual_samples ran in the sign-off run of ``bash .ci/run`` on a fresh clone of that commit. 39 of the 40 samples left at most 0.323 % (sample 31), and sample 4, whose comparator had started tripped, left 0.317 %. On sample 32 the operating point of one supply's transient failed (timestep too small), so that run gave no value and the row stayed listed in signoff/pending.
 
-The failure came from the bench and not from the circuit. In the short first transient at 1.98 V, gmin stepping found a root of the kit's res_xhigh_po at thousands of volts (V_lo of 1861 V, V_hi of -2580 V, pr at 0 V), where the voltage coefficient of a segment's body turns its resistance negative. The bench took the ramp's start from that V_lo, and the operating point of the 560 us transient then failed. The same sample converges directly to V_lo = 0.7698 V and V_hi = 1.1998 V from the front end's own operating point, which fe_reset now uses as its nodeset. With it, ``signoff sim signoff/smidgen.toml fe_reset --samples 40 --at temp=-40`` needed no gmin stepping on any operating point and left at most 0.324 % (sample 4) on every sample, with 0.150 % on sample 32. The nominal tt, ss and ff runs at -40, 27 and 85 C moved by at most 0.006 points, and a run at -40 C took about 10 s instead of 15 s.
+The failure came from the bench and not from the circuit. In the short first transient at 1.98 V, gmin stepping found a root of the kit's res_xhigh_po at thousands of volts (V_lo of 1861 V, V_hi of -2580 V, pr at 0 V), where the voltage coefficient of a segment's body turns its resistance negative. The bench took the ramp's start from that V_lo, and the operating point of the 560 us transient then failed. The same sample converges directly to V_lo = 0.7698 V and V_hi = 1.1998 V from the front end's own operating point, which fe_reset now uses as its nodeset. With it, ``signoff sim signoff/smidgen.toml fe_reset --samples 40 --at temp=-40`` needed no gmin stepping on any operating point and left at most 0.324 % (sample 4) on every sample, with 0.150 % on sample 32, on the amplifier's tail of one unit (a worktree of commit a99904c with the new nodeset). The nominal tt, ss and ff runs at -40, 27 and 85 C moved by at most 0.006 points, and a run at -40 C took about 10 s instead of 15 s. With the tail of three units and the nodesets fitted again, the own row reset_residual_samples is met in the sign-off run of ``bash .ci/run`` on a fresh clone of commit 7ef45e7: every one of the 40 samples gives a value, at most 0.345 % (sample 31), with 0.175 % on sample 32.
 
 fe_linearity has not run on 40 samples since the buffer and the reset changed. One sample (27), run again alone on commit d3f005b's sizes, gave a line error of 0.351 %.
 
@@ -328,13 +338,24 @@ The larger pair lowers the threshold's spread, and the longer load raises the fi
 Power-up
 --------
 
-**What the design does.** At power-up the ramp starts discharged, so the comparator trips as soon as it has a tail current and the reset is held on. The ramp then rises with the reservoir, which the V_hi buffer charges from 0 V, and the reset opens one stretch after the ramp has passed V_lo. While V_lo's filter and the reservoir settle, V_lo rises through a ramp that barely moves, and fout pulses a few times faster than the input's rate. With an input the converter then pulses at its steady rate. With no input it is parked: the reset and the comparator released, and the ramp above V_lo wherever the last of those start-up resets left it. This note states that state, parked and not pulsing, for the front end with no input. Once the leakage step gives the ramp a deliberate offset current, the converter will pulse at an offset frequency with no input, and the statement changes with it.
+**What the design does.** At power-up the ramp starts discharged, so the comparator trips as soon as it has a tail current and the reset is held on. The ramp then rises with the reservoir, which the V_hi buffer charges from 0 V, and the reset opens one stretch after the ramp has passed V_lo. While V_lo's filter and the reservoir settle, V_lo rises through a ramp that barely moves, and fout pulses a few times faster than the input's rate. With an input the converter then pulses at its steady rate, each pulse for the same charge. With no input it comes to rest with the reset and the comparator released, wherever the last of those start-up resets left the ramp. A sensor with capacitance changes that in one way: the charge that the supply ramp leaves on iin's node drains through the mirror as a current that falls about as 1/t, and the converter may pulse once more about a millisecond later, for that charge (draining). Once the leakage step gives the ramp a deliberate offset current, the converter will pulse at an offset frequency with no input, and the statement changes with it.
 
-**fe_startup.** One ngspice process per corner and temperature runs six transients: the supply ramps from 0 V to vdd in 1 us and in 1 ms, each with 0, 100 pA and 10 nA sourced into iin, from the operating point with the supply at 0 V, with no ``.ic`` and no nodeset. cal = 0 and test = 0, and the pins that the tester drives (itest, iref) rise with the supply. The sensor is a photodiode returned to VDD: a current source from VDD into iin and the photodiode's own junction from iin to VDD (a diode of 1e-16 A saturation current, which leaks about 0.1 fA at 27 C). Without that junction the operating point with the supply at 0 V put iin at 500 V with 100 pA and at 49 kV with 10 nA, because nothing else takes the current before the mirror runs, and with the 1 ms ramp iin stayed at 43 kV and the mirror never started. A run with an input lasts the ramp and four of the longest periods that the corners give (1.2 pF over 0.38 V at its current), a run without one the ramp and 2 ms. The integration is Gear, as in bias_startup, with reltol 1e-5 and a largest step of a two-thousandth of the run.
+**fe_startup.** One ngspice process per corner and temperature runs six transients: the supply ramps from 0 V to vdd in 1 us and in 1 ms, each with 0, 100 pA and 10 nA of photocurrent, from the operating point with the supply at 0 V, with no ``.ic`` and no nodeset. cal = 0 and test = 0, and the pins that the tester drives (itest, iref) rise with the supply. The sensor is a photodiode returned to VDD: its photocurrent from VDD into iin, its own junction from iin to VDD (a diode of 1e-16 A saturation current, which leaks about 0.1 fA at 27 C) and its 2 pF from iin to VDD. Without the junction the operating point with the supply at 0 V put iin at 500 V with 100 pA and at 49 kV with 10 nA, because nothing else takes the current before the mirror runs. The capacitance lifts iin with the supply, so iin no longer has to rise on the photocurrent after the 1 us ramp, and while the 1 ms ramp rises it carries C dVDD/dt = 3.6 nA into iin, which the front end converts like any other current. One 0 V source carries the photocurrent alone (the bench's input) and one all that the sensor puts into iin (its charge). A run with an input lasts the ramp and four of the longest periods that the corners give (1.2 pF over 0.38 V at its current), a run without one the ramp and 2 ms. The integration is Gear, as in bias_startup, with reltol 1e-5 and a largest step of a two-thousandth of the run.
 
-**What counts.** ``smidgen.power_measure`` takes fout's edges at half of the supply at each moment. The period is the spacing of the last two rises. A converter that still pulses has ended its last pulse, and its run ends within 1.5 periods of the last rise. The steady pulses are those from which every spacing lies within 10 % of the period, found backward from the end, so the fast pulses of the start-up do not count, and pulses_seen is the number of steady pulses that rise after the supply reaches 1.62 V and no later than two periods after. The own row startup asks for at least one in each run with an input. With no input pulses_seen is 1 when the run is parked: no rise of fout in the second half of the run after the supply has reached its end, the reset's gate at least 0.9 of the supply throughout that half, and the ramp at least 1 mV above V_lo at the end, having fallen by at most 10 mV over that half. The bench's notes name the state of every run (parked, pulsing, held with the reset's gate low, or neither), so a converter that pulses with no input is told apart from one that is parked, and fails the row because the design states parked. The measurement fails a run whose supply does not ramp from below 10 mV to vdd within 5 % of its ramp time, whose input is not its own, whose V_lo, V_hi, VSN or ramp leaves -5 V to 5 V, or, with an input, whose v(iin) ends outside VSN to VDD. Its unit cases are in ``tests/test_power_measure.py``: the hand case of steady pulses from 1.5 periods on, the window, the 10 % band and the end of the run each just inside and just past their limits, the parked limits both ways, a held reset, no pulse, one pulse, a supply that ends at 1.62 V, and broken, garbled and missing files.
+**Device bypass.** On 40 samples at tt and 85 C, 9 runs did not finish: while the 1 ms ramp passed about 0.5 V, Newton failed at every step of 27 ps to 1.7 ns. The one device whose terminals reversed there was MD's upper device in the extractor, held at Vds = 0 within 6 uV while its stack is still off, where the finished runs pass through zero within 5 us. The same sample passed the same supply level at normal speed at another step limit, with the trapezoidal method or with reltol 1e-4, on the same waveforms, but each of these still stalled on 1 to 4 of 16 ramps moved by -1 % to +0.5 %. With device bypass (``bypass=1``) all 16 and every stalled sample finished, and the figures on the nominal netlist at tt, 85 C and on one sample moved by at most 0.003 periods. Both power-up benches therefore set it, and print 14 digits so that steps below 0.1 ns late in a run still give a rising time (design review, U1).
 
-**Results.** fe_startup at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit d3f005b (its post logs). "Steady from" is the start of the steady pulses in periods after the supply reached 1.62 V, and a negative figure means that they began during the 1 ms ramp. pulses_seen is given for the six runs in the bench's order (1 us ramp with 0, 100 pA and 10 nA, then the 1 ms ramp).
+**fe_startup_mc.** The own row startup_samples runs the cases that decide the start on mismatch samples: the 1 us ramp with no input, the 1 us ramp at 10 nA, and the 1 ms ramp with no input. It is fe_startup with those three cases, written by ``make build`` from the same deck, on 40 samples at tt by -40 and 85 C.
+
+**What counts.** ``smidgen.power_measure`` takes fout's edges at half of the supply at each moment. The period is the spacing of the last two rises. A converter that still pulses has ended its last pulse, and its run ends within 1.5 periods of the last rise. A last rise that has no fall within 1 us of the run's end is a reset cut off by the end (it lasts 0.1 us to 0.2 us) and is dropped. The steady pulses are those from which every spacing carries, within 10 %, the same charge from the sensor as the last spacing, found backward from the end. For a constant current that is the spacing within 10 % of the period. It also holds across the end of the 1 ms ramp, where the spacing moves with the sensor's C dVDD/dt, while the fast pulses of the start-up and the first long spacings while iin settles carry other charges and do not count. pulses_seen is the number of steady pulses that rise after the supply reaches 1.62 V and no later than two periods after, and the own rows ask for at least one in each run with an input.
+
+With no input pulses_seen is 1 when the second half of the run after the supply has reached its end shows the converter at rest:
+
+- parked: no rise of fout, the reset's gate at least 0.9 of the supply and the comparator's output below 0.1 of the supply throughout;
+- draining: at most one rise of fout more than the sensor's charge over that half accounts for at 0.3 pC a pulse (the least charge of a pulse, 1.05 pF less 15 % over 0.37 V), the last pulse ended, and the reset and the comparator released at the run's end.
+
+A sample's comparator offset of several mV can leave a parked ramp below V_lo with the comparator released, so the ramp's height over V_lo and its fall over the half are printed and judged by nothing. The bench's notes name the state of every run (parked, draining, pulsing, held with the reset's gate low, or neither), so a converter that pulses by itself with no input fails the row. The measurement fails a run whose supply does not ramp from below 10 mV to vdd within 5 % of its ramp time, whose photocurrent is not its own (no input is at most 5 fA, because the shunt of 1e-15 S on every node carries up to 2 fA through its source once iin sits near the supply), whose V_lo, V_hi, VSN or ramp leaves -5 V to 5 V, or, with an input, whose v(iin) ends outside VSN to VDD. Its unit cases are in ``tests/test_power_measure.py``: the hand case of steady pulses from 1.5 periods on, the window, the 10 % band of the charge (both ways and across a 26 % step of current) and the end of the run each just inside and just past their limits, the parked and draining limits both ways, a reset cut off by the run's end 0.9 us and 1.1 us after its rise, a held reset, no pulse, one pulse, a supply that ends at 1.62 V, and broken, garbled and missing files.
+
+**Results.** fe_startup at tt, ss and ff by -40, 27 and 85 C, and at 85 C with the supply ramping to 1.98 V for startup_hot_supply, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 7ef45e7 (its post logs). "Steady from" is the start of the steady pulses in periods after the supply reached 1.62 V, and a negative figure means that they began during the 1 ms ramp. pulses_seen is given for the six runs in the bench's order (1 us ramp with 0, 100 pA and 10 nA, then the 1 ms ramp).
 
 .. list-table::
    :header-rows: 1
@@ -343,55 +364,100 @@ Power-up
      - steady from, 1 us ramp, 100 pA / 10 nA (periods)
      - steady from, 1 ms ramp, 100 pA / 10 nA (periods)
      - pulses_seen, six runs
-     - parked ramp over V_lo, 1 us / 1 ms ramp (mV)
+     - no input, 1 us / 1 ms ramp
    * - tt, -40 C
-     - 1.12 / 1.00
-     - 0.37 / -3.06
-     - 1 / 1 / 1 / 1 / 2 / 2
-     - 253.9 / 64.1
+     - 0.22 / 1.31
+     - 0.13 / -3.80
+     - 1 / 2 / 1 / 1 / 3 / 3
+     - parked / parked
    * - tt, 27 C
-     - 0.79 / 1.82
-     - 0.27 / -3.24
-     - 1 / 2 / 1 / 1 / 2 / 2
-     - 110.3 / 8.8
+     - 0.48 / 1.79
+     - 0.26 / -3.95
+     - 1 / 2 / 1 / 1 / 2 / 3
+     - parked / draining
    * - tt, 85 C
-     - 1.42 / 1.51
-     - 0.59 / -3.44
-     - 1 / 1 / 1 / 1 / 2 / 2
-     - 331.5 / 88.4
+     - 0.11 / 1.16
+     - 0.12 / -3.87
+     - 1 / 3 / 1 / 1 / 3 / 3
+     - parked / draining
    * - ss, -40 C
-     - 0.82 / 1.60
-     - 1.28 / -2.13
-     - 1 / 2 / 1 / 1 / 1 / 2
-     - 119.5 / 367.9
+     - 0.07 / 1.90
+     - -0.02 / -2.41
+     - 1 / 3 / 1 / 1 / 4 / 3
+     - parked / parked
    * - ss, 27 C
-     - 0.72 / 1.78
-     - 0.79 / -3.14
-     - 1 / 2 / 1 / 1 / 2 / 2
-     - 67.2 / 173.6
+     - 0.20 / 1.38
+     - 0.47 / -3.33
+     - 1 / 2 / 1 / 1 / 2 / 3
+     - parked / parked
    * - ss, 85 C
-     - 1.33 / 1.47
-     - -0.05 / -2.84
-     - 1 / 1 / 1 / 1 / 1 / 2
-     - 281.0 / 250.7
+     - 0.49 / 1.96
+     - 0.07 / -3.40
+     - 1 / 2 / 1 / 1 / 3 / 3
+     - parked / parked
    * - ff, -40 C
-     - 1.28 / 1.17
-     - 0.80 / -4.89
-     - 1 / 1 / 1 / 1 / 2 / 2
-     - 341.9 / 267.2
+     - 0.35 / 1.55
+     - 0.40 / -4.57
+     - 1 / 2 / 1 / 1 / 2 / 3
+     - parked / draining
    * - ff, 27 C
-     - 0.00 / 1.13
-     - 0.66 / -4.56
-     - 1 / 2 / 1 / 1 / 2 / 2
-     - 246.0 / 168.4
+     - 0.14 / 1.36
+     - 0.31 / -4.79
+     - 1 / 3 / 1 / 1 / 2 / 3
+     - parked / parked
    * - ff, 85 C
-     - 1.45 / 1.49
-     - 1.41 / -3.97
-     - 1 / 1 / 1 / 1 / 1 / 2
-     - 357.8 / 330.3
+     - 0.06 / 1.19
+     - 0.46 / -4.22
+     - 1 / 3 / 1 / 1 / 2 / 3
+     - parked / parked
+   * - tt, 85 C, 1.98 V
+     - 0.28 / 1.62
+     - 0.17 / -3.57
+     - 1 / 2 / 1 / 1 / 3 / 3
+     - parked / draining
+   * - ss, 85 C, 1.98 V
+     - 0.04 / 1.89
+     - 0.17 / -2.81
+     - 1 / 3 / 1 / 1 / 3 / 2
+     - parked / parked
+   * - ff, 85 C, 1.98 V
+     - 0.09 / 1.33
+     - 0.12 / -3.91
+     - 1 / 3 / 1 / 1 / 3 / 3
+     - parked / draining
 
+The rows startup and startup_hot_supply hold at every point. The steady pulses begin latest after the 1 us ramp at 10 nA, 1.96 periods after 1.62 V at ss and 85 C, where V_hi comes up from below after the reference's start-up and V_lo's filter must follow within about two periods of 45 us. After the 1 ms ramp at 10 nA they begin during the ramp, 2.4 to 4.8 periods before 1.62 V. After the 1 us ramp at 100 pA the sensor's capacitance has lifted iin, so the ramp no longer waits for iin to rise on 100 pA (0.00 to 1.45 periods with no capacitance on commit d3f005b, 0.04 to 0.49 now). Every run with no input came to rest, five of the 24 draining.
 
-The row startup holds at every point: the steady pulses begin at most 1.82 periods after the supply reaches 1.62 V. They begin latest after the 1 us ramp at 10 nA, where V_lo's filter and the reservoir must settle within about two periods of 38 us, and after the 1 us ramp at 100 pA, where the ramp waits for iin to rise on the sensor's current. Every run with no input parked, 8.8 mV to 367.9 mV above V_lo. The row startup_hot_supply (85 C, the supply ramping to 1.98 V) is not met in the same run: after the 1 us ramp the steady pulses began 2.30 periods after 1.62 V with 100 pA and 2.19 with 10 nA at tt, 2.09 with 100 pA at ff, and 2.00 at ss, where the row just holds. The cause is V_hi's overshoot after the reference's start-up (Crossings of the ranges), and the row is listed in signoff/pending.
+**Mismatch samples.** fe_startup and fe_startup_mc ran on 40 samples at tt by -40 and 85 C on commit 7ef45e7 (``signoff sim signoff/smidgen.toml fe_startup --corner tt --samples 40 --at temp=-40,85 --schematic``, and the same for fe_startup_mc, with the seeds of sign-off), and every one of their 560 runs finished. Every run with an input saw at least one steady pulse, and every run with no input came to rest. fe_startup_mc gave exactly the figures of fe_startup's same cases, since it is the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - steady from, -40 C, 40 samples (periods)
+     - steady from, 85 C, 40 samples (periods)
+   * - 1 us ramp, 100 pA
+     - 0.02 to 0.59
+     - 0.04 to 0.51
+   * - 1 us ramp, 10 nA
+     - 1.03 to 1.80
+     - 1.01 to 1.85
+   * - 1 ms ramp, 100 pA
+     - -0.04 to 0.50
+     - -0.01 to 0.40
+   * - 1 ms ramp, 10 nA
+     - -4.11 to -2.48
+     - -4.54 to -2.60
+   * - 1 us ramp, no input
+     - parked 37, draining 3
+     - parked 30, draining 10
+   * - 1 ms ramp, no input
+     - parked 37, draining 3
+     - parked 27, draining 13
+
+The 1 us ramp at 10 nA decides the row, with 1.85 periods at worst against two. Before the amplifier's tail of three units, sample 13 at -40 C took 2.21 periods there with the sensor's capacitance (2.06 without it on commit d3f005b), and on 40 other samples at 85 C (seed 7) the worst was 1.94. The converter pulses once more for the draining charge on more runs at 85 C (23 of 80) than at -40 C (6 of 80).
+
+**A sensor returned to VSS.** ``make study-sensor-cap`` runs fe_startup_mc at tt and 27 C twice, with the sensor's 2 pF to VDD and to VSS (the target's recipe on commit 7ef45e7). Returned to VSS, iin started at 0.50 V after the 1 us ramp and rose at about 4 mV/us on the 10 nA, and the first pulse after the start-up resets came at 141.4 us, 3.64 periods of 38.6 us after the supply reached 1.62 V. By hand the photocurrent must first lift the 2 pF and Cc (0.46 pF) by 0.50 V, which takes 123 us or 3.2 periods, of which the sensor's own 2 pF are 2.6 periods of 0.386 pC. From VSS, with 0.8 V of iin, that is about 2 periods per pF. With the 2 pF to VDD the steady pulses began 1.79 periods after 1.62 V. The datasheet therefore states the start-up for a sensor returned to VDD and gives about 2 periods per pF for capacitance to VSS (fourth review, F8). The charge test calls the run to VSS steady from 0.29 periods, because the current that charges the sensor's own capacitance never reaches iin, and the converter counts what does.
 
 Static current
 --------------
@@ -409,7 +475,7 @@ Every device whose source or drain is on VDD belongs to one of eight branches, a
 - delay chain: the idelay output, the chain's pfet bias and its starved pfet and second-stage pull-up
 - logic: the NOR's pull-up and the fout inverter's pfet
 
-**Results.** fe_static at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit d3f005b (its post logs). The comparator's output is the second stage's (node trip), released near VSS.
+**Results.** fe_static at tt, ss and ff by -40, 27 and 85 C, from the sign-off run of ``bash .ci/run`` on a fresh clone of commit 7ef45e7 (its post logs). The comparator's output is the second stage's (node trip), released near VSS.
 
 .. list-table::
    :header-rows: 1
@@ -419,44 +485,44 @@ Every device whose source or drain is on VDD belongs to one of eight branches, a
      - idd_input_ua, 1 pA (uA)
      - comparator output, largest (mV)
    * - tt, -40 C
-     - 2.144
-     - 2.275
+     - 2.301
+     - 2.433
      - 0.00
    * - tt, 27 C
-     - 2.273
-     - 2.420
+     - 2.448
+     - 2.596
      - 0.00
    * - tt, 85 C
-     - 2.551
-     - 2.554
+     - 2.745
+     - 2.748
      - 0.16
    * - ss, -40 C
-     - 1.851
-     - 1.963
+     - 1.988
+     - 2.100
      - 0.00
    * - ss, 27 C
-     - 1.982
-     - 2.111
+     - 2.137
+     - 2.266
      - 0.00
    * - ss, 85 C
-     - 2.238
-     - 2.240
+     - 2.411
+     - 2.413
      - 0.02
    * - ff, -40 C
-     - 2.502
-     - 2.653
+     - 2.682
+     - 2.833
      - 0.00
    * - ff, 27 C
-     - 2.628
-     - 2.795
+     - 2.825
+     - 2.993
      - 0.06
    * - ff, 85 C
-     - 2.936
-     - 2.940
+     - 3.154
+     - 3.158
      - 1.04
 
 
-Row 6 holds at every point: the supply current is at most 2.936 uA with no input and 2.940 uA with 1 pA, against 5 uA, a margin of 2.06 uA.
+Row 6 holds at every point: the supply current is at most 3.154 uA with no input and 3.158 uA with 1 pA, against 5 uA, a margin of 1.85 uA. The reference's tail of three units added 0.15 uA to 0.22 uA (2.936 uA at ff and 85 C on commit d3f005b).
 
 **Budget.** Each branch at tt and 27 C and at ff and 85 C from the same run, against the plan's static current budget (plan, static current budget). The followers' branch is given with no input and with 1 pA.
 
@@ -475,19 +541,19 @@ Row 6 holds at every point: the supply current is at most 2.936 uA with no input
      - 0.314
    * - shift generator
      - 0.2
-     - 0.314
+     - 0.319
      - 0.25
-     - 0.371
+     - 0.377
    * - mirror follower tail and mirror biases
      - 0.22
      - 0.071 (with 1 pA: 0.219)
      - 0.28
      - 0.270 (with 1 pA: 0.274)
-   * - reference, two pnp branches and output
+   * - reference, two pnp branches, output and the amplifier's tail of three units
      - 1
-     - 1.025
+     - 1.196
      - 1.15
-     - 1.209
+     - 1.421
    * - V_hi buffer
      - 0.5
      - 0.254
@@ -515,11 +581,11 @@ Row 6 holds at every point: the supply current is at most 2.936 uA with no input
      - not built
    * - total
      - 3.18
-     - 2.273 (with 1 pA: 2.420)
+     - 2.448 (with 1 pA: 2.596)
      - 3.89
-     - 2.936 (with 1 pA: 2.940)
+     - 3.154 (with 1 pA: 3.158)
 
-The built parts take 2.42 uA at tt and 27 C and 2.94 uA at ff and 85 C with 1 pA in iin. With the plan's figures for the two parts that are not built yet, the whole would be about 2.58 uA and 3.15 uA, which leaves 1.85 uA of row 6 at ff and 85 C. The reference takes the most, 1.03 uA at tt and 27 C, as the plan expects. The buffer and the comparator take half of the plan's figures, and the logic leaks 7.2 pA at ff and 85 C, because every logic device is at L of 0.5 um or more.
+The built parts take 2.60 uA at tt and 27 C and 3.16 uA at ff and 85 C with 1 pA in iin. With the plan's figures for the two parts that are not built yet, the whole would be about 2.76 uA and 3.37 uA, which leaves 1.63 uA of row 6 at ff and 85 C. The reference takes the most, 1.20 uA at tt and 27 C, 0.27 uA over the plan's line at ff and 85 C because of the amplifier's tail of three units (design review, U5). The buffer and the comparator take half of the plan's figures, and the logic leaks 7.2 pA at ff and 85 C, because every logic device is at L of 0.5 um or more.
 
 **Check by a second simulation.** ``make study-static`` takes one operating point of the front end's schematic at tt and 27 C with no input and the ramp held at V_hi by a source, so that the converter is parked without a transient, and sums the same eight branches. With the target's recipe run by hand on commit d3f005b's netlist, the branches summed to 2.272553 uA and the supply current was 2.27255 uA, the source holding the ramp carried 75 fA, and fe_static's average over its transient was 2.27255 uA at the same point, the same within 0.001 %.
 
@@ -606,7 +672,7 @@ The locked corners are tt, ss and ff at 1.8 V, and the rows run at -40, 27 and 8
 
 Row 2, ramp_capacitance and reset_residual hold at every crossing: the line error at most 0.424 % (fs, 85 C, 1.98 V), c_ramp_pf at the kit's MiM corners and the reset residual at most 0.277 % (fs, 85 C). Every run with no input parked.
 
-The startup row misses at three crossings, all at 85 C with the supply ramping to 1.98 V in 1 us: the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA. After the reference's start-up kick V_hi stays near 1.95 V and V_lo, through its filter, near 0.88 V for tens of us, the converter's start-up resets charge the ramp from a reservoir that has followed V_hi up (to 1.41 V at ff), and with 100 pA the ramp also waits about 1.8 ms for iin to rise on the sensor's current from about 0.2 V. The case of 85 C and 1.98 V lies inside the locked corners, so the own row startup_hot_supply runs it in sign-off at tt, ss and ff, where it misses at tt and ff too (Power-up), and it is listed in signoff/pending as not met. Two attempts are recorded in the design review (S6): a kick of 0.5/16 brought every crossing within 1.83 periods, but left the operating points of 3 of 40 mismatch samples dead or failed; three tail copies in the reference's amplifier broke the bias block's operating points at ss and ff.
+The startup row misses at three crossings, all at 85 C with the supply ramping to 1.98 V in 1 us: the steady pulses began 2.09 periods after 1.62 V at ff with 100 pA, 2.07 at fs with 100 pA and 2.36 at sf with 10 nA. After the reference's start-up kick V_hi stays near 1.95 V and V_lo, through its filter, near 0.88 V for tens of us, the converter's start-up resets charge the ramp from a reservoir that has followed V_hi up (to 1.41 V at ff), and with 100 pA the ramp also waits about 1.8 ms for iin to rise on the sensor's current from about 0.2 V. The case of 85 C and 1.98 V lies inside the locked corners, so the own row startup_hot_supply runs it in sign-off at tt, ss and ff, where it misses at tt and ff too (Power-up), and it is listed in signoff/pending as not met. Two attempts are recorded in the design review (S6): a kick of 0.5/16 brought every crossing within 1.83 periods, but left the operating points of 3 of 40 mismatch samples dead or failed; three tail copies in the reference's amplifier broke the bias block's operating points at ss and ff. Since then the sensor carries its 2 pF, steady pulses are judged by their charge, and the amplifier's tail is three units with every nodeset fitted again, which met startup_hot_supply at tt, ss and ff (Power-up; design review, U2 and U5). The crossings have not been run again on that design.
 
 One run of the same target on earlier sizes changed the design: at sf and -40 C the reset residual was 2.06 % with the reset of 8/0.5, because the charge sharing did not finish within the held reset at 1.62 V (design review, S5). The reset is 16/0.5.
 
@@ -624,19 +690,19 @@ Each of these changed the circuit or a bench. The design review's section Conver
 - With the ramp 10 mV above V_lo the comparator's operating point can sit on either side of its hysteresis. Started tripped, the reset joined the ramp's ``.ic`` to the reservoir in the operating point, and the first periods at 10 nA were 15 % short while the buffer slewed the reservoir back. The benches start the comparator released by a nodeset.
 - With a buffer tail of two ibuf copies the reservoir charged from 0 V too slowly at power-up, and at 10 nA after the 1 us ramp the steady pulses began up to 2.22 periods after the supply reached 1.62 V. The tail is four copies (design review, S3).
 - The reset of 8/0.5 left 2.06 % of reset residual at sf and -40 C. The reset is 16/0.5, which also brought the residual at the locked corners from 0.36 % to 0.39 % down to 0.19 % to 0.26 % (design review, S5).
+- At power-up the reference's amplifier, with a tail of one unit, brought pr back at about 25 mV/us, so V_hi stayed near 1.75 V to 1.95 V for about 20 us and the first pulses at 10 nA carried too much charge for up to 2.21 periods on samples at -40 C. The amplifier's tail is three units (bias note, Reference; design review, U5).
 
 Open points
 -----------
 
-- reset_residual_samples has no value on sample 32 of 40, whose transient's operating point fails; the other 39 samples leave at most 0.323 % (Mismatch samples). The row stays in signoff/pending.
 - The schematic writes no junction areas, so the leakage of the reset's drain, the mirror's output and the comparator's input onto the ramp at 85 C does not show here (plan, junctions on schematic).
 - c_ramp_pf reads the current at the mirror's output devices by name. The extracted netlist renumbers them, so the bench takes the current from itest once test mode is built.
 - The fault cap_halved is not caught, as the design review's finding 12 expects: halving C_int doubles the dead time's share of the period at 10 nA, and the line error rose only to 0.57 % to 0.67 % against 2 % (CI run on commit 3fb59e5). cap_halved_slope catches the same patch through ramp_capacitance.
 - The least-squares fit on relative error lets the offset b follow the 100 pA point, so an error there shows mostly at the next current (a 1 % error at 100 pA gives 0.23 % at 316 pA in the unit cases).
 - VSN takes a kick of 0.8 mV to 1.1 mV at each reset through the mirror's output and settles within about 3 us (fe_linearity at 10 nA, every corner and temperature). The shift generator's step row with the mirror and the splitter on VSN has not been run on the front end.
 - fe_startup runs with cal = 0 only. Its runs with cal = 1 at codes 7 and 6, where iin starts at VSS on Cc alone (third review, R9), come with the calibration path.
-- The steady pulses after the 1 us ramp at 10 nA begin up to about 1.8 periods after the supply reaches 1.62 V, set by V_lo's filter and the reservoir's charge, so the startup row has a margin of about 0.2 periods there. With 100 pA the ramp also waits for iin to rise on the sensor's current from about 0.2 V, which a sensor with no capacitance of its own makes slowest.
-- With no input the converter parks a few mV to about 370 mV above V_lo, wherever the start-up left the ramp, and the mirror's output decays slowly after power-up (the ramp fell by 0.2 mV to 0.4 mV in the second ms). The runs end after 2 ms and do not show whether that ramp ever reaches V_lo.
-- fe_startup and fe_static ran on 40 mismatch samples at tt and -40 C outside CI only; CI runs them on the nominal netlist. fe_startup missed the startup row on 2 of the 40 samples (2.06 and 2.10 periods at 10 nA after the 1 us ramp, Mismatch samples). No sampled startup row runs in sign-off yet, so the miss is written here and in the design review (S8).
-- t_dead at 10 nA is 0.574 us and 0.580 us at fs and 85 C, past the plan's 0.5 us, while the line error there stays at 0.364 % and 0.424 % (Crossings of the ranges).
-- At 85 C with the supply ramping to 1.98 V in 1 us, the steady pulses begin 2.07 to 2.36 periods after 1.62 V at tt, ff, sf and fs, because V_hi overshoots after the reference's start-up kick (Power-up, Crossings of the ranges). The own row startup_hot_supply is listed in signoff/pending as not met.
+- The start after the 1 us ramp at 10 nA has the least margin: the steady pulses begin up to 1.96 periods after the supply reaches 1.62 V on the nominal netlist (ss, 85 C) and up to 1.85 periods on the samples at tt, against two. It is set by V_hi approaching its level from below after the reference's start-up and by V_lo's filter. The samples run at tt only, so ss and ff with mismatch are not run.
+- The power-up benches rely on device bypass to pass the nfet model's trap at MD's upper device (Device bypass). The trap itself is in the kit's model, and a bench without bypass stalls on about one run in ten at 85 C.
+- With no input the converter rests wherever the start-up left the ramp, and the charge of the sensor's 2 pF drains as a current that falls about as 1/t, tens of pA 1 ms to 2 ms after the ramp. The runs end after 2 ms and do not show when that current falls below the mirror's own leakage.
+- fe_startup_mc costs about 23 s a sample, 31 core-minutes for the 80 samples of startup_samples in the sign-off run, which puts the spec over the plan's budget for release 2 (CI budget).
+- t_dead at 10 nA is 0.574 us and 0.580 us at fs and 85 C, past the plan's 0.5 us, while the line error there stays at 0.364 % and 0.424 % (Crossings of the ranges, on the sizes of commit d3f005b). The crossings have not been run again since the reference's tail changed.

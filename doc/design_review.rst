@@ -460,3 +460,72 @@ These cases came up while fe_startup and fe_static were built and run on the fro
      - medium
      - None yet. The start is set by the settling of V_lo's filter and of the reservoir after the reference's start-up, as in S6.
      - fe_startup on 40 samples outside CI (converter note, mismatch samples). Not in sign-off, which runs the startup row on the nominal netlist.
+
+Power-up repair
+---------------
+
+These cases came up while the power-up was taken onto mismatch samples and the hot supply, after the fourth review (F1 to F4 and F8). Each changed the circuit, a bench or a measurement, or is left open with its reason. The figures and the runs that made them are in the converter note (Power-up) and the bias note (Reference).
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - U1
+     - fe_startup on 40 samples at tt and 85 C (seed 7): 9 runs did not finish within 5 minutes. On sample 70001 the 1 ms ramp with no input took 10,229 steps from 0.2765 ms to 0.28 ms, at 27 ps to 1.7 ns, cut by eight and doubled again (Newton failures), while the supply passed 0.5 V. Every saved node voltage moved without one reversal there, except the inner node md_1 of MD's two-device stack, which sat within 6 uV of sg: MD's upper device was held at Vds = 0 with 778 sign changes of Vds in 3.5 us, while the finished runs pass through Vds = 0 within 5 us and reach +39 mV at 0.28 ms. The same three other stalls (70011, 70016, 70037) were the same device.
+     - high
+     - A numerical trap of the kit's nfet model, shown as one: the same sample passes the same supply level in about 2 s at a step limit of 10 us, with the trapezoidal method, with reltol 1e-4 or with vntol 1e-5, all within 0.4 mV of the stalled waveforms up to the stall. None of these held on ramps moved by -1 % to +0.5 %: each stalled on 1 to 4 of 16 such ramps, a 1 TOhm shunt on md_1 on 7, backward Euler passed none of the 16 within 40 s (one checked was held at the same device), and KLU ended 4 of the 9 stalled samples with other errors. Device bypass passed all 16 ramps and every stalled sample (50 s to 68 s). The power-up benches set ``bypass=1``, with one comment, and print 14 digits so that steps below 0.1 ns keep a rising time. On the nominal netlist at tt and 85 C and on one sample, every figure stayed within 0.003 periods with and without bypass.
+     - fe_startup and fe_startup_mc in every sign-off run; both on 40 samples at -40 and 85 C outside CI, every run finished (converter note, Power-up).
+   * - U2
+     - With the sensor's 2 pF from iin to VDD (fourth review, F8), C dVDD/dt carries 3.6 nA into iin while the 1 ms ramp rises, so at 10 nA the input is 13.6 nA until the supply stops, 0.1 ms after it passes 1.62 V. The test of steady pulses by their spacing then found none within two periods at any of the twelve points (steady from 2.5 to 5.8 periods), although every pulse carried the same charge.
+     - high
+     - A pulse is steady when it carries the same charge from the sensor as the last one (within 10 %), with the sensor's current read through a 0 V source that carries its photocurrent, junction and capacitance together. For a constant current this is the old test. The start-up pulses while V_lo and the reservoir settle, and the first long spacings while iin settles, still carry other charges and do not count.
+     - Own rows startup, startup_hot_supply and startup_samples; the unit cases of a 26 % current step, charges 9 % and 11 % off in both directions, start-up pulses at the period's spacing with half the charge, and spacings of zero or negative charge.
+   * - U3
+     - With no photocurrent, the charge that the supply ramp leaves on iin's node drains through the mirror as a current that falls about as 1/t (about 60 pA 1.5 ms after the ramp), and the converter pulses once more about 1 ms after the ramp: 2 of 18 no-input runs on the nominal netlist and 43 of 80 on the samples at 85 C (seed 7), which the parked test failed.
+     - medium
+     - A run with no input drains when its pulses in the second half are at most one plus the sensor's charge over that half in units of 0.3 pC (the least charge of a pulse), its last pulse has ended and the reset and comparator are released at its end. Successive pulses of a 1/t current are far more than twice as far apart, so one pulse per half is what the sensor's own charge gives, and a converter that pulses by itself fails.
+     - Own rows startup and startup_samples with no input; unit cases of none, one and two late pulses with the charge just below and above the bound, a late pulse that never ends, and a trip without a pulse.
+   * - U4
+     - Three no-input runs on samples (fourth review, F3) ended 5 mV to 9 mV below the nominal V_lo with the comparator released, which the ramp's height test called neither parked nor pulsing.
+     - medium
+     - The no-input states are judged by the comparator's output (below 0.1 of the supply) and the reset's gate (above 0.9 of it). The ramp's height and fall are printed only.
+     - Unit cases on both sides of each limit, and a parked ramp 9 mV below V_lo.
+   * - U5
+     - After the 1 us ramp at 10 nA, the reference's start-up left V_hi near 1.75 V for about 20 us at -40 C and near 1.95 V at 85 C and 1.98 V, because the amplifier's tail of one unit slews pr back at about 25 mV/us. With the sensor's 2 pF to VDD, sample 13 at -40 C began its steady pulses 2.21 periods after 1.62 V, and the hot supply at ss 2.00 periods.
+     - high
+     - The third attempt (after S6): the amplifier's tail of three units, which is the second attempt with the benches' nodesets fitted again (U6), and the string shortened by 1.34 % for the amplifier's new offset. The worst start over 40 samples fell to 1.80 periods at -40 C and 1.85 at 85 C, and the hot supply met its row at tt, ss and ff. Also tried on the same samples: a load on pr twice as wide with a wider input on a (overshoot gone, but the median start rose from 0.87 to 1.61 periods, the worst was 2.09, and the drift on samples rose to 1.97 %, because the two loads fall into different model bins), and tails of two units (worst 2.08) and four (1.84). The reference takes 0.15 uA to 0.22 uA more.
+     - Own rows startup_samples, startup_hot_supply and reference_drift_samples in every sign-off run.
+   * - U6
+     - With the tail of three units, bias_dc at ss and 1.62 V and bias_startup at ss, 85 C and 1.62 V found false roots of the kit's res_xhigh_po at kilovolts (V_lo of -5015 V), as in the second attempt of S6. The nodesets were drawn for the old amplifier and partly for the bias block alone (load 84 mV off, VSN 0.3 V against 0.257 V).
+     - medium
+     - Every nodeset of bias_dc, bias_startup, fe_linearity, fe_reset and fe_static is the block's own operating point at tt, fitted in temperature (and in the sensor's current for fe_linearity's iin and G). No operating point of these benches needs gmin or source stepping any more, except the two ramp starts at 0 V supply of bias_startup at ff, 85 C, 1.62 V, which did before.
+     - bias_dc, bias_startup, fe_linearity, fe_reset and fe_static at every point and on their samples in every sign-off run.
+   * - U7
+     - reset_residual_samples had no value on sample 32: at 1.98 V the 2 ns transient's operating point went through gmin stepping to a root with V_lo at 1861 V and V_hi at -2580 V, where a res_xhigh_po segment's voltage coefficient turns its resistance negative, and the 560 us transient then started from there and failed.
+     - medium
+     - The bench, not the circuit: fe_reset's nodeset was 40 mV to 0.33 V off the front end's operating point, and 167 of 258 operating points of the 40 samples needed gmin stepping. From the front end's own operating point (U6) none does, and every sample gives a value.
+     - Own row reset_residual_samples in every sign-off run (worst 0.345 %, sample 31).
+   * - U8
+     - comparator_delay_us and dead_time_us read -1.8 us to 2.4 us on 40 samples at 85 C (fourth review, F4), because the delay started where the ramp crossed V_lo and so carried each sample's comparator offset over the slope.
+     - low
+     - The delay starts where the ramp crosses the comparator's own trip level, taken at 100 pA (80 V/s to 100 V/s) as the ramp over V_lo where the comparator's output leaves VSS (0.2 of the supply). At 85 C the output stalled near 0.85 V until the reset had already moved the ramp, so half the supply read an offset of 67 mV to 73 mV at ff and 85 C.
+     - fe_linearity at every point; the unit cases of a hand offset, offsets of either sign, the trip level reached just before and after fout's rise, and an output that stalls just above and below 0.2 of the supply.
+   * - U9
+     - On sample 70030 at 85 C the 10 nA run ended 0.13 us after a rise of fout, inside a reset, and the measurement called the converter held.
+     - low
+     - A last rise without a fall within 1 us of the run's end is dropped. A reset held for longer is still held.
+     - Unit cases ending 0.9 us and 1.1 us after the rise.
+   * - U10
+     - With iin lifted to the supply by the sensor's capacitance, the shunt of 1e-15 S that the benches put on every node carried 1.7 fA through the photocurrent's 0 V source, and the no-input check (at most 1 fA) failed every run.
+     - low
+     - The band of no input is 5 fA.
+     - Unit cases at 4.5 fA and 5.5 fA for fe_startup and fe_static.
+   * - U11
+     - A sensor returned to VSS starts iin low, and its capacitance delays the first pulse (fourth review, F8).
+     - low
+     - None in the design: the datasheet states the start-up for a sensor returned to VDD and gives the delay per pF for one returned to VSS. At tt and 27 C with 2 pF to VSS, iin started at 0.50 V after the 1 us ramp and the first pulse after the start-up resets at 10 nA came 3.64 periods after 1.62 V, against 3.2 periods by hand for 2.46 pF over 0.50 V, of which the sensor's 2 pF are 2.6 (with 2 pF to VDD the steady pulses began at 1.79 periods).
+     - ``make study-sensor-cap`` outside CI (converter note, Power-up).

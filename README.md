@@ -47,6 +47,7 @@ Short studies run outside CI, each by one make target:
 | `make study-ramp` | small-signal capacitance of the front end's ramp at tt and 27 C, against fe_linearity's c_ramp_pf | doc/converter.rst |
 | `make linearity-full` | fe_linearity at 17 currents from 100 pA to 10 nA, at tt, ss and ff by -40, 27 and 85 C, with signoff/linearity_full.toml | doc/converter.rst |
 | `make study-static` | the front end's supply current by branch from one operating point with the converter parked, at tt and 27 C, beside fe_static's average | doc/converter.rst |
+| `make study-sensor-cap` | power-up of the front end at 10 nA with the sensor's 2 pF returned to VDD and to VSS, at tt and 27 C, with signoff/sensor_cap.toml | doc/converter.rst |
 | `make converter-crossings` | fe_reset, fe_linearity and fe_startup on the front end's schematic at ss, -40 C, 1.62 V, at ff, 85 C at both supply ends, and at sf and fs at both temperature and supply ends, with the skewed corners of signoff/crossings.toml | doc/converter.rst |
 
 `make pictures` writes the layout pictures of doc/primitives.rst from the built GDS. `make bias-table` runs the bias block's two benches on its schematic at tt, ss and ff and writes the result tables of doc/bias.rst. `make mirror-plot` writes the gain error plots and nine-point tables of the nMOS mirror and of the mirror in its island for doc/mirror.rst.
@@ -57,7 +58,7 @@ Short studies run outside CI, each by one make target:
 | --- | --- |
 | smidgen/ | device drawing, rules, generators, schematics and our own measurements |
 | benches/ | ngspice decks, one per bench of the specification |
-| signoff/ | smidgen.toml, the locked smidgen.limits.toml, pending, and the study configurations crossings.toml and linearity_full.toml |
+| signoff/ | smidgen.toml, the locked smidgen.limits.toml, pending, and the study configurations crossings.toml, linearity_full.toml and sensor_cap.toml |
 | tests/ | pytest tests, with cases/, fixtures/ and faults/ |
 | doc/ | design notes, the review table and reports |
 | build/ | everything built, never committed |
