@@ -307,6 +307,13 @@ The failure came from the bench and not from the circuit. In the short first tra
 
 fe_linearity has not run on 40 samples since the buffer and the reset changed. One sample (27), run again alone on commit d3f005b's sizes, gave a line error of 0.351 %.
 
+On commit 7ef45e7 (``signoff sim signoff/smidgen.toml fe_linearity fe_reset fe_static bias_startup --corner tt --samples 40 --at temp=-40,85 --schematic``, with the seeds of sign-off), every run on 40 samples at -40 and 85 C finished, and only two operating points of those runs needed gmin stepping:
+
+- fe_linearity: line error 0.103 % to 0.511 % at -40 C and 0.283 % to 0.485 % at 85 C, c_ramp_pf 1.0138 pF to 1.0151 pF. The comparator's trip level spreads from -20.0 mV to +21.7 mV about V_lo, and the delay from it is 0.121 us to 0.250 us, so t_dead is 0.257 us to 0.408 us on every sample, where the delay from V_lo had read -1.8 us to 2.4 us.
+- fe_reset: 0.114 % to 0.345 % at -40 C and 0.146 % to 0.498 % at 85 C (sample 31). The own row reset_residual_samples runs at -40 C only, and at 85 C the same sample sits 0.002 points inside the row's 0.5 %.
+- fe_static: 2.150 uA to 2.569 uA at -40 C and 2.617 uA to 2.971 uA at 85 C with no input, the comparator released.
+- bias_startup: started on every sample at both supply ends, settling within 0.074 ms of the 1 us ramp and 0.858 ms of the 1 ms ramp's start.
+
 fe_startup and fe_static ran on 40 samples at tt and -40 C on commit d3f005b (``signoff sim signoff/smidgen.toml fe_startup fe_static --corner tt --samples 40 --at temp=-40 --schematic``). fe_static held on every sample, with the comparator released: 1.999 uA to 2.343 uA with no input and 2.120 uA to 2.514 uA with 1 pA. fe_startup parked every run with no input, but missed the startup row on 2 of the 40 samples: after the 1 us ramp at 10 nA, samples 9 and 13 began their steady pulses 2.10 and 2.06 periods after the supply reached 1.62 V (pulses_seen 0 there), against 1.60 periods on the nominal netlist at -40 C. It is the same settling of V_lo and the reservoir that sets the nominal 1.82 periods at 27 C, and the case is an open point below.
 
 On commit 2e72b14's sizes, three larger comparators were run on the same 40 samples, with the rest of the converter unchanged:
@@ -705,4 +712,5 @@ Open points
 - The power-up benches rely on device bypass to pass the nfet model's trap at MD's upper device (Device bypass). The trap itself is in the kit's model, and a bench without bypass stalls on about one run in ten at 85 C.
 - With no input the converter rests wherever the start-up left the ramp, and the charge of the sensor's 2 pF drains as a current that falls about as 1/t, tens of pA 1 ms to 2 ms after the ramp. The runs end after 2 ms and do not show when that current falls below the mirror's own leakage.
 - fe_startup_mc costs about 23 s a sample, 31 core-minutes for the 80 samples of startup_samples in the sign-off run, which puts the spec over the plan's budget for release 2 (CI budget).
+- On 40 samples at 85 C the reset residual reached 0.498 % (sample 31) against the 0.5 % of reset_residual, whose sampled row runs at -40 C only (Mismatch samples).
 - t_dead at 10 nA is 0.574 us and 0.580 us at fs and 85 C, past the plan's 0.5 us, while the line error there stays at 0.364 % and 0.424 % (Crossings of the ranges, on the sizes of commit d3f005b). The crossings have not been run again since the reference's tail changed.

@@ -508,12 +508,12 @@ These cases came up while the power-up was taken onto mismatch samples and the h
      - reset_residual_samples had no value on sample 32: at 1.98 V the 2 ns transient's operating point went through gmin stepping to a root with V_lo at 1861 V and V_hi at -2580 V, where a res_xhigh_po segment's voltage coefficient turns its resistance negative, and the 560 us transient then started from there and failed.
      - medium
      - The bench, not the circuit: fe_reset's nodeset was 40 mV to 0.33 V off the front end's operating point, and 167 of 258 operating points of the 40 samples needed gmin stepping. From the front end's own operating point (U6) none does, and every sample gives a value.
-     - Own row reset_residual_samples in every sign-off run (worst 0.345 %, sample 31).
+     - Own row reset_residual_samples in every sign-off run (worst 0.345 %, sample 31). Outside CI at 85 C the same samples left at most 0.498 % (sample 31), inside the limit by 0.002 points, where the row does not run.
    * - U8
      - comparator_delay_us and dead_time_us read -1.8 us to 2.4 us on 40 samples at 85 C (fourth review, F4), because the delay started where the ramp crossed V_lo and so carried each sample's comparator offset over the slope.
      - low
      - The delay starts where the ramp crosses the comparator's own trip level, taken at 100 pA (80 V/s to 100 V/s) as the ramp over V_lo where the comparator's output leaves VSS (0.2 of the supply). At 85 C the output stalled near 0.85 V until the reset had already moved the ramp, so half the supply read an offset of 67 mV to 73 mV at ff and 85 C.
-     - fe_linearity at every point; the unit cases of a hand offset, offsets of either sign, the trip level reached just before and after fout's rise, and an output that stalls just above and below 0.2 of the supply.
+     - fe_linearity at every point, and on 40 samples at -40 and 85 C outside CI (t_dead 0.257 us to 0.408 us); the unit cases of a hand offset, offsets of either sign, the trip level reached just before and after fout's rise, and an output that stalls just above and below 0.2 of the supply.
    * - U9
      - On sample 70030 at 85 C the 10 nA run ended 0.13 us after a rise of fout, inside a reset, and the measurement called the converter held.
      - low
